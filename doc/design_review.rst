@@ -1,0 +1,154 @@
+=================================
+Yamuna-Delay design review record
+=================================
+
+1. Findings on the architecture
+===============================
+
+The architecture was reviewed before any circuit was drawn, by working
+concrete cases through it at the worst corner with real loads. The table
+below keeps each finding, the fix carried into the design and the test or
+run that covers it in this project. Runs named "CI" are part of
+``signoff run signoff/yamuna.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Off taps couple the two lines through C_bc (about 10 fF each with the
+       base floating behind R_B), so at typical the steps spread from 3.1 to
+       7.5 ps and the relative delay by 7 to 12 ps.
+     - serious
+     - Fixed-gate NMOS cascode on every tap (the baseline since case S1
+       below) with the DC clamp behind R_B. Off coupling 0.02 to 0.03 fF.
+     - tap bench (rows tap_off_coupling, tap_on_gain), rows delay_step,
+       delay_flatness and function_typ at tt (CI)
+   * - R2
+     - Tap gm follows 1/R_1 in rsil while the tap load holds none, so S21
+       moves +0.9 dB cold and -3.0 dB hot.
+     - serious
+     - R_1 stays rsil in the PTAT core, V_PTAT on rsil R_2 is forced across
+       rppd R_3 in a V-to-I stage that sets the replica.
+     - rows s21_22g and the spread goal at every corner (CI), loop bench for
+       the second loop, and the sparam run at tt with -40 and 105 C given
+       in the README, section 2
+   * - R3
+     - rsil terminations at 1.49 Z0 at ss_hot cost states 3 and 4 about
+       3.3 dB of S21.
+     - serious
+     - Output line far end offset by four sections, so the two far-end
+       echoes arrive in antiphase.
+     - rows s21_22g and the spread goal at ss_hot (CI)
+   * - R4
+     - Termination echo against the delay rows (rho from -0.026 to +0.196
+       across corners).
+     - serious
+     - Ends matched to the lossy ladder's image impedance at typical, with
+       the termination decap as its series capacitance. The echo-control
+       attempts at the corners belong to corner closure.
+     - rows delay_step and delay_flatness at every corner (CI); crossing
+       runs not yet made (listed in signoff/pending)
+   * - R5
+     - All-off isolation -21 dB at typical and -17 to -19 dB at ss_hot.
+     - serious
+     - R1's cascode and R3's offset.
+     - row isolation at every corner (CI)
+   * - R6
+     - Both terminations return through VDD, so 1 nH of supply inductance
+       couples the lines.
+     - serious
+     - A 4.3 pF cmim decap on each termination's own strap. Every bench
+       feeds VDD through 1 nH and 0.1 ohm.
+     - sparam, tran, power, p1db and tap benches; rows isolation,
+       delay_flatness, s11 (CI)
+   * - R7
+     - The base-current drop on R_B is not matched in the replica, so tap 7
+       runs at 0.54 of its current at the slow corners.
+     - serious
+     - R_rep in the replica base with an always-on copy of the pass switch.
+       R_B = 2 R_rep / (N + 1) for N main units and the sense unit.
+     - rows power, selftest, flags_mismatch and s21_22g (CI)
+   * - R8
+     - A single npn13G2 instance of any size draws one 10% area mismatch,
+       which spreads S21 by 2.4 to 5.2 dB over ten samples.
+     - serious
+     - Every matched npn13G2 is a separate Nx = 1 instance (taps, replica,
+       Q1, Q2). No device uses m.
+     - rows s21_22g_mismatch, flags_mismatch and the spread goal (CI)
+   * - R9
+     - Window ratio spread about 14% with one sense and one replica unit.
+     - minor
+     - Replica of 2 units. Limits 0.5 and 1.5 kept.
+     - row flags_mismatch (CI), two-taps-on case in the window bench
+   * - R10
+     - Power-up with TEST high leaves the sequencer unknown.
+     - minor
+     - TEST held low while VDD ramps. The reset bench belongs to the test
+       sequencer, which is not built yet.
+     - row logic_reset (pending)
+   * - R11
+     - The only drawn npn13G2 cell is Nx = 1, so tap gain moves in 1.2 dB
+       unit steps.
+     - minor
+     - Two tap sizes (four and five units) and C_D from 150 to 230 fF trim
+       the gain between unit steps.
+     - row s21_22g and the spread goal across states (CI)
+   * - R12
+     - The PTAT loop was designed to a 10 dB gain margin against a 10 dB
+       row.
+     - minor
+     - Both loops are designed to 15 dB at every corner.
+     - row loop_gain_margin (CI)
+   * - R13
+     - S11 and S22 miss the -12 dB stretch at ss_hot.
+     - minor
+     - Follows R3 and R4.
+     - stretch row s11_stretch, printed (CI)
+   * - R14
+     - A whole-circuit transient with a global 1 ps step over 2 us needs
+       millions of points.
+     - minor
+     - Fine time steps only around each 22 GHz burst.
+     - CI time of the tran bench: about 80 s a corner (``signoff sim
+       signoff/yamuna.toml tran --corner tt``, 2026-12-20)
+
+2. Second review of the plan
+============================
+
+Two further cases were raised against the plan by reading it. Neither
+was simulated by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A base clamp at the base forces C_D down to about 40 fF, and with
+       the Miller and clamp loading S21 falls to about -6.4 dB at tap 7.
+       The case held: a first cut with C_D of 100 fF and a 20 um cascode
+       gave -5.3 dB in state 0.
+     - serious
+     - The cascode is the baseline and the clamp sits behind R_B, so C_D
+       grows to 150 to 230 fF. The off tap then loads its node with C_D in
+       series with about 20 fF. The 30 um cascode holds the Miller gain
+       near 1.
+     - tap bench and row s21_22g (CI)
+   * - S2
+     - bcs passives at -40 C put R_d / Z0 near 0.65 (rho about -0.21), a
+       crossing that no locked corner reaches, so both delay rows can
+       fail in a part that passes every corner.
+     - serious
+     - Not yet run. The crossing runs belong to corner closure, and the
+       case is listed in signoff/pending.
+     - crossing run bcs at -40 C (pending)

@@ -1,0 +1,10 @@
+# ============================================================================
+# measure.tcl    Loads the measurement library
+# ============================================================================
+
+package require Tcl 8.6
+
+foreach part {numeric complex raw sparam delay pulse compress} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
+unset part

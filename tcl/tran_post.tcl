@@ -1,0 +1,69 @@
+# ============================================================================
+# tran_post.tcl    Pulse arrival times of the whole-circuit transient
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set states          8
+set burst_fraction  0.05
+set burst_gap       0.5e-9
+set output_tail     1e-9
+
+proc main {} {
+    global states burst_fraction burst_gap output_tail
+
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set path [file join $::env(SIGNOFF_DIR) tran.raw]
+    set plot [raw::find [raw::read $path] "Transient*"]
+    set times [raw::vector $plot time]
+    set source [raw::vector $plot v(src)]
+    set output [raw::vector $plot v(p2)]
+
+    # Bursts of the source, one a state
+    set bursts [pulse::bursts $times $source $burst_fraction $burst_gap]
+    if {[llength $bursts] != $states} {
+        set found [lmap burst $bursts {format "%.3f-%.3f ns" \
+            [expr {[lindex $burst 0] * 1e9}] [expr {[lindex $burst 1] * 1e9}]}]
+        error "$path: v(src) holds [llength $bursts] bursts, expected $states\
+            (found: [join $found {, }])"
+    }
+
+    # Arrival: output centroid less source centroid. The source window reaches
+    # half a burst beyond each end, so the envelope tails below the finder's
+    # threshold still count.
+    set arrivals {}
+    foreach burst $bursts next [lrange $bursts 1 end] {
+        lassign $burst start end
+        set stop [expr {$end + $output_tail}]
+        if {$stop > [lindex $times end]} {
+            error [format "%s: the record ends %.3f ns after the last burst, %.1f ns are needed" \
+                $path [expr {([lindex $times end] - $end) * 1e9}] [expr {$output_tail * 1e9}]]
+        }
+        if {$next ne "" && $stop >= [lindex $next 0]} {
+            error [format "%s: the burst at %.3f ns starts before the output of the\
+                one before has had %.1f ns to pass" $path [expr {[lindex $next 0] * 1e9}] \
+                [expr {$output_tail * 1e9}]]
+        }
+        set half [expr {0.5 * ($end - $start)}]
+        set before [expr {max([lindex $times 0], $start - $half)}]
+        set leave [pulse::centroid $times $source $before [expr {$end + $half}]]
+        set arrive [pulse::centroid $times $output $start $stop]
+        lappend arrivals [expr {($arrive - $leave) * 1e12}]
+    }
+
+    set lines {}
+    foreach a [lrange $arrivals 0 end-1] b [lrange $arrivals 1 end] {
+        lappend lines [format "step_ps = %.4f" [expr {$b - $a}]]
+    }
+    foreach a $arrivals {
+        lappend lines [format "arrival_ps = %.4f" $a]
+    }
+    puts [join $lines \n]
+}
+
+if {[catch main message]} {
+    puts stderr "Error: $message"
+    exit 1
+}
