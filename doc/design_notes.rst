@@ -89,8 +89,10 @@ and the V-to-I loop had 12 dB of gain margin. A 2.6 kohm resistor gives
 9. Loop breaking and the transient fallback
 ===========================================
 
-A transient fallback operating point linearises to a dead loop, which
-reads as a large phase margin. The loop testbench prints its margins
+Both loops close inside ptat_bias, so the block takes a parameter
+``loop`` (0 in the macro) that moves the op-amp inputs onto nets where the
+loop testbench places its break. A transient fallback operating point
+linearises to a dead loop, which reads as a large phase margin. The loop testbench prints its margins
 only when both loops show more than 20 dB of gain at 10 Hz, and every
 bias testbench prints the core's delta-V_BE, which its own row bounds.
 

@@ -89,8 +89,9 @@ run that covers it in this project. Runs named "CI" are part of
    * - R10
      - Power-up with TEST high leaves the sequencer unknown.
      - minor
-     - TEST held low while VDD ramps. The reset bench belongs to the test
-       sequencer, which is not built yet.
+     - TEST held low while VDD ramps. TEST clears the sequencer
+       asynchronously and also gates its outputs. The reset test in Icarus
+       is not built yet.
      - row logic_reset (pending)
    * - R11
      - The only drawn npn13G2 cell is Nx = 1, so tap gain moves in 1.2 dB
@@ -115,7 +116,7 @@ run that covers it in this project. Runs named "CI" are part of
        millions of points.
      - minor
      - Fine time steps only around each 22 GHz burst.
-     - CI time of the tran bench: about 80 s a corner (``signoff sim
+     - CI time of the tran bench: 2.2 CPU-minutes at tt (``signoff sim
        signoff/yamuna.toml tran --corner tt``, 2026-12-20)
 
 2. Second review of the plan

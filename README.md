@@ -1,7 +1,7 @@
 # Yamuna-Delay
 
 Yamuna-Delay is a 3-bit true-time delay macro in IHP SG13G2 for one channel
-of a timed-array wideband radar receiver. It steps the group delay in 5 ps
+of a timed-array wideband radar receiver. It sets the group delay in 5 ps
 steps across 16 to 28 GHz. Two lumped 50 ohm ladders form a trombone, and
 eight common-emitter taps of npn13G2 couple the input line to the output
 line. A tap is switched by its base bias alone, so nothing switches in the
@@ -26,11 +26,11 @@ line for timed array antennas", IEICE Electronics Express, sections 2.1 to
      | SEL[7:0]                                           | FLAG
   +--v----------------------------------------------------+--+
   | yamuna_ttd (spice/yamuna_ttd.spice)                      |
-  |  RF_IN -L-in1-L-in2- ... -L-in8-L-in9--R_d1--decap--VDD  |
-  |            |     |          |                            |
-  |          tap0  tap1  ...  tap7        ttd_core           |
-  |            |     |          |                            |
-  |  RF_OUT-L-out1-L-out2- ... -L-out8 -4 sections- R_d2-VDD |
+  |  RF_IN -L-in1-L-in2- ... -L-in8-L-in9--R_d1--VDD (decap) |
+  |             |     |          |                           |
+  |           tap0  tap1  ...  tap7       ttd_core           |
+  |             |     |          |                           |
+  |  RF_OUT-L-out1-L-out2- ... -L-out8-(4 more)-R_d2--VDD    |
   |                                                          |
   |  ptat_bias: PTAT core, two op-amps, start-up, V-to-I,    |
   |             2-unit replica -> VB, window references      |
@@ -55,11 +55,10 @@ The blocks are listed in the following table.
 ## 2 Results
 
 All figures below come from schematic simulation; nothing is drawn or
-extracted yet, and the real-number model does not exist yet. The corner
-figures come from the run `signoff run signoff/yamuna.toml` of 2026-12-20
-(report in build/signoff/yamuna/report.json, about 17 minutes on 8 cores),
-which ended SIGNOFF FAIL before the open items were listed in
-signoff/pending. Ranges run over the eight states. The corners are tt
+extracted yet, and the real-number model does not exist yet. They come
+from the run `bash .ci/run` on a clean clone of 2026-12-20, which ended
+SIGNOFF OPEN in about 18 minutes on 8 cores (report in
+build/signoff/yamuna/report.json). Ranges run over the eight states. The corners are tt
 (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives and HBT), ss_hot
 (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
@@ -84,7 +83,7 @@ run.
 | Row | Limit | Figure |
 |---|---|---|
 | Power with one path on (mW) | 6 max | 3.89 (states 0 to 3) to 4.37 (states 4 to 7) |
-| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | -10.7 (from `signoff sim signoff/yamuna.toml p1db --corner tt`, with the 11-level sweep now in the bench) |
+| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | -10.7 |
 | S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -5.18 to -2.58 |
 | Wrong flags over 10 mismatch samples | 0 | 0 |
 | S21 spread over states, corners and mismatch (dB) | 4 max | **4.95** |
