@@ -3,8 +3,10 @@ Yamuna-Delay design notes
 =========================
 
 Each note records a design failure met on the way, its cause and its fix.
-Figures come from schematic simulations at tt unless a note says
-otherwise, run by hand with ngspice on the scratch decks of the time.
+Every figure is from the schematic at tt. Notes 1 to 7 quote hand ngspice
+runs of 2026-12-20 on working decks that are not kept. The figures of
+notes 8 and 10 come from the run ``bash .ci/run`` on a clean clone of
+2026-12-20.
 
 1. Tap gain with a small C_D
 ============================
@@ -13,7 +15,9 @@ The first cut used C_D of 100 fF, four units at 0.5 mA and a 20 um
 cascode. S21 in state 0 was -5.3 dB. The base saw only 0.60 of the line
 voltage, because the cascode's 1/gm (about 85 ohm) left a Miller gain of
 3.3 across C_bc. A 30 um cascode and C_D of 150 to 230 fF raised the base
-share and the tap gain to the -3.5 to -3.9 dB now measured.
+share and raised S21 to -3.5 to -3.9 dB in that hand run, which fed VB
+from an ideal current. With the real bias the clean-clone run gives -4.10
+to -3.80 dB.
 
 2. Loss from R_B in the off taps
 ================================
@@ -92,8 +96,8 @@ and the V-to-I loop had 12 dB of gain margin. A 2.6 kohm resistor gives
 Both loops close inside ptat_bias, so the block takes a parameter
 ``loop`` (0 in the macro) that moves the op-amp inputs onto nets where the
 loop testbench places its break. A transient fallback operating point
-linearises to a dead loop, which reads as a large phase margin. The loop testbench prints its margins
-only when both loops show more than 20 dB of gain at 10 Hz, and every
+linearises to a dead loop, which reads as a large phase margin. The loop
+testbench prints its margins only when both loops show more than 20 dB of gain at 10 Hz, and every
 bias testbench prints the core's delta-V_BE, which its own row bounds.
 
 10. Window trip points

@@ -26,7 +26,9 @@ run that covers it in this project. Runs named "CI" are part of
        7.5 ps and the relative delay by 7 to 12 ps.
      - serious
      - Fixed-gate NMOS cascode on every tap (the baseline since case S1
-       below) with the DC clamp behind R_B. Off coupling 0.02 to 0.03 fF.
+       below) with the DC clamp behind R_B. Off coupling 0.014 to
+       0.036 fF over the corners (tap bench, schematic, clean-clone CI run
+       of 2026-12-20).
      - tap bench (rows tap_off_coupling, tap_on_gain), rows delay_step,
        delay_flatness and function_typ at tt (CI)
    * - R2
@@ -52,8 +54,8 @@ run that covers it in this project. Runs named "CI" are part of
      - Ends matched to the lossy ladder's image impedance at typical, with
        the termination decap as its series capacitance. The echo-control
        attempts at the corners belong to corner closure.
-     - rows delay_step and delay_flatness at every corner (CI); crossing
-       runs not yet made (listed in signoff/pending)
+     - rows delay_step and delay_flatness at every corner, and the two
+       bcs_cold crossing rows (CI)
    * - R5
      - All-off isolation -21 dB at typical and -17 to -19 dB at ss_hot.
      - serious
@@ -138,7 +140,8 @@ was simulated by the reviewer.
      - A base clamp at the base forces C_D down to about 40 fF, and with
        the Miller and clamp loading S21 falls to about -6.4 dB at tap 7.
        The case held: a first cut with C_D of 100 fF and a 20 um cascode
-       gave -5.3 dB in state 0.
+       gave -5.3 dB in state 0 (hand ngspice run on the schematic,
+       2026-12-20).
      - serious
      - The cascode is the baseline and the clamp sits behind R_B, so C_D
        grows to 150 to 230 fF. The off tap then loads its node with C_D in
@@ -150,6 +153,8 @@ was simulated by the reviewer.
        crossing that no locked corner reaches, so both delay rows can
        fail in a part that passes every corner.
      - serious
-     - Not yet run. The crossing runs belong to corner closure, and the
-       case is listed in signoff/pending.
-     - crossing run bcs at -40 C (pending)
+     - The case held: ff transistors with bcs passives at -40 C give steps
+       up to 7.24 ps and 21.8 ps of relative delay (schematic, clean-clone
+       CI run of 2026-12-20). No fix yet; the echo-control attempts belong
+       to corner closure.
+     - rows delay_step_bcs_cold and delay_flatness_bcs_cold (CI, pending)

@@ -58,8 +58,8 @@ All figures below come from schematic simulation; nothing is drawn or
 extracted yet, and the real-number model does not exist yet. They come
 from the run `bash .ci/run` on a clean clone of 2026-12-20, which ended
 SIGNOFF OPEN in about 18 minutes on 8 cores (report in
-build/signoff/yamuna/report.json). Ranges run over the eight states. The corners are tt
-(1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives and HBT), ss_hot
+build/signoff/yamuna/report.json). Ranges run over the eight states. The
+corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives and HBT), ss_hot
 (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
