@@ -8,7 +8,11 @@ SIGNOFF  ?= signoff
 BUILD    ?= build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sparam test tcltest signoff plots clean
+MAGIC    ?= magic
+PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all sparam test tcltest signoff layout plots clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -19,6 +23,21 @@ all: $(BUILD)/ttd_ctrl.vvp
 $(BUILD)/ttd_ctrl.vvp: rtl/ttd_ctrl.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+# Magic exits 0 even when it writes an empty GDS, so the result is checked.
+layout: $(BUILD)/layout/ttd_core.gds
+
+$(BUILD)/layout/ttd_core.gds: layout/ttd_core.tcl layout/extblock.py
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/ttd_core.tcl > magic.log 2>&1
+	test -s $@ && ! grep -q "^Error" $(BUILD)/layout/magic.log
+	$(PYTHON) layout/extblock.py $@
 
 # ---------------------------------------------------------------------------
 # Whole-macro S-parameters at typical, schematic

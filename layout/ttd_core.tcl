@@ -1,0 +1,450 @@
+# ============================================================================
+# ttd_core.tcl    Magic drawing of the drawn delay core
+# ============================================================================
+
+# ---------------------------------------------------------------------------
+# Device sizes (um)
+# ---------------------------------------------------------------------------
+
+set tap_units   {4 4 4 4 5 5 5 5}
+set cd_side     {9.95 10.43 11.35 12.33 10.27 10.75 11.49 12.06}
+set rb_length   {11.27 11.27 11.27 11.27 9.35 9.35 9.35 9.35}
+set rb_width    0.5
+set cpi_side    {4.03 4.31 4.29 4.27 4.25 4.08 4.07 4.04 4.02 3.69}
+set cpo_side    {4.03 4.27 4.27 4.27 4.27 4.27 4.27 4.27 4.27 5.48 5.48 5.48 5.48 3.69}
+set cas_finger  2.0
+set cas_fingers 15
+set cas_contact 30          ;# percent of each finger under contacts
+set pass_width  4.0
+set clamp_width 1.0
+set invp_width  1.0
+set invn_width  0.5
+set gate_length 0.13
+set rd_width    4.0
+set rd_length   27.5
+set dec_side    29.04
+set dec_count   5
+
+# ---------------------------------------------------------------------------
+# Floor plan (um)
+# ---------------------------------------------------------------------------
+
+set pitch       46.0
+set unit_pitch  6.7
+set x_cascode   10.05
+set x_cd        20.1
+set y_cascode   6.0
+set y_cpo_bot   8.5
+set y_cd_bot    -18.0
+set y_cpi_top   -19.0
+set y_rb_top    -4.67
+set y_gate      -16.0
+set y_bias      -16.5
+set y_vdd_top   4.875
+set y_sense     2.85
+set y_vss_low   -21.0
+set y_vb        -22.0
+set y_vdd_low   -23.0
+set y_rail_top  {16.5 17.7}
+set y_rail_bot  {-26.5 -25.3}
+set x_vss_strap 35.5
+set x_vdd_strap 38.0
+
+set pr_gds      $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set top         [expr {[info exists ::env(TTD_CELL)] ? $::env(TTD_CELL) : "ttd_core"}]
+set out_gds     [expr {[info exists ::env(TTD_GDS)] ? $::env(TTD_GDS) : "ttd_core.gds"}]
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc centered {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Metal names and the via above each, from Metal1 up to TopMetal1
+set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+set vias   {via1 via2 via3 via4 via5}
+
+# Pads of 0.4 um keep Metal2 to Metal5 above their minimum area.
+proc via {level x y {w 0.26} {h 0.26}} {
+    global metals vias
+    set lower [lindex $metals [expr {$level - 1}]]
+    set upper [lindex $metals $level]
+    if {$level == 5} {
+        centered metal5 $x $y [expr {max($w, 0.62) + 0.2}] [expr {max($h, 0.62) + 0.2}]
+        centered metal6 $x $y [expr {max($w, 0.62) + 1.1}] [expr {max($h, 0.62) + 1.1}]
+        centered via5   $x $y [expr {max($w, 0.62)}] [expr {max($h, 0.62)}]
+        return
+    }
+    centered $lower $x $y [expr {max($w + 0.14, 0.4)}] [expr {max($h + 0.14, 0.4)}]
+    centered $upper $x $y [expr {max($w + 0.14, 0.4)}] [expr {max($h + 0.14, 0.4)}]
+    centered [lindex $vias [expr {$level - 1}]] $x $y $w $h
+}
+
+proc stack {from to x y {w 0.26} {h 0.26}} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y $w $h
+    }
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.4 0 0 0 c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Generated cells are placed by their own origin.
+proc device {generator name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    set def [instance list celldef]
+    delete
+    put_cell $def $name $x $y
+}
+
+proc put_cell {def name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+proc mos {generator name x y width args} {
+    global gate_length
+    device $generator $name $x $y w $width l $gate_length nf 1 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 {*}$args
+}
+
+proc cmim {name x y side} {
+    device cap_cmim $name $x $y w $side l $side
+}
+
+# ---------------------------------------------------------------------------
+# Start from a clean cell
+# ---------------------------------------------------------------------------
+
+drc off
+units microns
+snap internal
+gds readonly true
+gds read $pr_gds
+file delete -force $top.mag $out_gds
+load $top
+
+# ---------------------------------------------------------------------------
+# Tap
+# ---------------------------------------------------------------------------
+
+proc tap {index xr suffix} {
+    global tap_units cd_side rb_length rb_width unit_pitch x_cascode x_cd
+    global y_cascode y_cd_bot y_rb_top y_gate y_bias y_vdd_top y_sense
+    global y_vss_low y_vb y_vdd_low cas_finger cas_fingers cas_contact
+    global pass_width clamp_width invp_width invn_width gate_length
+    global x_vss_strap x_vdd_strap
+
+    set units [lindex $tap_units $index]
+    set shift [expr {-($units - 4) * $unit_pitch / 2.0}]
+    set x0    [expr {$xr + $shift}]
+
+    # npn13G2 row, main units then the sense unit
+    for {set u 0} {$u <= $units} {incr u} {
+        set xu [expr {$x0 + $u * $unit_pitch}]
+        put_cell npn13G2 q${suffix}_$u $xu 0
+
+        rect metal1 [expr {$xu - 0.975}] 1.02 [expr {$xu + 0.975}] 2.2
+        centered via1 $xu 1.95 1.6 0.42
+        rect metal1 [expr {$xu - 0.925}] -2.2 [expr {$xu + 0.925}] -1.01
+        centered via1 $xu -1.95 1.5 0.42
+        centered via2 $xu 0 1.4 1.0
+        centered psc $xu -2.88 4.8 0.36
+    }
+    set x_last [expr {$x0 + $units * $unit_pitch}]
+
+    # collector, base and sense straps
+    rect metal2 [expr {$x0 - 0.975}] 1.64 [expr {$x_last - $unit_pitch + 0.975}] 2.26
+    rect metal2 [expr {$x_last - 0.975}] 1.64 [expr {$x_last + 0.975}] 3.2
+    centered via2 $x_last 2.85 1.0 0.5
+    rect metal2 [expr {$x0 - 0.975}] -2.26 [expr {$x_last + 0.975}] -1.64
+
+    # substrate ties on the unit rings
+    rect metal1 [expr {$x0 - 2.6}] -3.11 [expr {$xr + $x_vss_strap + 0.4}] -2.65
+    stack 1 4 [expr {$xr + $x_vss_strap}] -2.88
+
+    # Cascode, gate at VDD. Its contacts cover only part of each finger,
+    # because full-length stripes coupled 5 fF from the output node to the
+    # collector node.
+    set xc [expr {$xr + $x_cascode}]
+    set yc $y_cascode
+    device sg13_lv_nmos mcas$suffix $xc $yc w $cas_finger l $gate_length \
+        nf $cas_fingers topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 diffcov $cas_contact
+    set half [expr {($cas_fingers) * 0.255}]
+    for {set k 0} {$k <= $cas_fingers} {incr k} {
+        set xs [expr {$xc - $half + 0.51 * $k}]
+        if {$k % 2 == 0 && $k < $cas_fingers} {
+            rect metal1 [expr {$xs - 0.13}] [expr {$yc + 0.3}] [expr {$xs + 0.13}] [expr {$yc + 1.01}]
+            rect via1   [expr {$xs - 0.13}] [expr {$yc + 0.70}] [expr {$xs + 0.13}] [expr {$yc + 0.96}]
+        } else {
+            rect metal1 [expr {$xs - 0.13}] [expr {$yc - 0.71}] [expr {$xs + 0.13}] [expr {$yc + 0.2}]
+            rect via1   [expr {$xs - 0.13}] [expr {$yc - 0.66}] [expr {$xs + 0.13}] [expr {$yc - 0.40}]
+        }
+    }
+
+    # drain and source straps, clear of the other stripes
+    set xa [expr {$xc - $half - 0.13}]
+    set xb [expr {$xc + $half + 0.13}]
+    rect metal2 $xa [expr {$yc + 0.65}] $xb [expr {$yc + 1.01}]
+    rect metal2 [expr {$xa - 0.05}] 1.64 [expr {$xb + 0.05}] [expr {$yc - 0.40}]
+    rect metal1 [expr {$xc - 5.3}] [expr {$yc - 1.205}] [expr {$xc + $half - 0.125}] [expr {$yc - 1.045}]
+    rect metal1 [expr {$xc - 5.3}] [expr {$yc - 1.4}] [expr {$xc - 4.7}] [expr {$yc - 0.85}]
+    stack 1 3 [expr {$xc - 5.0}] $y_vdd_top
+
+    # drain to the output line node
+    stack 2 6 $xc [expr {$yc + 0.83}]
+
+    # base resistor, top end on the base strap
+    set lb  [lindex $rb_length $index]
+    set y_r2 [expr {$y_rb_top - $lb - 0.56}]
+    device rppd rb$suffix $x0 [expr {($y_rb_top + $y_r2) / 2.0}] w $rb_width l $lb \
+        guard 0 bar 0 vias 0
+    foreach yt [list $y_rb_top $y_r2] {
+        centered metal1 $x0 $yt 0.5 0.36
+        via 1 $x0 $yt
+    }
+    rect metal2 [expr {$x0 - 0.2}] [expr {$y_rb_top - 0.2}] [expr {$x0 + 0.2}] -1.64
+
+    # bias switches and select inverter
+    set xs $x0
+    set devices [list \
+        mclmp sg13_lv_nmos 2.0 $clamp_width \
+        mpass sg13_lv_pmos 4.0 $pass_width \
+        mpi   sg13_lv_pmos 6.0 $invp_width \
+        mni   sg13_lv_nmos 8.0 $invn_width]
+    foreach {name generator dx width} $devices {
+        mos $generator $name$suffix [expr {$xs + $dx}] \
+            [expr {$y_gate - $width / 2.0 + 0.095}] $width
+    }
+    rect nwell [expr {$xs + 3.285}] -20.31 [expr {$xs + 6.715}] -15.19
+    rect nsd   [expr {$xs + 5.495}] -19.07 [expr {$xs + 5.995}] -18.57
+    rect nsc   [expr {$xs + 5.565}] -19.0  [expr {$xs + 5.925}] -18.64
+
+    # gate bars
+    rect metal1 [expr {$xs + 1.87}] [expr {$y_gate + 0.14}] [expr {$xs + 4.13}] [expr {$y_gate + 0.50}]
+    rect metal1 [expr {$xs + 5.87}] [expr {$y_gate + 0.14}] [expr {$xs + 9.7}] [expr {$y_gate + 0.30}]
+    rect metal1 [expr {$xs + 9.1}] [expr {$y_gate + 0.0}] [expr {$xs + 9.7}] [expr {$y_gate + 0.6}]
+
+    # selb from the inverter drains to the switch gates
+    rect metal1 [expr {$xs + 6.125}] [expr {$y_gate - 1.6}] [expr {$xs + 6.385}] [expr {$y_gate - 0.5}]
+    rect metal1 [expr {$xs + 7.615}] [expr {$y_gate - 1.6}] [expr {$xs + 7.875}] [expr {$y_gate - 0.2}]
+    rect metal1 [expr {$xs + 6.125}] [expr {$y_gate - 1.6}] [expr {$xs + 7.875}] [expr {$y_gate - 1.24}]
+    via 1 [expr {$xs + 7.0}] [expr {$y_gate - 1.42}]
+    rect metal2 [expr {$xs + 6.87}] [expr {$y_gate - 1.6}] [expr {$xs + 7.13}] [expr {$y_gate + 1.0}]
+    rect metal2 [expr {$xs + 2.87}] [expr {$y_gate + 0.74}] [expr {$xs + 7.13}] [expr {$y_gate + 1.0}]
+    rect metal2 [expr {$xs + 2.87}] [expr {$y_gate + 0.2}] [expr {$xs + 3.13}] [expr {$y_gate + 1.0}]
+    via 1 [expr {$xs + 3.0}] [expr {$y_gate + 0.32}]
+
+    # bias node: clamp and pass drains to the base resistor
+    via 1 [expr {$xs + 1.745}] $y_bias
+    via 1 [expr {$xs + 4.255}] $y_bias
+    rect metal2 [expr {$x0 - 0.2}] [expr {$y_bias - 0.2}] [expr {$xs + 4.455}] [expr {$y_bias + 0.2}]
+    rect metal2 [expr {$x0 - 0.2}] [expr {min($y_bias, $y_r2) - 0.2}] [expr {$x0 + 0.2}] [expr {max($y_bias, $y_r2) + 0.2}]
+
+    # supply and VB drops to the lanes
+    foreach {dx y_lane} [list 2.255 $y_vss_low 3.745 $y_vb 5.745 $y_vdd_low 8.255 $y_vss_low] {
+        set xl [expr {$xs + $dx}]
+        rect metal1 [expr {$xl - 0.13}] [expr {$y_lane}] [expr {$xl + 0.13}] [expr {$y_gate - 0.3}]
+        stack 1 3 $xl $y_lane
+    }
+
+    # coupling capacitor, bottom plate on the base
+    set side [lindex $cd_side $index]
+    set xd [expr {$xr + $x_cd}]
+    cmim cd$suffix $xd [expr {$y_cd_bot + $side / 2.0 + 0.6}] $side
+    stack 2 5 $xd -1.95
+    rect metal5 [expr {$xd - 1.0}] [expr {$y_cd_bot + $side + 0.6}] [expr {$xd + 1.0}] -1.75
+
+    # column straps
+    rect metal4 [expr {$xr + $x_vss_strap - 0.75}] -26.5 [expr {$xr + $x_vss_strap + 0.75}] 17.7
+    rect metal4 [expr {$xr + $x_vdd_strap - 0.6}] [expr {$y_vdd_low - 0.3}] \
+        [expr {$xr + $x_vdd_strap + 0.6}] [expr {$y_vdd_top + 0.3}]
+    foreach y [list 0 $y_vss_low] {
+        centered via3 [expr {$xr + $x_vss_strap}] $y 1.2 0.4
+    }
+    foreach y [list $y_vdd_low $y_vdd_top] {
+        centered via3 [expr {$xr + $x_vdd_strap}] $y 0.9 0.4
+    }
+    foreach y {-25.9 17.1} {
+        centered via4 [expr {$xr + $x_vss_strap}] $y 1.2 0.8
+    }
+
+    return [list [expr {$xs + 9.4}] [expr {$y_gate + 0.3}]]
+}
+
+# ---------------------------------------------------------------------------
+# Line shunts
+# ---------------------------------------------------------------------------
+
+proc shunt_in {name x side} {
+    global y_cpi_top
+    set yc [expr {$y_cpi_top - $side / 2.0 - 0.6}]
+    cmim $name $x $yc $side
+    rect metal5 [expr {$x - 0.5}] -26.5 [expr {$x + 0.5}] $yc
+    centered metal6 $x $yc 2.0 2.0
+    return $yc
+}
+
+proc shunt_out {name x side} {
+    global y_cpo_bot
+    set yc [expr {$y_cpo_bot + $side / 2.0 + 0.6}]
+    cmim $name $x $yc $side
+    rect metal5 [expr {$x - 0.5}] $yc [expr {$x + 0.5}] 17.7
+    centered metal6 $x $yc 2.0 2.0
+    return $yc
+}
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
+
+if {$top eq "ttd_tap4"} {
+
+    # one four-unit tap on its own
+    set sel [tap 0 0 ""]
+    rect metal6 [expr {$x_cd - 1.0}] -15.0 [expr {$x_cd + 1.0}] -8.0
+    rect metal6 [expr {$x_cascode - 1.0}] 5.8 [expr {$x_cascode + 1.0}] 9.0
+    set x_left -4.0
+    set x_right 39.0
+    rect metal3 $x_left -0.7 $x_right 0.7
+    rect metal3 $x_left [expr {$y_vdd_top - 0.3}] $x_right [expr {$y_vdd_top + 0.3}]
+    rect metal3 $x_left [expr {$y_sense - 0.35}] $x_right [expr {$y_sense + 0.35}]
+    foreach y [list $y_vss_low $y_vb $y_vdd_low] {
+        rect metal3 $x_left [expr {$y - 0.3}] $x_right [expr {$y + 0.3}]
+    }
+    rect metal5 [expr {$x_vss_strap - 1.0}] -26.5 [expr {$x_vss_strap + 1.0}] -25.3
+    rect metal5 [expr {$x_vss_strap - 1.0}] 16.5 [expr {$x_vss_strap + 1.0}] 17.7
+    pin IN    metal6 $x_cd -12.0
+    pin OUT   metal6 $x_cascode 8.0
+    pin SEL   metal1 {*}$sel
+    pin VB    metal3 [expr {$x_left + 0.5}] $y_vb
+    pin SENSE metal3 [expr {$x_left + 0.5}] $y_sense
+    pin VDD   metal3 [expr {$x_left + 0.5}] $y_vdd_top
+    pin VSS   metal3 [expr {$x_left + 0.5}] 0
+
+} else {
+
+    # eight taps at the line pitch
+    for {set i 0} {$i < 8} {incr i} {
+        set xr [expr {$i * $pitch}]
+        set sel [tap $i $xr $i]
+        pin SEL$i metal1 {*}$sel
+    }
+
+    # input line nodes, taps on nodes 1 to 8
+    for {set k 0} {$k <= 9} {incr k} {
+        set x [expr {($k - 1) * $pitch + $x_cd}]
+        set yc [shunt_in cpi$k $x [lindex $cpi_side $k]]
+        if {$k >= 1 && $k <= 8} {
+            rect metal6 [expr {$x - 1.0}] $yc [expr {$x + 1.0}] [expr {$y_cd_bot + 3.0}]
+        }
+        set y_in($k) $yc
+        pin IN$k metal6 $x $yc
+    }
+
+    # output line nodes, with four offset sections past the last tap
+    for {set k 0} {$k <= 13} {incr k} {
+        set x [expr {($k - 1) * $pitch + $x_cascode}]
+        set yc [shunt_out cpo$k $x [lindex $cpo_side $k]]
+        if {$k >= 1 && $k <= 8} {
+            rect metal6 [expr {$x - 1.0}] [expr {$y_cascode - 0.2}] [expr {$x + 1.0}] $yc
+        }
+        set y_out($k) $yc
+        pin OUT$k metal6 $x $yc
+    }
+
+    # lanes and rails along the row
+    set x_left  [expr {-$pitch + 4.0}]
+    set x_right [expr {7 * $pitch + 39.6}]
+    set x_end   [expr {8 * $pitch + 33.0 + $dec_count * ($dec_side + 2.2)}]
+    rect metal3 $x_left -0.7 $x_right 0.7
+    rect metal3 $x_left [expr {$y_vdd_top - 0.3}] $x_right [expr {$y_vdd_top + 0.3}]
+    rect metal3 $x_left [expr {$y_sense - 0.35}] $x_right [expr {$y_sense + 0.35}]
+    foreach y [list $y_vss_low $y_vb $y_vdd_low] {
+        rect metal3 $x_left [expr {$y - 0.3}] $x_right [expr {$y + 0.3}]
+    }
+    rect metal5 $x_left [lindex $y_rail_bot 0] $x_end [lindex $y_rail_bot 1]
+    rect metal5 $x_left [lindex $y_rail_top 0] [expr {12 * $pitch + $x_cascode + 3.0}] [lindex $y_rail_top 1]
+    pin VSS   metal3 [expr {$x_left + 0.5}] 0
+    pin VDD   metal3 [expr {$x_left + 0.5}] $y_vdd_top
+    pin SENSE metal3 [expr {$x_left + 0.5}] $y_sense
+    pin VB    metal3 [expr {$x_left + 0.5}] $y_vb
+
+    # terminations, each rising from its far-end node
+    set x_rd1 [expr {8 * $pitch + 30.0}]
+    set y_rd  [expr {$rd_length / 2.0 + 0.2}]
+    device rsil rd1 $x_rd1 [expr {$y_in(9) + $y_rd}] w $rd_width l $rd_length guard 0 bar 0 vias 0
+    set x_rd2 [expr {12 * $pitch + 20.0}]
+    device rsil rd2 $x_rd2 [expr {$y_out(13) + $y_rd}] w $rd_width l $rd_length guard 0 bar 0 vias 0
+    foreach {x y0} [list $x_rd1 $y_in(9) $x_rd2 $y_out(13)] {
+        foreach y [list $y0 [expr {$y0 + 2 * $y_rd}]] {
+            centered metal1 $x $y [expr {$rd_width + 0.2}] 0.4
+            stack 1 5 $x $y [expr {$rd_width - 0.6}] 0.26
+            via 5 $x $y
+        }
+    }
+    rect metal6 [expr {8 * $pitch + $x_cd}] [expr {$y_in(9) - 1.0}] [expr {$x_rd1 + 0.85}] [expr {$y_in(9) + 1.0}]
+    rect metal6 [expr {12 * $pitch + $x_cascode}] [expr {$y_out(13) - 1.0}] [expr {$x_rd2 + 0.85}] [expr {$y_out(13) + 1.0}]
+
+    # decaps, 6.3 pF each as five plates
+    set y_dec1 [expr {[lindex $y_rail_bot 1] + 0.5 + $dec_side / 2.0 + 0.6}]
+    set y_dec2 [expr {[lindex $y_rail_top 1] + 1.0 + $dec_side / 2.0 + 0.6}]
+    for {set j 0} {$j < $dec_count} {incr j} {
+        set x [expr {8 * $pitch + 33.0 + $dec_side / 2.0 + 0.6 + $j * ($dec_side + 2.2)}]
+        cmim dec1_$j $x $y_dec1 $dec_side
+        cmim dec2_$j $x $y_dec2 $dec_side
+    }
+    set x_dec0 [expr {8 * $pitch + 33.0}]
+    set x_dec9 [expr {$x_dec0 + $dec_count * ($dec_side + 2.2) - 2.2}]
+    rect metal5 $x_dec0 [lindex $y_rail_bot 0] $x_dec9 [expr {$y_dec1 - $dec_side / 2.0}]
+    rect metal5 $x_dec0 [lindex $y_rail_top 0] $x_dec9 [expr {$y_dec2 - $dec_side / 2.0}]
+
+    # termination straps
+    set y_top1 [expr {$y_in(9) + 2 * $y_rd}]
+    rect metal6 [expr {$x_rd1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_rd1 + 1.0}] $y_top1
+    rect metal6 [expr {$x_rd1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec9 - 1.0}] [expr {$y_dec1 + 1.0}]
+    set y_top2 [expr {$y_out(13) + 2 * $y_rd}]
+    rect metal6 [expr {$x_rd2 - 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_rd2 + 1.0}] $y_top2
+    rect metal6 [expr {$x_dec0 + 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_rd2 + 1.0}] [expr {$y_dec2 + 1.0}]
+    pin VDDT1 metal6 $x_rd1 [expr {$y_dec1 + 3.0}]
+    pin VDDT2 metal6 $x_rd2 [expr {$y_dec2 + 3.0}]
+
+    # one more strap pair at the port end
+    rect metal4 [expr {-$pitch + $x_vss_strap - 0.75}] -26.5 [expr {-$pitch + $x_vss_strap + 0.75}] 17.7
+    foreach y [list 0 $y_vss_low] {
+        centered via3 [expr {-$pitch + $x_vss_strap}] $y 1.2 0.4
+    }
+    foreach y {-25.9 17.1} {
+        centered via4 [expr {-$pitch + $x_vss_strap}] $y 1.2 0.8
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Write
+# ---------------------------------------------------------------------------
+
+select top cell
+puts "bounding box: [box values]"
+gds write $out_gds
+quit -noprompt
