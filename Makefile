@@ -12,7 +12,7 @@ MAGIC    ?= magic
 PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sparam test tcltest signoff layout plots clean
+.PHONY: all sparam test tcltest signoff layout layout-plot plots clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -29,6 +29,7 @@ $(BUILD)/ttd_ctrl.vvp: rtl/ttd_ctrl.sv
 # ---------------------------------------------------------------------------
 
 # Magic exits 0 even when it writes an empty GDS, so the result is checked.
+# extblock.py also fails on a GDS that holds no rppd cell.
 layout: $(BUILD)/layout/ttd_core.gds
 
 $(BUILD)/layout/ttd_core.gds: layout/ttd_core.tcl layout/extblock.py
@@ -38,6 +39,9 @@ $(BUILD)/layout/ttd_core.gds: layout/ttd_core.tcl layout/extblock.py
 		$(CURDIR)/layout/ttd_core.tcl > magic.log 2>&1
 	test -s $@ && ! grep -q "^Error" $(BUILD)/layout/magic.log
 	$(PYTHON) layout/extblock.py $@
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py $(BUILD)/layout/ttd_core.gds doc/plots/ttd_core_layout.png
 
 # ---------------------------------------------------------------------------
 # Whole-macro S-parameters at typical, schematic
@@ -58,7 +62,7 @@ test: tcltest signoff
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: all
+signoff: all layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

@@ -134,3 +134,17 @@ where the burst finder's 5% threshold did, which cut the leading tail of
 the source envelope. The source window now reaches half a burst beyond
 each end. On an uneven time grid a DC level leaked into the 22 GHz bin of
 the fundamental, so the window mean is removed first.
+
+14. Wiring on the output line nodes
+===================================
+
+The first drawing of the core put 7.8 fF of wiring on each output line
+node that carries a tap, against about 4 fF in the line budget. Of that,
+5.2 fF coupled the node to the tap's collector node through the cascode's
+interdigitated contact stripes, which ran the full 2 um of every finger,
+and through the drain and source straps that crossed the opposite
+stripes. The contacts now cover 30% of each finger and the straps stop
+short of the opposite stripes, which brings each such node to 4.3 fF, of
+which 2.0 fF goes to the collector node. These figures come from the
+extracted layout (``signoff extract signoff/ttd_core.toml ttd_core``,
+2026-12-20).
