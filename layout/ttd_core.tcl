@@ -29,26 +29,35 @@ set dec_count   5
 # Floor plan (um)
 # ---------------------------------------------------------------------------
 
+proc max_of {values} { tcl::mathfunc::max {*}$values }
+
 set pitch       46.0
 set unit_pitch  6.7
 set x_cascode   10.05
 set x_cd        20.1
-set y_cascode   6.0
-set y_cpo_bot   8.5
-set y_cd_bot    -18.0
-set y_cpi_top   -19.0
+set x_vss_strap 35.5
+set x_vdd_strap 38.0
+
+# npn13G2 row on y = 0, everything else stacked from its cell edges
+set y_npn_top   3.78
+set y_npn_bot   -3.33
+set y_sense     2.85
 set y_rb_top    -4.67
 set y_gate      -16.0
 set y_bias      -16.5
-set y_vdd_top   4.875
-set y_sense     2.85
 set y_vss_low   -21.0
 set y_vb        -22.0
 set y_vdd_low   -23.0
-set y_rail_top  {16.5 17.7}
-set y_rail_bot  {-26.5 -25.3}
-set x_vss_strap 35.5
-set x_vdd_strap 38.0
+
+set y_cascode   [expr {$y_npn_top + 1.22 + $cas_finger / 2.0}]
+set y_vdd_top   [expr {$y_cascode - $cas_finger / 2.0 - 0.125}]
+set y_drain     [expr {$y_cascode + $cas_finger / 2.0 - 0.17}]
+set y_cpo_bot   [expr {$y_cascode + $cas_finger / 2.0 + 1.5}]
+set y_cd_bot    [expr {$y_npn_bot - 2.34 - [max_of $cd_side]}]
+set y_cpi_top   [expr {$y_cd_bot - 1.0}]
+set y_rail_top  [expr {$y_cpo_bot + [max_of $cpo_side] + 2.2}]
+set y_rail_bot  [expr {min($y_cpi_top - [max_of $cpi_side] - 3.2, $y_vdd_low - 3.5)}]
+set rail_width  1.2
 
 set pr_gds      $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set top         [expr {[info exists ::env(TTD_CELL)] ? $::env(TTD_CELL) : "ttd_core"}]
@@ -151,10 +160,10 @@ load $top
 
 proc tap {index xr suffix} {
     global tap_units cd_side rb_length rb_width unit_pitch x_cascode x_cd
-    global y_cascode y_cd_bot y_rb_top y_gate y_bias y_vdd_top y_sense
+    global y_cascode y_drain y_cd_bot y_rb_top y_gate y_bias y_vdd_top y_sense
     global y_vss_low y_vb y_vdd_low cas_finger cas_fingers cas_contact
     global pass_width clamp_width invp_width invn_width gate_length
-    global x_vss_strap x_vdd_strap
+    global x_vss_strap x_vdd_strap y_rail_top y_rail_bot rail_width
 
     set units [lindex $tap_units $index]
     set shift [expr {-($units - 4) * $unit_pitch / 2.0}]
@@ -191,29 +200,32 @@ proc tap {index xr suffix} {
     set yc $y_cascode
     device sg13_lv_nmos mcas$suffix $xc $yc w $cas_finger l $gate_length \
         nf $cas_fingers topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 diffcov $cas_contact
-    set half [expr {($cas_fingers) * 0.255}]
+    set half [expr {$cas_fingers * 0.255}]
+    set w2   [expr {$cas_finger / 2.0}]
+    set y_source [expr {$yc - $w2 + 0.47}]
     for {set k 0} {$k <= $cas_fingers} {incr k} {
         set xs [expr {$xc - $half + 0.51 * $k}]
         if {$k % 2 == 0 && $k < $cas_fingers} {
-            rect metal1 [expr {$xs - 0.13}] [expr {$yc + 0.3}] [expr {$xs + 0.13}] [expr {$yc + 1.01}]
-            rect via1   [expr {$xs - 0.13}] [expr {$yc + 0.70}] [expr {$xs + 0.13}] [expr {$yc + 0.96}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$yc + 0.095}] [expr {$xs + 0.13}] [expr {$y_drain + 0.18}]
+            rect via1   [expr {$xs - 0.13}] [expr {$y_drain - 0.13}] [expr {$xs + 0.13}] [expr {$y_drain + 0.13}]
         } else {
-            rect metal1 [expr {$xs - 0.13}] [expr {$yc - 0.71}] [expr {$xs + 0.13}] [expr {$yc + 0.2}]
-            rect via1   [expr {$xs - 0.13}] [expr {$yc - 0.66}] [expr {$xs + 0.13}] [expr {$yc - 0.40}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y_source - 0.18}] [expr {$xs + 0.13}] [expr {$yc + 0.095}]
+            rect via1   [expr {$xs - 0.13}] [expr {$y_source - 0.13}] [expr {$xs + 0.13}] [expr {$y_source + 0.13}]
         }
     }
 
     # drain and source straps, clear of the other stripes
     set xa [expr {$xc - $half - 0.13}]
     set xb [expr {$xc + $half + 0.13}]
-    rect metal2 $xa [expr {$yc + 0.65}] $xb [expr {$yc + 1.01}]
-    rect metal2 [expr {$xa - 0.05}] 1.64 [expr {$xb + 0.05}] [expr {$yc - 0.40}]
-    rect metal1 [expr {$xc - 5.3}] [expr {$yc - 1.205}] [expr {$xc + $half - 0.125}] [expr {$yc - 1.045}]
-    rect metal1 [expr {$xc - 5.3}] [expr {$yc - 1.4}] [expr {$xc - 4.7}] [expr {$yc - 0.85}]
-    stack 1 3 [expr {$xc - 5.0}] $y_vdd_top
+    rect metal2 $xa [expr {$y_drain - 0.18}] $xb [expr {$y_drain + 0.18}]
+    rect metal2 [expr {$xa - 0.05}] 1.64 [expr {$xb + 0.05}] [expr {$y_source + 0.13}]
+    set xg [expr {$xc - $half - 1.175}]
+    rect metal1 $xg [expr {$yc - $w2 - 0.205}] [expr {$xc + $half - 0.125}] [expr {$yc - $w2 - 0.045}]
+    rect metal1 [expr {$xg - 0.3}] [expr {$y_vdd_top - 0.275}] [expr {$xg + 0.3}] [expr {$y_vdd_top + 0.275}]
+    stack 1 3 $xg $y_vdd_top
 
     # drain to the output line node
-    stack 2 6 $xc [expr {$yc + 0.83}]
+    stack 2 6 $xc $y_drain
 
     # base resistor, top end on the base strap
     set lb  [lindex $rb_length $index]
@@ -277,7 +289,8 @@ proc tap {index xr suffix} {
     rect metal5 [expr {$xd - 1.0}] [expr {$y_cd_bot + $side + 0.6}] [expr {$xd + 1.0}] -1.75
 
     # column straps
-    rect metal4 [expr {$xr + $x_vss_strap - 0.75}] -26.5 [expr {$xr + $x_vss_strap + 0.75}] 17.7
+    rect metal4 [expr {$xr + $x_vss_strap - 0.75}] $y_rail_bot \
+        [expr {$xr + $x_vss_strap + 0.75}] [expr {$y_rail_top + $rail_width}]
     rect metal4 [expr {$xr + $x_vdd_strap - 0.6}] [expr {$y_vdd_low - 0.3}] \
         [expr {$xr + $x_vdd_strap + 0.6}] [expr {$y_vdd_top + 0.3}]
     foreach y [list 0 $y_vss_low] {
@@ -286,8 +299,8 @@ proc tap {index xr suffix} {
     foreach y [list $y_vdd_low $y_vdd_top] {
         centered via3 [expr {$xr + $x_vdd_strap}] $y 0.9 0.4
     }
-    foreach y {-25.9 17.1} {
-        centered via4 [expr {$xr + $x_vss_strap}] $y 1.2 0.8
+    foreach y [list $y_rail_bot $y_rail_top] {
+        centered via4 [expr {$xr + $x_vss_strap}] [expr {$y + $rail_width / 2.0}] 1.2 0.8
     }
 
     return [list [expr {$xs + 9.4}] [expr {$y_gate + 0.3}]]
@@ -298,21 +311,39 @@ proc tap {index xr suffix} {
 # ---------------------------------------------------------------------------
 
 proc shunt_in {name x side} {
-    global y_cpi_top
+    global y_cpi_top y_rail_bot
     set yc [expr {$y_cpi_top - $side / 2.0 - 0.6}]
     cmim $name $x $yc $side
-    rect metal5 [expr {$x - 0.5}] -26.5 [expr {$x + 0.5}] $yc
+    rect metal5 [expr {$x - 0.5}] $y_rail_bot [expr {$x + 0.5}] $yc
     centered metal6 $x $yc 2.0 2.0
     return $yc
 }
 
 proc shunt_out {name x side} {
-    global y_cpo_bot
+    global y_cpo_bot y_rail_top rail_width
     set yc [expr {$y_cpo_bot + $side / 2.0 + 0.6}]
     cmim $name $x $yc $side
-    rect metal5 [expr {$x - 0.5}] $yc [expr {$x + 0.5}] 17.7
+    rect metal5 [expr {$x - 0.5}] $yc [expr {$x + 0.5}] [expr {$y_rail_top + $rail_width}]
     centered metal6 $x $yc 2.0 2.0
     return $yc
+}
+
+# ---------------------------------------------------------------------------
+# Supply, bias and sense lanes
+# ---------------------------------------------------------------------------
+
+proc lanes {x_left x_right} {
+    global y_vdd_top y_sense y_vss_low y_vb y_vdd_low
+    rect metal3 $x_left -0.7 $x_right 0.7
+    rect metal3 $x_left [expr {$y_sense - 0.35}] $x_right [expr {$y_sense + 0.35}]
+    foreach y [list $y_vdd_top $y_vss_low $y_vb $y_vdd_low] {
+        rect metal3 $x_left [expr {$y - 0.3}] $x_right [expr {$y + 0.3}]
+    }
+    set x [expr {$x_left + 0.5}]
+    pin VSS   metal3 $x 0
+    pin VDD   metal3 $x $y_vdd_top
+    pin SENSE metal3 $x $y_sense
+    pin VB    metal3 $x $y_vb
 }
 
 # ---------------------------------------------------------------------------
@@ -323,25 +354,16 @@ if {$top eq "ttd_tap4"} {
 
     # one four-unit tap on its own
     set sel [tap 0 0 ""]
-    rect metal6 [expr {$x_cd - 1.0}] -15.0 [expr {$x_cd + 1.0}] -8.0
-    rect metal6 [expr {$x_cascode - 1.0}] 5.8 [expr {$x_cascode + 1.0}] 9.0
-    set x_left -4.0
-    set x_right 39.0
-    rect metal3 $x_left -0.7 $x_right 0.7
-    rect metal3 $x_left [expr {$y_vdd_top - 0.3}] $x_right [expr {$y_vdd_top + 0.3}]
-    rect metal3 $x_left [expr {$y_sense - 0.35}] $x_right [expr {$y_sense + 0.35}]
-    foreach y [list $y_vss_low $y_vb $y_vdd_low] {
-        rect metal3 $x_left [expr {$y - 0.3}] $x_right [expr {$y + 0.3}]
+    set y_cd [expr {$y_cd_bot + [lindex $cd_side 0] / 2.0 + 0.6}]
+    rect metal6 [expr {$x_cd - 1.0}] [expr {$y_cd - 3.0}] [expr {$x_cd + 1.0}] [expr {$y_cd + 3.0}]
+    rect metal6 [expr {$x_cascode - 1.0}] [expr {$y_drain - 0.86}] [expr {$x_cascode + 1.0}] [expr {$y_drain + 2.2}]
+    lanes -4.0 39.0
+    foreach y [list $y_rail_bot $y_rail_top] {
+        rect metal5 [expr {$x_vss_strap - 1.0}] $y [expr {$x_vss_strap + 1.0}] [expr {$y + $rail_width}]
     }
-    rect metal5 [expr {$x_vss_strap - 1.0}] -26.5 [expr {$x_vss_strap + 1.0}] -25.3
-    rect metal5 [expr {$x_vss_strap - 1.0}] 16.5 [expr {$x_vss_strap + 1.0}] 17.7
-    pin IN    metal6 $x_cd -12.0
-    pin OUT   metal6 $x_cascode 8.0
+    pin IN    metal6 $x_cd $y_cd
+    pin OUT   metal6 $x_cascode [expr {$y_drain + 1.5}]
     pin SEL   metal1 {*}$sel
-    pin VB    metal3 [expr {$x_left + 0.5}] $y_vb
-    pin SENSE metal3 [expr {$x_left + 0.5}] $y_sense
-    pin VDD   metal3 [expr {$x_left + 0.5}] $y_vdd_top
-    pin VSS   metal3 [expr {$x_left + 0.5}] 0
 
 } else {
 
@@ -368,7 +390,7 @@ if {$top eq "ttd_tap4"} {
         set x [expr {($k - 1) * $pitch + $x_cascode}]
         set yc [shunt_out cpo$k $x [lindex $cpo_side $k]]
         if {$k >= 1 && $k <= 8} {
-            rect metal6 [expr {$x - 1.0}] [expr {$y_cascode - 0.2}] [expr {$x + 1.0}] $yc
+            rect metal6 [expr {$x - 1.0}] [expr {$y_drain - 0.86}] [expr {$x + 1.0}] $yc
         }
         set y_out($k) $yc
         pin OUT$k metal6 $x $yc
@@ -378,18 +400,9 @@ if {$top eq "ttd_tap4"} {
     set x_left  [expr {-$pitch + 4.0}]
     set x_right [expr {7 * $pitch + 39.6}]
     set x_end   [expr {8 * $pitch + 33.0 + $dec_count * ($dec_side + 2.2)}]
-    rect metal3 $x_left -0.7 $x_right 0.7
-    rect metal3 $x_left [expr {$y_vdd_top - 0.3}] $x_right [expr {$y_vdd_top + 0.3}]
-    rect metal3 $x_left [expr {$y_sense - 0.35}] $x_right [expr {$y_sense + 0.35}]
-    foreach y [list $y_vss_low $y_vb $y_vdd_low] {
-        rect metal3 $x_left [expr {$y - 0.3}] $x_right [expr {$y + 0.3}]
-    }
-    rect metal5 $x_left [lindex $y_rail_bot 0] $x_end [lindex $y_rail_bot 1]
-    rect metal5 $x_left [lindex $y_rail_top 0] [expr {12 * $pitch + $x_cascode + 3.0}] [lindex $y_rail_top 1]
-    pin VSS   metal3 [expr {$x_left + 0.5}] 0
-    pin VDD   metal3 [expr {$x_left + 0.5}] $y_vdd_top
-    pin SENSE metal3 [expr {$x_left + 0.5}] $y_sense
-    pin VB    metal3 [expr {$x_left + 0.5}] $y_vb
+    lanes $x_left $x_right
+    rect metal5 $x_left $y_rail_bot $x_end [expr {$y_rail_bot + $rail_width}]
+    rect metal5 $x_left $y_rail_top [expr {12 * $pitch + $x_cascode + 3.0}] [expr {$y_rail_top + $rail_width}]
 
     # terminations, each rising from its far-end node
     set x_rd1 [expr {8 * $pitch + 30.0}]
@@ -408,8 +421,8 @@ if {$top eq "ttd_tap4"} {
     rect metal6 [expr {12 * $pitch + $x_cascode}] [expr {$y_out(13) - 1.0}] [expr {$x_rd2 + 0.85}] [expr {$y_out(13) + 1.0}]
 
     # decaps, 6.3 pF each as five plates
-    set y_dec1 [expr {[lindex $y_rail_bot 1] + 0.5 + $dec_side / 2.0 + 0.6}]
-    set y_dec2 [expr {[lindex $y_rail_top 1] + 1.0 + $dec_side / 2.0 + 0.6}]
+    set y_dec1 [expr {$y_rail_bot + $rail_width + 0.5 + $dec_side / 2.0 + 0.6}]
+    set y_dec2 [expr {$y_rail_top + $rail_width + 1.0 + $dec_side / 2.0 + 0.6}]
     for {set j 0} {$j < $dec_count} {incr j} {
         set x [expr {8 * $pitch + 33.0 + $dec_side / 2.0 + 0.6 + $j * ($dec_side + 2.2)}]
         cmim dec1_$j $x $y_dec1 $dec_side
@@ -417,8 +430,8 @@ if {$top eq "ttd_tap4"} {
     }
     set x_dec0 [expr {8 * $pitch + 33.0}]
     set x_dec9 [expr {$x_dec0 + $dec_count * ($dec_side + 2.2) - 2.2}]
-    rect metal5 $x_dec0 [lindex $y_rail_bot 0] $x_dec9 [expr {$y_dec1 - $dec_side / 2.0}]
-    rect metal5 $x_dec0 [lindex $y_rail_top 0] $x_dec9 [expr {$y_dec2 - $dec_side / 2.0}]
+    rect metal5 $x_dec0 $y_rail_bot $x_dec9 [expr {$y_dec1 - $dec_side / 2.0}]
+    rect metal5 $x_dec0 $y_rail_top $x_dec9 [expr {$y_dec2 - $dec_side / 2.0}]
 
     # termination straps
     set y_top1 [expr {$y_in(9) + 2 * $y_rd}]
@@ -431,12 +444,13 @@ if {$top eq "ttd_tap4"} {
     pin VDDT2 metal6 $x_rd2 [expr {$y_dec2 + 3.0}]
 
     # one more strap pair at the port end
-    rect metal4 [expr {-$pitch + $x_vss_strap - 0.75}] -26.5 [expr {-$pitch + $x_vss_strap + 0.75}] 17.7
+    rect metal4 [expr {-$pitch + $x_vss_strap - 0.75}] $y_rail_bot \
+        [expr {-$pitch + $x_vss_strap + 0.75}] [expr {$y_rail_top + $rail_width}]
     foreach y [list 0 $y_vss_low] {
         centered via3 [expr {-$pitch + $x_vss_strap}] $y 1.2 0.4
     }
-    foreach y {-25.9 17.1} {
-        centered via4 [expr {-$pitch + $x_vss_strap}] $y 1.2 0.8
+    foreach y [list $y_rail_bot $y_rail_top] {
+        centered via4 [expr {-$pitch + $x_vss_strap}] [expr {$y + $rail_width / 2.0}] 1.2 0.8
     }
 }
 
