@@ -60,6 +60,7 @@ set y_rail_bot  [expr {min($y_cpi_top - [max_of $cpi_side] - 3.2, $y_vdd_low - 3
 set rail_width  1.2
 
 set pr_gds      $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+# TTD_CELL=ttd_tap4 draws one four-unit tap alone, for its own DRC and LVS.
 set top         [expr {[info exists ::env(TTD_CELL)] ? $::env(TTD_CELL) : "ttd_core"}]
 set out_gds     [expr {[info exists ::env(TTD_GDS)] ? $::env(TTD_GDS) : "ttd_core.gds"}]
 
@@ -398,7 +399,7 @@ if {$top eq "ttd_tap4"} {
 
     # lanes and rails along the row
     set x_left  [expr {-$pitch + 4.0}]
-    set x_right [expr {7 * $pitch + 39.6}]
+    set x_right [expr {7 * $pitch + $x_vdd_strap + 1.6}]
     set x_end   [expr {8 * $pitch + 33.0 + $dec_count * ($dec_side + 2.2)}]
     lanes $x_left $x_right
     rect metal5 $x_left $y_rail_bot $x_end [expr {$y_rail_bot + $rail_width}]
@@ -420,7 +421,7 @@ if {$top eq "ttd_tap4"} {
     rect metal6 [expr {8 * $pitch + $x_cd}] [expr {$y_in(9) - 1.0}] [expr {$x_rd1 + 0.85}] [expr {$y_in(9) + 1.0}]
     rect metal6 [expr {12 * $pitch + $x_cascode}] [expr {$y_out(13) - 1.0}] [expr {$x_rd2 + 0.85}] [expr {$y_out(13) + 1.0}]
 
-    # decaps, 6.3 pF each as five plates
+    # decaps, each split into plates the generator can draw
     set y_dec1 [expr {$y_rail_bot + $rail_width + 0.5 + $dec_side / 2.0 + 0.6}]
     set y_dec2 [expr {$y_rail_top + $rail_width + 1.0 + $dec_side / 2.0 + 0.6}]
     for {set j 0} {$j < $dec_count} {incr j} {
@@ -428,22 +429,22 @@ if {$top eq "ttd_tap4"} {
         cmim dec1_$j $x $y_dec1 $dec_side
         cmim dec2_$j $x $y_dec2 $dec_side
     }
-    set x_dec0 [expr {8 * $pitch + 33.0}]
-    set x_dec9 [expr {$x_dec0 + $dec_count * ($dec_side + 2.2) - 2.2}]
-    rect metal5 $x_dec0 $y_rail_bot $x_dec9 [expr {$y_dec1 - $dec_side / 2.0}]
-    rect metal5 $x_dec0 $y_rail_top $x_dec9 [expr {$y_dec2 - $dec_side / 2.0}]
+    set x_dec_start [expr {8 * $pitch + 33.0}]
+    set x_dec_end [expr {$x_dec_start + $dec_count * ($dec_side + 2.2) - 2.2}]
+    rect metal5 $x_dec_start $y_rail_bot $x_dec_end [expr {$y_dec1 - $dec_side / 2.0}]
+    rect metal5 $x_dec_start $y_rail_top $x_dec_end [expr {$y_dec2 - $dec_side / 2.0}]
 
     # termination straps
     set y_top1 [expr {$y_in(9) + 2 * $y_rd}]
     rect metal6 [expr {$x_rd1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_rd1 + 1.0}] $y_top1
-    rect metal6 [expr {$x_rd1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec9 - 1.0}] [expr {$y_dec1 + 1.0}]
+    rect metal6 [expr {$x_rd1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec_end - 1.0}] [expr {$y_dec1 + 1.0}]
     set y_top2 [expr {$y_out(13) + 2 * $y_rd}]
     rect metal6 [expr {$x_rd2 - 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_rd2 + 1.0}] $y_top2
-    rect metal6 [expr {$x_dec0 + 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_rd2 + 1.0}] [expr {$y_dec2 + 1.0}]
+    rect metal6 [expr {$x_dec_start + 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_rd2 + 1.0}] [expr {$y_dec2 + 1.0}]
     pin VDDT1 metal6 $x_rd1 [expr {$y_dec1 + 3.0}]
     pin VDDT2 metal6 $x_rd2 [expr {$y_dec2 + 3.0}]
 
-    # one more strap pair at the port end
+    # VSS strap at the port end
     rect metal4 [expr {-$pitch + $x_vss_strap - 0.75}] $y_rail_bot \
         [expr {-$pitch + $x_vss_strap + 0.75}] [expr {$y_rail_top + $rail_width}]
     foreach y [list 0 $y_vss_low] {
