@@ -144,8 +144,8 @@ node that carries a tap, against about 4 fF in the line budget. Of that,
 interdigitated contact stripes, which ran the full 2 um of every finger,
 and through the drain and source straps that crossed the opposite
 stripes. The contacts now cover 30% of each finger and the straps stop
-short of the opposite stripes, which brings each such node to 4.25 fF,
-still 0.25 fF over the budget, of which 2.0 fF goes to the collector node.
+short of the opposite stripes. Each such node now carries 4.25 fF, 2.0 fF
+of it to the collector node, which is still 0.25 fF over the budget.
 Fewer contacts would cut more but add source resistance that the
 capacitance-only extraction does not show. These figures come from the
 extracted layout (``signoff extract signoff/ttd_core.toml ttd_core``,
