@@ -65,8 +65,9 @@ run that covers it in this project. Runs named "CI" are part of
      - Both terminations return through VDD, so 1 nH of supply inductance
        couples the lines.
      - serious
-     - A 4.3 pF cmim decap on each termination's own strap. Every bench
-       feeds VDD through 1 nH and 0.1 ohm.
+     - A 6.3 pF cmim decap on each termination's own strap, drawn as five
+       plates of 29 um a side. Every bench feeds VDD through 1 nH and
+       0.1 ohm.
      - sparam, tran, power, p1db and tap benches; rows isolation,
        delay_flatness, s11 (CI)
    * - R7
