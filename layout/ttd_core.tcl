@@ -10,11 +10,12 @@ set tap_units   {4 4 4 4 5 5 5 5}
 set cd_side     {9.95 10.43 11.35 12.33 10.27 10.75 11.49 12.06}
 set rb_length   {11.27 11.27 11.27 11.27 9.35 9.35 9.35 9.35}
 set rb_width    0.5
-set cpi_side    {4.03 4.31 4.29 4.27 4.25 4.08 4.07 4.04 4.02 3.69}
-set cpo_side    {4.03 4.27 4.27 4.27 4.27 4.27 4.27 4.27 4.27 5.48 5.48 5.48 5.48 3.69}
+set cpi_side    {3.96 3.94 3.89 3.82 3.75 3.62 3.58 3.50 3.44 3.73}
+set cpo_side    {3.96 4.08 4.08 4.08 4.08 4.08 4.08 4.08 4.08 5.65 5.65 5.65 5.65 3.74}
 set cas_finger  2.0
 set cas_fingers 15
-set cas_contact 30          ;# percent of each finger under contacts
+set cas_contact 0.5         ;# length of each contact stripe, two cuts
+set cas_pitch   0.6         ;# gate pitch, room for a contact tab beside each gate end
 set pass_width  4.0
 set clamp_width 1.0
 set invp_width  1.0
@@ -49,10 +50,11 @@ set y_vss_low   -21.0
 set y_vb        -22.0
 set y_vdd_low   -23.0
 
-set y_cascode   [expr {$y_npn_top + 1.22 + $cas_finger / 2.0}]
-set y_vdd_top   [expr {$y_cascode - $cas_finger / 2.0 - 0.125}]
-set y_drain     [expr {$y_cascode + $cas_finger / 2.0 - 0.17}]
-set y_cpo_bot   [expr {$y_cascode + $cas_finger / 2.0 + 1.5}]
+set cas_tab     [expr {$cas_contact + 0.14}]
+set y_cascode   [expr {$y_npn_top + 1.22 + $cas_tab + $cas_finger / 2.0}]
+set y_vdd_top   [expr {$y_cascode - $cas_finger / 2.0 - $cas_tab - 0.22}]
+set y_drain     [expr {$y_cascode + $cas_finger / 2.0 + $cas_tab + 0.1}]
+set y_cpo_bot   [expr {$y_drain + 1.1}]
 set y_cd_bot    [expr {$y_npn_bot - 2.34 - [max_of $cd_side]}]
 set y_cpi_top   [expr {$y_cd_bot - 1.0}]
 set y_rail_top  [expr {$y_cpo_bot + [max_of $cpo_side] + 2.2}]
@@ -162,7 +164,7 @@ load $top
 proc tap {index xr suffix} {
     global tap_units cd_side rb_length rb_width unit_pitch x_cascode x_cd
     global y_cascode y_drain y_cd_bot y_rb_top y_gate y_bias y_vdd_top y_sense
-    global y_vss_low y_vb y_vdd_low cas_finger cas_fingers cas_contact
+    global y_vss_low y_vb y_vdd_low cas_finger cas_fingers cas_contact cas_pitch cas_tab
     global pass_width clamp_width invp_width invn_width gate_length
     global x_vss_strap x_vdd_strap y_rail_top y_rail_bot rail_width
 
@@ -194,39 +196,59 @@ proc tap {index xr suffix} {
     rect metal1 [expr {$x0 - 2.6}] -3.11 [expr {$xr + $x_vss_strap + 0.4}] -2.65
     stack 1 4 [expr {$xr + $x_vss_strap}] -2.88
 
-    # Cascode, gate at VDD. Its contacts cover only part of each finger,
-    # because full-length stripes coupled 5 fF from the output node to the
-    # collector node.
-    set xc [expr {$xr + $x_cascode}]
-    set yc $y_cascode
-    device sg13_lv_nmos mcas$suffix $xc $yc w $cas_finger l $gate_length \
-        nf $cas_fingers topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 diffcov $cas_contact
-    set half [expr {$cas_fingers * 0.255}]
-    set w2   [expr {$cas_finger / 2.0}]
-    set y_source [expr {$yc - $w2 + 0.47}]
+    # Cascode, gate at VDD, drawn here rather than by the generator. Every
+    # contact sits in a diffusion tab beyond the channel, the drain ones above
+    # and the source ones below, so no contact metal runs beside the other
+    # terminal's diffusion. Contacts inside the fingers coupled 2 fF from the
+    # output node to the collector node, which floats in an off tap.
+    set xc    [expr {$xr + $x_cascode}]
+    set half  [expr {$cas_fingers * $cas_pitch / 2.0}]
+    set y_bot [expr {$y_cascode - $cas_finger / 2.0}]
+    set y_top [expr {$y_cascode + $cas_finger / 2.0}]
+    set y_pad [expr {$y_bot - $cas_tab - 0.22}]
+    rect ndiff [expr {$xc - $half - 0.15}] $y_bot [expr {$xc + $half + 0.15}] $y_top
+
+    # gate fingers, contacted below the source tabs
+    for {set k 0} {$k < $cas_fingers} {incr k} {
+        set xp [expr {$xc - $half + $cas_pitch * ($k + 0.5)}]
+        rect nmos [expr {$xp - 0.065}] $y_bot [expr {$xp + 0.065}] $y_top
+        rect poly [expr {$xp - 0.065}] $y_top [expr {$xp + 0.065}] [expr {$y_top + 0.18}]
+        rect poly [expr {$xp - 0.065}] [expr {$y_pad + 0.15}] [expr {$xp + 0.065}] $y_bot
+        centered poly     $xp $y_pad 0.3 0.3
+        centered polycont $xp $y_pad 0.16 0.16
+        centered metal1   $xp $y_pad 0.26 0.16
+    }
+
+    # contact tabs, drain up to the drain strap, source down on Metal2
+    set y_plate  [expr {$y_pad - 0.08}]
+    set y_source [expr {$y_bot - 0.07 - $cas_contact / 2.0}]
     for {set k 0} {$k <= $cas_fingers} {incr k} {
-        set xs [expr {$xc - $half + 0.51 * $k}]
+        set xs [expr {$xc - $half + $cas_pitch * $k}]
         if {$k % 2 == 0 && $k < $cas_fingers} {
-            rect metal1 [expr {$xs - 0.13}] [expr {$yc + 0.095}] [expr {$xs + 0.13}] [expr {$y_drain + 0.18}]
-            rect via1   [expr {$xs - 0.13}] [expr {$y_drain - 0.13}] [expr {$xs + 0.13}] [expr {$y_drain + 0.13}]
+            rect ndiff  [expr {$xs - 0.15}] $y_top [expr {$xs + 0.15}] [expr {$y_top + $cas_tab}]
+            rect ndiffc [expr {$xs - 0.08}] [expr {$y_top + 0.07}] [expr {$xs + 0.08}] [expr {$y_top + 0.07 + $cas_contact}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y_top + 0.07}] [expr {$xs + 0.13}] $y_drain
         } else {
-            rect metal1 [expr {$xs - 0.13}] [expr {$y_source - 0.18}] [expr {$xs + 0.13}] [expr {$yc + 0.095}]
+            rect ndiff  [expr {$xs - 0.15}] [expr {$y_bot - $cas_tab}] [expr {$xs + 0.15}] $y_bot
+            rect ndiffc [expr {$xs - 0.08}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.08}] [expr {$y_bot - 0.07}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.13}] [expr {$y_bot - 0.07}]
             rect via1   [expr {$xs - 0.13}] [expr {$y_source - 0.13}] [expr {$xs + 0.13}] [expr {$y_source + 0.13}]
+            rect metal2 [expr {$xs - 0.13}] $y_plate [expr {$xs + 0.13}] [expr {$y_source + 0.15}]
         }
     }
 
-    # drain and source straps, clear of the other stripes
+    # drain strap above the tabs, source plate down to the collector strap
     set xa [expr {$xc - $half - 0.13}]
     set xb [expr {$xc + $half + 0.13}]
-    rect metal2 $xa [expr {$y_drain - 0.18}] $xb [expr {$y_drain + 0.18}]
-    rect metal2 [expr {$xa - 0.05}] 1.64 [expr {$xb + 0.05}] [expr {$y_source + 0.13}]
+    rect metal1 $xa [expr {$y_drain - 0.2}] [expr {$xb - $cas_pitch}] [expr {$y_drain + 0.2}]
+    rect metal2 [expr {$xa - 0.05}] 1.64 [expr {$xb + 0.05}] $y_plate
     set xg [expr {$xc - $half - 1.175}]
-    rect metal1 $xg [expr {$yc - $w2 - 0.205}] [expr {$xc + $half - 0.125}] [expr {$yc - $w2 - 0.045}]
+    rect metal1 $xg [expr {$y_pad - 0.08}] [expr {$xc + $half - $cas_pitch / 2.0 + 0.13}] [expr {$y_pad + 0.08}]
     rect metal1 [expr {$xg - 0.3}] [expr {$y_vdd_top - 0.275}] [expr {$xg + 0.3}] [expr {$y_vdd_top + 0.275}]
     stack 1 3 $xg $y_vdd_top
 
     # drain to the output line node
-    stack 2 6 $xc $y_drain
+    stack 1 6 $xc $y_drain
 
     # base resistor, top end on the base strap
     set lb  [lindex $rb_length $index]

@@ -3,8 +3,8 @@
 * ============================================================================
 
 * Every line node holds 50 fF in all: C_P plus the off-state load of its tap
-* (C_D in series with the off base) plus 4 fF of estimated wiring, which the
-* top adds. The port nodes and the far-end nodes hold half of that, so the
+* (C_D in series with the off base) plus the extracted wiring of the drawn
+* core. The port nodes and the far-end nodes hold half of that, so the
 * ladder is matched at its mid-shunt image impedance. The output line runs
 * four sections past the last tap, a quarter period at 22 GHz, so that the
 * two far-end echoes arrive in antiphase.
@@ -30,35 +30,40 @@ xtap7 IN8 OUT8 VB SEL7 SENSE VDD VSS ttd_tap5 cd_side=12.06u  ; C_D 220 fF
 * Input line shunts
 * ----------------------------------------------------------------------------
 
-xcpi0 IN0 VSS cap_cmim w=4.03u l=4.03u    ; 25 fF, half section at the port
-xcpi1 IN1 VSS cap_cmim w=4.31u l=4.31u    ; 28.5 fF, tap 0 off load 17.5 fF
-xcpi2 IN2 VSS cap_cmim w=4.29u l=4.29u    ; 28.3 fF
-xcpi3 IN3 VSS cap_cmim w=4.27u l=4.27u    ; 28.0 fF
-xcpi4 IN4 VSS cap_cmim w=4.25u l=4.25u    ; 27.8 fF
-xcpi5 IN5 VSS cap_cmim w=4.08u l=4.08u    ; 25.7 fF, tap 4 off load 20.3 fF
-xcpi6 IN6 VSS cap_cmim w=4.07u l=4.07u    ; 25.4 fF
-xcpi7 IN7 VSS cap_cmim w=4.04u l=4.04u    ; 25.1 fF
-xcpi8 IN8 VSS cap_cmim w=4.02u l=4.02u    ; 24.9 fF
-xcpi9 IN9 VSS cap_cmim w=3.69u l=3.69u    ; 21 fF, half section at the termination
+* Each base carries 8.5 to 10 fF of extracted wiring to ground (the C_D
+* bottom plate, the base strap and the unit contacts). In an off tap it sits
+* in series with C_D and raises the off load by 6.4 to 8.0 fF, which C_P
+* gives back. The off loads below include it.
+
+xcpi0 IN0 VSS cap_cmim w=3.96u l=3.96u    ; 24.2 fF, half section at the port, 0.8 fF wiring
+xcpi1 IN1 VSS cap_cmim w=3.94u l=3.94u    ; 23.9 fF, tap 0 off load 23.9 fF, 2.3 fF wiring
+xcpi2 IN2 VSS cap_cmim w=3.89u l=3.89u    ; 23.3 fF
+xcpi3 IN3 VSS cap_cmim w=3.82u l=3.82u    ; 22.5 fF
+xcpi4 IN4 VSS cap_cmim w=3.75u l=3.75u    ; 21.7 fF
+xcpi5 IN5 VSS cap_cmim w=3.62u l=3.62u    ; 20.2 fF, tap 4 off load 27.4 fF, 2.3 fF wiring
+xcpi6 IN6 VSS cap_cmim w=3.58u l=3.58u    ; 19.8 fF
+xcpi7 IN7 VSS cap_cmim w=3.50u l=3.50u    ; 18.9 fF
+xcpi8 IN8 VSS cap_cmim w=3.44u l=3.44u    ; 18.3 fF
+xcpi9 IN9 VSS cap_cmim w=3.73u l=3.73u    ; 21.5 fF, half section at the termination, 3.5 fF wiring
 
 * ----------------------------------------------------------------------------
 * Output line shunts
 * ----------------------------------------------------------------------------
 
-xcpo0  OUT0  VSS cap_cmim w=4.03u l=4.03u ; 25 fF, half section at the port
-xcpo1  OUT1  VSS cap_cmim w=4.27u l=4.27u ; 28 fF, cascode drain 18 fF
-xcpo2  OUT2  VSS cap_cmim w=4.27u l=4.27u
-xcpo3  OUT3  VSS cap_cmim w=4.27u l=4.27u
-xcpo4  OUT4  VSS cap_cmim w=4.27u l=4.27u
-xcpo5  OUT5  VSS cap_cmim w=4.27u l=4.27u
-xcpo6  OUT6  VSS cap_cmim w=4.27u l=4.27u
-xcpo7  OUT7  VSS cap_cmim w=4.27u l=4.27u
-xcpo8  OUT8  VSS cap_cmim w=4.27u l=4.27u
-xcpo9  OUT9  VSS cap_cmim w=5.48u l=5.48u ; 46 fF, offset sections carry no tap
-xcpo10 OUT10 VSS cap_cmim w=5.48u l=5.48u
-xcpo11 OUT11 VSS cap_cmim w=5.48u l=5.48u
-xcpo12 OUT12 VSS cap_cmim w=5.48u l=5.48u
-xcpo13 OUT13 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the termination
+xcpo0  OUT0  VSS cap_cmim w=3.96u l=3.96u ; 24.2 fF, half section at the port, 0.8 fF wiring
+xcpo1  OUT1  VSS cap_cmim w=4.08u l=4.08u ; 25.6 fF, drawn cascode drain 22.2 fF, 2.5 fF wiring
+xcpo2  OUT2  VSS cap_cmim w=4.08u l=4.08u
+xcpo3  OUT3  VSS cap_cmim w=4.08u l=4.08u
+xcpo4  OUT4  VSS cap_cmim w=4.08u l=4.08u
+xcpo5  OUT5  VSS cap_cmim w=4.08u l=4.08u
+xcpo6  OUT6  VSS cap_cmim w=4.08u l=4.08u
+xcpo7  OUT7  VSS cap_cmim w=4.08u l=4.08u
+xcpo8  OUT8  VSS cap_cmim w=4.08u l=4.08u
+xcpo9  OUT9  VSS cap_cmim w=5.65u l=5.65u ; 48.8 fF, offset sections carry no tap, 1.2 fF wiring
+xcpo10 OUT10 VSS cap_cmim w=5.65u l=5.65u
+xcpo11 OUT11 VSS cap_cmim w=5.65u l=5.65u
+xcpo12 OUT12 VSS cap_cmim w=5.65u l=5.65u
+xcpo13 OUT13 VSS cap_cmim w=3.74u l=3.74u ; 21.6 fF, half section at the termination, 3.4 fF wiring
 
 * ----------------------------------------------------------------------------
 * Terminations and decaps
