@@ -150,3 +150,59 @@ Fewer contacts would cut more but add source resistance that the
 capacitance-only extraction does not show. These figures come from the
 extracted layout (``signoff extract signoff/ttd_core.toml ttd_core``,
 2026-12-20).
+
+15. Cascode contacts and the collector node
+===========================================
+
+With 30% contacts the output node of each tap still coupled 2.0 fF to its
+collector node, and in an off tap that node floats at RF, so the coupling
+leaked past the cascode. Moving the drain contacts to the top end of each
+finger and the source contacts to the bottom end only brought it to
+0.41 fF, because the fringe from every contact's Metal1 still reached the
+other terminal's diffusion across the gate. The cascode is now drawn
+without the generator. Each drain contact sits in a diffusion tab above
+the channel and each source contact in a tab below it, and the gates are
+contacted below the source tabs, so no contact metal runs beside the other
+terminal's diffusion. The coupling is 0.19 fF a tap and the output line
+node wiring fell from 4.25 to 2.49 fF. The tabs need a gate pitch of
+0.6 um, which enlarges the drain diffusion. A hand ngspice AC run at tt
+puts the drawn drain at 22.2 fF against 18.4 fF for the schematic's
+device, and the output shunts are 3.8 fF smaller to keep each node at its
+total.
+
+16. Base wiring in the off taps
+===============================
+
+With the new cascode and the line shunts sized for the extracted wiring,
+the extracted core still read 1.58 to 2.12 ps of relative delay at tt
+against 0.52 to 0.89 ps on the schematic. Hand runs of the core testbench
+with parts of the extracted wiring removed located the cause in the base
+nodes, as the table shows.
+
+=============================================  =============  ==============
+Extracted core at tt                           Rel. delay ps  S21 22 GHz dB
+=============================================  =============  ==============
+Schematic core                                 0.52 to 0.89   -4.10 to -3.80
+All extracted wiring                           1.58 to 2.12   -5.16 to -4.38
+Without the collector node wiring              1.43 to 1.95   -4.82 to -4.09
+Without the base node wiring                   0.51 to 0.95   -4.38 to -4.10
+=============================================  =============  ==============
+
+Each base carries 8.5 to 10.5 fF of wiring to ground (the C_D bottom
+plate, the base strap and the unit contacts). In an off tap it sits in
+series with C_D and adds 6.4 to 8.6 fF to the load on its input line node,
+which detuned the ladder. The input shunts now give that load back. In an
+on tap the same wiring takes part of the base share, and C_D was raised
+by 12% to give it back. Placing C_D with its bottom plate on the input
+line would move about 2.5 fF of the base wiring onto the line node, where
+the shunt absorbs it, but the tap schematic names the top plate on the
+input line, so it was not done.
+
+The extracted core then reads steps of 4.77 to 5.41 ps, 0.57 to 0.93 ps
+of relative delay and S21 of -4.53 to -4.15 dB at tt. S21 stays about
+0.4 dB under the schematic because of the collector node, which carries
+8 fF of wiring and a source diffusion larger than the schematic's device.
+Hand runs without that wiring, or with the source diffusion of the first
+drawing, recover 0.35 dB and 0.1 dB. The table and these figures come
+from the extracted layout on 2026-12-21, the last line of figures from
+``signoff sim signoff/ttd_core.toml core --corner tt``.

@@ -17,33 +17,35 @@
 * Taps
 * ----------------------------------------------------------------------------
 
-xtap0 IN1 OUT1 VB SEL0 SENSE VDD VSS ttd_tap4 cd_side=9.95u   ; C_D 150 fF
-xtap1 IN2 OUT2 VB SEL1 SENSE VDD VSS ttd_tap4 cd_side=10.43u  ; C_D 165 fF
-xtap2 IN3 OUT3 VB SEL2 SENSE VDD VSS ttd_tap4 cd_side=11.35u  ; C_D 195 fF
-xtap3 IN4 OUT4 VB SEL3 SENSE VDD VSS ttd_tap4 cd_side=12.33u  ; C_D 230 fF
-xtap4 IN5 OUT5 VB SEL4 SENSE VDD VSS ttd_tap5 cd_side=10.27u  ; C_D 160 fF
-xtap5 IN6 OUT6 VB SEL5 SENSE VDD VSS ttd_tap5 cd_side=10.75u  ; C_D 175 fF
-xtap6 IN7 OUT7 VB SEL6 SENSE VDD VSS ttd_tap5 cd_side=11.49u  ; C_D 200 fF
-xtap7 IN8 OUT8 VB SEL7 SENSE VDD VSS ttd_tap5 cd_side=12.06u  ; C_D 220 fF
+* C_D is 12% above the values that set the unit steps, to give back the
+* base share that the extracted base wiring takes from an on tap.
+
+xtap0 IN1 OUT1 VB SEL0 SENSE VDD VSS ttd_tap4 cd_side=10.53u  ; C_D 168 fF
+xtap1 IN2 OUT2 VB SEL1 SENSE VDD VSS ttd_tap4 cd_side=11.04u  ; C_D 185 fF
+xtap2 IN3 OUT3 VB SEL2 SENSE VDD VSS ttd_tap4 cd_side=12.01u  ; C_D 218 fF
+xtap3 IN4 OUT4 VB SEL3 SENSE VDD VSS ttd_tap4 cd_side=13.05u  ; C_D 258 fF
+xtap4 IN5 OUT5 VB SEL4 SENSE VDD VSS ttd_tap5 cd_side=10.87u  ; C_D 179 fF
+xtap5 IN6 OUT6 VB SEL5 SENSE VDD VSS ttd_tap5 cd_side=11.38u  ; C_D 196 fF
+xtap6 IN7 OUT7 VB SEL6 SENSE VDD VSS ttd_tap5 cd_side=12.16u  ; C_D 224 fF
+xtap7 IN8 OUT8 VB SEL7 SENSE VDD VSS ttd_tap5 cd_side=12.77u  ; C_D 247 fF
 
 * ----------------------------------------------------------------------------
 * Input line shunts
 * ----------------------------------------------------------------------------
 
-* Each base carries 8.5 to 10 fF of extracted wiring to ground (the C_D
+* Each base carries 8.7 to 10.5 fF of extracted wiring to ground (the C_D
 * bottom plate, the base strap and the unit contacts). In an off tap it sits
-* in series with C_D and raises the off load by 6.4 to 8.0 fF, which C_P
-* gives back. The off loads below include it.
+* in series with C_D, so the off loads below (24.4 to 29.7 fF) include it.
 
 xcpi0 IN0 VSS cap_cmim w=3.96u l=3.96u    ; 24.2 fF, half section at the port, 0.8 fF wiring
-xcpi1 IN1 VSS cap_cmim w=3.94u l=3.94u    ; 23.9 fF, tap 0 off load 23.9 fF, 2.3 fF wiring
-xcpi2 IN2 VSS cap_cmim w=3.89u l=3.89u    ; 23.3 fF
-xcpi3 IN3 VSS cap_cmim w=3.82u l=3.82u    ; 22.5 fF
-xcpi4 IN4 VSS cap_cmim w=3.75u l=3.75u    ; 21.7 fF
-xcpi5 IN5 VSS cap_cmim w=3.62u l=3.62u    ; 20.2 fF, tap 4 off load 27.4 fF, 2.3 fF wiring
-xcpi6 IN6 VSS cap_cmim w=3.58u l=3.58u    ; 19.8 fF
-xcpi7 IN7 VSS cap_cmim w=3.50u l=3.50u    ; 18.9 fF
-xcpi8 IN8 VSS cap_cmim w=3.44u l=3.44u    ; 18.3 fF
+xcpi1 IN1 VSS cap_cmim w=3.89u l=3.89u    ; 23.3 fF, tap 0 off load 24.4 fF, 2.3 fF wiring
+xcpi2 IN2 VSS cap_cmim w=3.84u l=3.84u    ; 22.7 fF
+xcpi3 IN3 VSS cap_cmim w=3.77u l=3.77u    ; 21.9 fF
+xcpi4 IN4 VSS cap_cmim w=3.70u l=3.70u    ; 21.1 fF
+xcpi5 IN5 VSS cap_cmim w=3.56u l=3.56u    ; 19.6 fF, tap 4 off load 28.0 fF, 2.3 fF wiring
+xcpi6 IN6 VSS cap_cmim w=3.52u l=3.52u    ; 19.1 fF
+xcpi7 IN7 VSS cap_cmim w=3.44u l=3.44u    ; 18.3 fF
+xcpi8 IN8 VSS cap_cmim w=3.38u l=3.38u    ; 17.7 fF
 xcpi9 IN9 VSS cap_cmim w=3.73u l=3.73u    ; 21.5 fF, half section at the termination, 3.5 fF wiring
 
 * ----------------------------------------------------------------------------
