@@ -164,7 +164,8 @@ load $top
 proc tap {index xr suffix} {
     global tap_units cd_side rb_length rb_width unit_pitch x_cascode x_cd
     global y_cascode y_drain y_cd_bot y_rb_top y_gate y_bias y_vdd_top y_sense
-    global y_vss_low y_vb y_vdd_low cas_finger cas_fingers cas_contact cas_pitch cas_tab
+    global y_vss_low y_vb y_vdd_low cas_finger cas_fingers cas_contact
+    global cas_pitch cas_tab
     global pass_width clamp_width invp_width invn_width gate_length
     global x_vss_strap x_vdd_strap y_rail_top y_rail_bot rail_width
 
@@ -196,11 +197,10 @@ proc tap {index xr suffix} {
     rect metal1 [expr {$x0 - 2.6}] -3.11 [expr {$xr + $x_vss_strap + 0.4}] -2.65
     stack 1 4 [expr {$xr + $x_vss_strap}] -2.88
 
-    # Cascode, gate at VDD, drawn here rather than by the generator. Every
-    # contact sits in a diffusion tab beyond the channel, the drain ones above
-    # and the source ones below, so no contact metal runs beside the other
-    # terminal's diffusion. Contacts inside the fingers coupled 2 fF from the
-    # output node to the collector node, which floats in an off tap.
+    # Cascode, gate at VDD, drawn here so that its contacts sit in diffusion
+    # tabs beyond the channel, drain above and source below. Contacts inside
+    # the fingers coupled 2 fF from the output node to the collector node,
+    # which floats in an off tap.
     set xc    [expr {$xr + $x_cascode}]
     set half  [expr {$cas_fingers * $cas_pitch / 2.0}]
     set y_bot [expr {$y_cascode - $cas_finger / 2.0}]
