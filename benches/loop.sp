@@ -1,6 +1,6 @@
-Yamuna-Delay bias loops, loop gain of the PTAT and V-to-I loops
+Yamuna-Delay bias loops, loop gain of the PTAT, V-to-I and replica loops
 * ============================================================================
-* loop.sp    Loop gain of the two bias loops
+* loop.sp    Loop gain of the three bias loops
 * ============================================================================
 
 .include ../spice/opamp.spice
@@ -16,11 +16,11 @@ Rpin     vdd_pin vdd_pkg  0.1
 Lpin     vdd_pkg vdd      1n
 
 * ----------------------------------------------------------------------------
-* Bias block with both loops opened at the op-amp inputs
+* Bias block with every loop opened at its op-amp inputs
 * ----------------------------------------------------------------------------
 
-* The V-to-I stage never feeds the core, so both loops can be opened at once
-* and are driven one at a time. The inductors close each loop at DC.
+* No loop feeds another at AC once all three are opened, so they are opened
+* at once and driven one at a time. The inductors close each loop at DC.
 Xbias    vb iref_lo iref_hi vdd 0 ptat_bias loop=1
 
 Lbreak1p xbias.amp1_inp xbias.b  1G
@@ -35,6 +35,17 @@ Cinj2p   xbias.amp2_inp inj2     1
 Cinj2n   xbias.amp2_inn 0        1
 Vinj2    inj2 0 dc 0 ac 0
 
+Lbreak3p xbias.amp3_inp xbias.rc 1G
+Lbreak3n xbias.amp3_inn xbias.vi 1G
+Cinj3p   xbias.amp3_inp inj3     1
+Cinj3n   xbias.amp3_inn 0        1
+Vinj3    inj3 0 dc 0 ac 0
+
+* The opened inputs start where their nets sit, because a transient
+* operating point sees the 1 GH breaks as open loops.
+.nodeset v(xbias.amp1_inp)=0.73 v(xbias.amp1_inn)=0.73 v(xbias.amp2_inp)=0.6
++        v(xbias.amp2_inn)=0.6 v(xbias.amp3_inp)=0.6 v(xbias.amp3_inn)=0.6
+
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
@@ -42,9 +53,9 @@ Vinj2    inj2 0 dc 0 ac 0
 Xwindow  sense iref_lo iref_hi flag vdd 0 window
 Cflag    flag 0 5f
 
-* Tap 7 base path on VB: pass switch, R_B = 2 R_rep / 6, five main units
+* Tap 7 base path on VB: pass switch, R_B = 4 R_rep / 6, five main units
 * and the sense unit. Self-heating is off in these units alone, because
-* Newton fails in it from a zero start. They load VB, outside both loops.
+* Newton fails in it from a zero start. They load VB, the replica loop's output.
 XPASS    base 0 vb vdd sg13_lv_pmos w=4u l=0.13u
 XRB      base rb 0 rppd w=0.5u l=9.35u
 XQ1      vdd   rb 0 0 npn13G2 selft=0
@@ -94,14 +105,33 @@ meas ac phu_vtoi   find ph_vtoi when db_vtoi = 0
 meas ac g180_vtoi  find db_vtoi when ph_vtoi = -180
 let pm_vtoi = 180 + phu_vtoi
 let gm_vtoi = -g180_vtoi
+set dc2 = $&dc_vtoi
+set pm2 = $&pm_vtoi
+set gm2 = $&gm_vtoi
+
+* Replica loop
+alter @vinj2[acmag] = 0
+alter @vinj3[acmag] = 1
+ac dec 40 10 10G
+let t_rep  = -(v(xbias.rc) - v(xbias.vi)) / (v(xbias.amp3_inp) - v(xbias.amp3_inn))
+let db_rep = db(t_rep)
+let ph_rep = 180 / pi * cph(t_rep)
+meas ac dc_rep    find db_rep at = 10
+meas ac ugf_rep   when db_rep = 0
+meas ac phu_rep   find ph_rep when db_rep = 0
+meas ac g180_rep  find db_rep when ph_rep = -180
+let pm_rep = 180 + phu_rep
+let gm_rep = -g180_rep
 
 * A transient fallback operating point linearises to a dead loop, so the
-* margins are printed only where both loops have gain at 10 Hz.
-if $dc1 gt 20 & dc_vtoi gt 20
+* margins are printed only where every loop has gain at 10 Hz.
+if $dc1 gt 20 & $dc2 gt 20 & dc_rep gt 20
   echo "phase_margin_deg = $pm1"
-  echo "phase_margin_deg = $&pm_vtoi"
+  echo "phase_margin_deg = $pm2"
+  echo "phase_margin_deg = $&pm_rep"
   echo "gain_margin_db = $gm1"
-  echo "gain_margin_db = $&gm_vtoi"
+  echo "gain_margin_db = $gm2"
+  echo "gain_margin_db = $&gm_rep"
 end
 .endc
 

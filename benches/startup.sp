@@ -22,9 +22,9 @@ Xslow    vbs ilos ihis vdds 0 ptat_bias
 Xwins    senses ilos ihis flags vdds 0 window
 Cflags   flags 0 5f
 
-* Tap 0 base path: R_B = 2 R_rep / 3, two main units and the sense unit
+* Tap base path: R_B = 4 R_rep / 3, two main units and the sense unit
 XPASSs   bases 0 vbs vdds sg13_lv_pmos w=4u l=0.13u
-XRBs     rbs bases 0 rppd w=1u l=7.7u
+XRBs     rbs bases 0 rppd w=0.5u l=18.8u
 XQs1     vdds   rbs 0 0 npn13G2
 XQs2     vdds   rbs 0 0 npn13G2
 XQss     senses rbs 0 0 npn13G2
@@ -43,7 +43,7 @@ Xwinf    sensef ilof ihif flagf vddf 0 window
 Cflagf   flagf 0 5f
 
 XPASSf   basef 0 vbf vddf sg13_lv_pmos w=4u l=0.13u
-XRBf     rbf basef 0 rppd w=1u l=7.7u
+XRBf     rbf basef 0 rppd w=0.5u l=18.8u
 XQf1     vddf   rbf 0 0 npn13G2
 XQf2     vddf   rbf 0 0 npn13G2
 XQfs     sensef rbf 0 0 npn13G2
@@ -74,9 +74,24 @@ if fast_us gt slow_us
   let worst_us = fast_us
 end
 
+* Settling of VB, which the taps see once the replica loop has closed
+meas tran vb_slow find v(vbs) at = 129u
+meas tran vb_fast find v(vbf) at = 129u
+let vb_err_slow  = abs(v(vbs) - vb_slow)
+let vb_err_fast  = abs(v(vbf) - vb_fast)
+let vb_late_slow = (vb_err_slow gt 0.01) * (time gt 100u) * (time - 100u)
+let vb_late_fast = (vb_err_fast gt 0.01) * (time gt 100n) * (time - 100n)
+let vb_slow_us   = abs(vecmax(vb_late_slow)) / 1u
+let vb_fast_us   = abs(vecmax(vb_late_fast)) / 1u
+let vb_worst_us  = vb_slow_us
+if vb_fast_us gt vb_slow_us
+  let vb_worst_us = vb_fast_us
+end
+
 echo "slow_settle_us = $&slow_us"
 echo "fast_settle_us = $&fast_us"
 echo "settle_us = $&worst_us"
+echo "vb_settle_us = $&vb_worst_us"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 Yamuna-Delay tap on a short piece of each line
 * ============================================================================
-* tap.sp    Tap on-gain and off-state coupling, both sizes
+* tap.sp    Tap on-gain, off-state coupling and V_CE, both sizes
 * ============================================================================
 
 .include ../models/line_inductor.lib
@@ -50,7 +50,7 @@ rport2 p2 0 50
 cport2 p2 a_out 10p
 xla3   a_out  a_onode line_inductor
 xla4   a_onode a_oend line_inductor
-xcpao  a_onode vss cap_cmim w=4.27u l=4.27u
+xcpao  a_onode vss cap_cmim w=3.90u l=3.90u
 xrtao  a_oend supply vss rsil w=4u l=27.5u
 xtapa  a_node a_onode vb sel sense vdd vss ttd_tap4 cd_side=9.95u
 
@@ -66,7 +66,7 @@ rport4 p4 0 50
 cport4 p4 b_out 10p
 xlb3   b_out  b_onode line_inductor
 xlb4   b_onode b_oend line_inductor
-xcpbo  b_onode vss cap_cmim w=4.27u l=4.27u
+xcpbo  b_onode vss cap_cmim w=3.90u l=3.90u
 xrtbo  b_oend supply vss rsil w=4u l=27.5u
 xtapb  b_node b_onode vb sel vdd vdd vss ttd_tap5 cd_side=12.06u
 
@@ -81,6 +81,14 @@ foreach state 1 0
   set started = 0
   if v(vb) gt 0.6
     set started = 1
+  end
+
+  * Main units' V_CE, printed only from a started bias
+  if $state eq 1 & $started eq 1
+    let vce_a = v(xtapa.coll) - v(vss)
+    let vce_b = v(xtapb.coll) - v(vss)
+    echo "main_vce_v = $&vce_a"
+    echo "main_vce_v = $&vce_b"
   end
   ac lin 3 16e9 28e9
   let gain_a = 2*mag(v(p2))

@@ -3,10 +3,12 @@ Yamuna-Delay design notes
 =========================
 
 Each note records a design failure met on the way, its cause and its fix.
-Every figure is from the schematic at tt. Notes 1 to 7 quote hand ngspice
-runs of 2026-12-20 on working decks that are not kept. The figures of
-notes 8 and 10 come from the run ``bash .ci/run`` on a clean clone of
-2026-12-20.
+Every figure is from the schematic. Notes 1 to 13 are at tt. Notes 1 to 7
+quote hand ngspice runs of 2026-12-20 on working decks that are not kept.
+The figures of notes 8 and 10 come from the run ``bash .ci/run`` on a
+clean clone of 2026-12-20. From note 14 on, each figure names its corner,
+and a figure is either from a hand run on a working deck that is not kept
+or from the ``signoff sim`` command given with it.
 
 1. Tap gain with a small C_D
 ============================
@@ -134,3 +136,263 @@ where the burst finder's 5% threshold did, which cut the leading tail of
 the source envelope. The source window now reaches half a burst beyond
 each end. On an uneven time grid a DC level leaked into the 22 GHz bin of
 the fundamental, so the window mean is removed first.
+
+14. Replica mirror headroom
+===========================
+
+In the first cut the replica's PMOS mirror XMR drained into VB. At ss_cold
+VB rose to about 0.91 V, XMR kept 0.20 V of V_SD and ran near triode, and
+each unit got 0.30 mA (S21 -6.17 dB in the clean-clone run). The replica
+collectors now sit on a node of their own (RC). A third op-amp (XAMP3)
+holds RC at VI, the drain of the V-to-I device XMV, and drives VB through
+XMRS and R_rep. XMR and XMV then work at the same V_SD at every corner. In
+hand runs of 2026-12-20 RC sat within 5 mV of VI at the four corners. The
+unit current read by the window testbench (``signoff sim
+signoff/yamuna.toml window --corner C``, 2026-12-21) is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Unit current (mA)
+     - 0.476
+     - 0.345
+     - 0.512
+     - 0.665
+
+The unit current follows absolute temperature, so the gm of a unit holds.
+
+15. Stability of the replica loop
+=================================
+
+The replica loop holds two integrators in series, the op-amp's dominant
+pole and the high-impedance RC node, and the replica's transconductance
+from VB is high (about 45 mS for five units behind R_rep). With the stock
+op-amp (4 pF Miller capacitor) the loop testbench gave 45.9 degrees and
+11.4 dB at ss_cold (hand run, 2026-12-20). A larger Miller capacitor alone
+left the gain margin near 12.7 dB, because above the nulling zero the
+op-amp gain is flat and the poles of VB, the replica bases and RC set the
+margin. Capacitance on RC lowers the replica stage's gain there. XAMP3
+takes a 130 um Miller capacitor (25 pF, parameter ``cc_side``), and RC
+carries 8 pF (XCRC). The loop testbench opens the new loop at the inputs
+of XAMP3 and prints it as the third value. Its margins from ``signoff sim
+signoff/yamuna.toml loop --corner C`` (2026-12-21) are given in the
+following table, as phase margin in degrees over gain margin in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PTAT loop
+     - V-to-I loop
+     - Replica loop
+   * - tt
+     - 90.3 / 39.4
+     - 83.3 / 25.6
+     - 66.7 / 19.2
+   * - ss_cold
+     - 90.6 / 38.3
+     - 87.7 / 24.4
+     - 69.9 / 18.6
+   * - ss_hot
+     - 89.7 / 42.5
+     - 73.1 / 28.1
+     - 86.2 / 25.9
+   * - ff_hot
+     - 90.0 / 39.8
+     - 80.4 / 26.1
+     - 60.9 / 19.3
+
+16. Start-up of VB
+==================
+
+While VI is still near 0 V after power-up, XAMP3 finds RC and VI level and
+drives VB to the supply, so the replica saturates. Once the V-to-I stage
+runs, VB must come down through the 25 pF Miller capacitor, slewed by the
+op-amp's 4 uA tail. VB settles to within 10 mV 4.2 to 6.8 us after the
+supply ramp, against 0.8 to 2.1 us for the PTAT current (``signoff sim
+signoff/yamuna.toml startup --corner C``, 2026-12-21, four corners). The
+startup testbench prints this as ``vb_settle_us``, which the own row
+startup_vb bounds at 10 us. The window testbench now holds off its first
+sense step until 10 us. The whole-macro testbenches take their operating
+point from a 3 us transient when gmin stepping fails. A hand run of the
+bias with one tap of each size at ss_cold, forced onto that same transient
+fallback, gave the same VB (0.9123 V) as the direct operating point
+(2026-12-21).
+
+17. Collector headroom of the main units
+========================================
+
+The fixed-gate cascode of the first cut (30 um in 2 um fingers) left the
+main units below the 0.4 V of V_CE to which the HBT model is
+characterised (0.31 V at ss_cold, 0.27 V at ss_hot). The cascode's V_GS
+falls with its width and, in this model, with its finger width, but a
+wider drain loads the output line. Runs of ``signoff sim
+signoff/yamuna.toml sparam --corner tt`` on copies of the working tree
+(2026-12-20 and 2026-12-21), with the output-line C_P set for the first
+cut's off-state node total, are given in the following table. V_CE is
+that of tap 5, the lower size, from hand runs at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode
+     - Drain off (fF)
+     - V_CE at ss_hot (V)
+     - Relative delay at tt (ps)
+   * - 30 um, 15 fingers
+     - 16.8
+     - 0.29
+     - 0.52 to 0.91
+   * - 40 um, 4 fingers
+     - 22.6
+     - 0.375
+     - 0.75 to 1.18
+   * - 60 um, 12 fingers
+     - 31.0
+     - 0.42
+     - 1.39 to 1.77
+   * - 60 um, 6 fingers (five-unit replica)
+     - 32.1
+     - 0.43
+     - 1.38 to 1.78
+
+The wider cascodes push the relative delay past the 1.5 ps limit even
+with C_P re-tuned. The 40 um cascode in 10 um fingers passed at tt, but at
+ss_hot state 3 fell to -43 dB of S21 with S11 at -11 dB, while its units
+drew 0.50 mA each and FLAG read high (``signoff sim signoff/yamuna.toml
+sparam --corner ss_hot``, 2026-12-21). The wide fingers carry gate
+resistance, which makes the cascode's source look inductive. Through C_bc
+that gives the active base a negative conductance, and tap 3, with the
+largest C_D, notched its own input line. The cascode is now 40 um in
+2 um fingers, as the first cut's were. Its drain is 21.3 fF off and
+24.2 fF on, and C_P of output nodes 1 to 8 is 22.8 fF, so each off node
+keeps the first cut's 48.2 fF with 4 fF of wiring. Note that the FLAG
+check of the S-parameter testbench does not see such an RF failure,
+because it reads only the bias.
+
+The own row tap_main_vce bounds V_CE at 0.30 V, from the f_T of one unit
+against V_CE at the corner's unit current, given in GHz in the following
+table (|h21| at 20 GHz times 20 GHz, hand runs of 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - V_CE (V)
+     - 0.20
+     - 0.25
+     - 0.30
+     - 0.35
+     - 0.40
+     - 0.50
+   * - ss_hot, 0.53 mA
+     - 126
+     - 141
+     - 147
+     - 151
+     - 155
+     - 164
+   * - ss_cold, 0.34 mA
+     - 187
+     - 190
+     - 193
+     - 196
+     - 199
+     - 203
+   * - ff_hot, 0.64 mA
+     - 195
+     - 218
+     - 227
+     - 233
+     - 239
+     - 250
+
+The tap testbench gives the V_CE of the main units, with the tap's
+on-gain and off coupling, in the following table (``signoff sim
+signoff/yamuna.toml tap --corner C``, 2026-12-21).
+V_CE stays under the model's 0.4 V at both ss corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - V_CE (V)
+     - 0.437 to 0.463
+     - 0.352 to 0.374
+     - 0.338 to 0.368
+     - 0.573 to 0.606
+   * - Tap on-gain (dB)
+     - -3.04 to -0.61
+     - -5.05 to -2.56
+     - -3.14 to -0.20
+     - -1.36 to 1.01
+   * - Off coupling (fF)
+     - 0.019 to 0.034
+     - 0.017 to 0.031
+     - 0.024 to 0.042
+     - 0.021 to 0.036
+
+An NMOS in the kit's isolbox with its body at its source would remove
+the cascode's body effect. It was not tried, because the core is not
+drawn yet and Magic holds no isolbox generator, so signoff's DRC and LVS
+of such a device could not be checked.
+
+18. Window trip points after the replica repair
+===============================================
+
+With XMR at the V_SD of XMV (note 14) the upper trip point falls back
+inside its row. The following table gives the trip points from
+``signoff sim signoff/yamuna.toml window --corner C`` (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Lower trip (I_unit)
+     - 0.498
+     - 0.489
+     - 0.519
+     - 0.490
+   * - Upper trip (I_unit)
+     - 1.516
+     - 1.483
+     - 1.579
+     - 1.496
+   * - FLAG settling (ns)
+     - 1.94
+     - 2.37
+     - 2.08
+     - 1.51
+
+19. Replica size and supply power
+=================================
+
+A five-unit replica drew 6.05 to 6.58 mW at tt against the 6 mW limit
+(``signoff sim signoff/yamuna.toml power --corner tt`` on the working
+tree, 2026-12-20). The estimate of 5.8 mW had not counted the 6% of
+current that the first cut's replica mirror lost. The replica now has four
+units with R_rep at 7.5 kohm, which keeps every tap's R_B at
+4 R_rep / (N + 1), and R_3 is 3% longer, for I_3 of 48.5 uA and a unit
+current of 0.485 mA. For a five-unit tap the current-ratio sigma is then
+6.7%, against 8.4% with two replica units.
+
+20. Operating point of the loop testbench
+=========================================
+
+With the third loop opened, gmin and source stepping failed at tt. The
+transient fallback sees the 1 GH loop breaks as open loops and settled on
+a dead core (delta-V_BE 9.3 mV), so no margin was printed. The loop
+testbench now seeds the opened op-amp inputs with ``.nodeset``.

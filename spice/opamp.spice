@@ -2,7 +2,7 @@
 * opamp.spice    Two-stage Miller op-amp, NMOS input pair
 * ============================================================================
 
-.subckt opamp INP INN OUT VDD VSS
+.subckt opamp INP INN OUT VDD VSS cc_side=52u
 
 * Self-bias
 XRB   VDD  NB   VSS  rppd         w=0.5u l=370u        ; about 4 uA at 1.2 V, starts with the supply
@@ -21,6 +21,6 @@ XM7   OUT  NB   VSS  VSS  sg13_lv_nmos w=12u l=2u ng=6 ; 6 x MB
 
 * Miller compensation
 XRZ   X1   XZ   VSS  rppd         w=1u   l=10u         ; 2.6 kohm, zero on the second pole
-XCC   XZ   OUT       cap_cmim     w=52u  l=52u         ; 4 pF, sized for the V-to-I loop gain of about 20
+XCC   XZ   OUT       cap_cmim     w={cc_side} l={cc_side} ; 4 pF at 52 um, sized for the V-to-I loop gain of about 20
 
 .ends opamp

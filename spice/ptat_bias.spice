@@ -2,12 +2,12 @@
 * ptat_bias.spice    PTAT core, V-to-I stage, replica and window references
 * ============================================================================
 
-* loop = 1 opens the op-amp inputs of both loops onto the nets AMP1_INP,
-* AMP1_INN, AMP2_INP and AMP2_INN, where the loop testbench injects. It must
-* stay 0 in the macro.
+* loop = 1 opens the op-amp inputs of all three loops onto the nets
+* AMP1_INP to AMP3_INN, where the loop testbench injects. It must stay 0 in
+* the macro.
 .subckt ptat_bias VB IREF_LO IREF_HI VDD VSS loop=0
 
-* Tap unit current over I_3 (50 uA), 10 for 0.5 mA a unit
+* Tap unit current over I_3 (48.5 uA), 10 for 0.485 mA a unit
 .param unit_ratio = 10
 
 * ----------------------------------------------------------------------------
@@ -64,18 +64,33 @@ XAMP2 AMP2_INP AMP2_INN PV VDD VSS opamp
 XAMP2 VI    PT    PV    VDD   VSS   opamp
 .endif
 
-XMV   VI    PV    VDD   VDD   sg13_lv_pmos w=8u   l=0.3u ng=8   ; I_3 = 50 uA, eight 6.25 uA units
-XR3   VI    VSS   VSS         rppd         w=1u   l=47u         ; V_PTAT / 50 uA, rppd to cancel the rsil tempco
+XMV   VI    PV    VDD   VDD   sg13_lv_pmos w=8u   l=0.3u ng=8   ; I_3 = 48.5 uA, eight fingers
+XR3   VI    VSS   VSS         rppd         w=1u   l=48.5u       ; V_PTAT / 48.5 uA, rppd to cancel the rsil tempco, 3% long for the power limit
 
 * ----------------------------------------------------------------------------
 * Replica and VB
 * ----------------------------------------------------------------------------
 
-XMR   VB    PV    VDD   VDD   sg13_lv_pmos w={16*unit_ratio*1u} l=0.3u ng={16*unit_ratio}   ; 2 x I_unit
+* XAMP3 holds the replica collectors (RC) at VI, so XMR copies I_3 at the
+* V_SD of XMV, and drives VB. The op-amp and the high-impedance RC node make
+* two integrators in this loop. A 25 pF Miller capacitor and 8 pF on RC give
+* it 60 degrees at every corner, at the cost of a slew-limited VB that
+* settles 5 to 7 us after the supply.
+XMR   RC    PV    VDD   VDD   sg13_lv_pmos w={4*unit_ratio*8u} l=0.3u ng={4*unit_ratio*8}   ; 4 x I_unit
+
+.if (loop == 1)
+XAMP3 AMP3_INP AMP3_INN VB VDD VSS opamp cc_side=130u
+.else
+XAMP3 RC    VI    VB    VDD   VSS   opamp cc_side=130u
+.endif
+
+XCRC  RC    VSS               cap_cmim     w=73u  l=73u         ; 8 pF
 XMRS  RS    VSS   VB    VDD   sg13_lv_pmos w=4u   l=0.13u       ; same as the tap pass switch, always on
-XRREP RS    RBASE VSS         rppd         w=0.5u l=28.58u      ; 15 kohm, R_B of a tap is 2 R_rep / (N+1)
-XQRa  VB    RBASE VSS   VSS   npn13G2
-XQRb  VB    RBASE VSS   VSS   npn13G2
+XRREP RS    RBASE VSS         rppd         w=0.5u l=14.09u      ; 7.5 kohm, R_B of a tap is 4 R_rep / (N+1)
+XQRa  RC    RBASE VSS   VSS   npn13G2
+XQRb  RC    RBASE VSS   VSS   npn13G2
+XQRc  RC    RBASE VSS   VSS   npn13G2
+XQRd  RC    RBASE VSS   VSS   npn13G2
 
 * ----------------------------------------------------------------------------
 * Window references
@@ -94,6 +109,6 @@ XMHO  IREF_HI NH  VSS   VSS   sg13_lv_nmos w=3u   l=2u ng=3
 * Operating point seed
 * Newton loses the V-to-I loop from a zero start at several corners, so its
 * inputs are seeded. The transient settles to the same point unaided.
-.nodeset v(VI)=0.6 v(PT)=0.6 v(A)=0.73 v(B)=0.73 v(C)=0.67 v(PG)=0.6 v(PV)=0.62 v(VB)=0.86 v(RS)=0.86 v(RBASE)=0.84
+.nodeset v(VI)=0.6 v(PT)=0.6 v(A)=0.73 v(B)=0.73 v(C)=0.67 v(PG)=0.6 v(PV)=0.62 v(RC)=0.6 v(VB)=0.86 v(RS)=0.86 v(RBASE)=0.84
 
 .ends ptat_bias

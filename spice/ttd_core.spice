@@ -46,14 +46,14 @@ xcpi9 IN9 VSS cap_cmim w=3.69u l=3.69u    ; 21 fF, half section at the terminati
 * ----------------------------------------------------------------------------
 
 xcpo0  OUT0  VSS cap_cmim w=4.03u l=4.03u ; 25 fF, half section at the port
-xcpo1  OUT1  VSS cap_cmim w=4.27u l=4.27u ; 28 fF, cascode drain 18 fF
-xcpo2  OUT2  VSS cap_cmim w=4.27u l=4.27u
-xcpo3  OUT3  VSS cap_cmim w=4.27u l=4.27u
-xcpo4  OUT4  VSS cap_cmim w=4.27u l=4.27u
-xcpo5  OUT5  VSS cap_cmim w=4.27u l=4.27u
-xcpo6  OUT6  VSS cap_cmim w=4.27u l=4.27u
-xcpo7  OUT7  VSS cap_cmim w=4.27u l=4.27u
-xcpo8  OUT8  VSS cap_cmim w=4.27u l=4.27u
+xcpo1  OUT1  VSS cap_cmim w=3.90u l=3.90u ; 22.8 fF, cascode drain 21.3 fF off
+xcpo2  OUT2  VSS cap_cmim w=3.90u l=3.90u
+xcpo3  OUT3  VSS cap_cmim w=3.90u l=3.90u
+xcpo4  OUT4  VSS cap_cmim w=3.90u l=3.90u
+xcpo5  OUT5  VSS cap_cmim w=3.90u l=3.90u
+xcpo6  OUT6  VSS cap_cmim w=3.90u l=3.90u
+xcpo7  OUT7  VSS cap_cmim w=3.90u l=3.90u
+xcpo8  OUT8  VSS cap_cmim w=3.90u l=3.90u
 xcpo9  OUT9  VSS cap_cmim w=5.48u l=5.48u ; 46 fF, offset sections carry no tap
 xcpo10 OUT10 VSS cap_cmim w=5.48u l=5.48u
 xcpo11 OUT11 VSS cap_cmim w=5.48u l=5.48u
