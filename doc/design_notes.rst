@@ -386,8 +386,9 @@ tree, 2026-12-20). The estimate of 5.8 mW had not counted the 6% of
 current that the first cut's replica mirror lost. The replica now has four
 units with R_rep at 7.5 kohm, which keeps every tap's R_B at
 4 R_rep / (N + 1), and R_3 is 3% longer, for I_3 of 48.5 uA and a unit
-current of 0.485 mA. For a five-unit tap the current-ratio sigma is then
-6.7%, against 8.4% with two replica units.
+current of 0.485 mA. Power is now 5.27 to 5.78 mW (the same command,
+2026-12-21). For a five-unit tap the current-ratio sigma is 6.7%, against
+8.4% with two replica units.
 
 20. Operating point of the loop testbench
 =========================================
@@ -396,3 +397,53 @@ With the third loop opened, gmin and source stepping failed at tt. The
 transient fallback sees the 1 GH loop breaks as open loops and settled on
 a dead core (delta-V_BE 9.3 mV), so no margin was printed. The loop
 testbench now seeds the opened op-amp inputs with ``.nodeset``.
+
+21. Gain spread after the bias repairs
+======================================
+
+This note records one attempt at the s21_22g_spread_db goal (4.0 dB, with
+3.5 dB as the design target). The change is the whole of notes 14 to 19:
+the replica loop, four replica units, R_3 3% longer and the 40 um cascode.
+Emitter degeneration was not tried. At 12 to 15 ohm a unit it can cut the
+area mismatch of the current ratio by about a fifth only, because the
+units' own emitter resistance scales with them, and it would have to sit
+on every main, sense and replica unit at once. S21 at 22 GHz from
+``signoff sim signoff/yamuna.toml sparam --corner C`` (2026-12-21, with
+``--samples 10`` at tt) is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lowest S21 (dB)
+     - Highest S21 (dB)
+     - First cut (dB)
+   * - tt
+     - -3.77
+     - -3.32
+     - -4.10 to -3.80
+   * - ss_cold
+     - -5.40
+     - -4.92
+     - -6.17 lowest
+   * - ss_hot
+     - -6.33
+     - -5.36
+     - -6.92 lowest
+   * - ff_hot
+     - -2.31
+     - -1.77
+     - -2.28 to -1.96
+   * - tt, 10 mismatch samples
+     - -4.38
+     - -2.48
+     - -5.18 to -2.58
+
+The spread is -1.77 dB (ff_hot) less -6.33 dB (ss_hot), or 4.56 dB, so
+the goal is still missed. States 4 to 7 at ss_hot carry the termination
+echo, which costs them about 1 dB. Without them the lowest figure is
+-5.40 dB (ss_cold) and the spread 3.63 dB. The mismatch range fell from
+2.60 to 1.90 dB. The corner range is set by the rppd corner of R_3, which
+moves every unit current by about 10% (0.665 mA at ff_hot against
+0.476 mA at tt). S21 misses the -5 dB target at ss_cold (states 0 to 3)
+and at ss_hot, and the s21_22g row at ss_hot (states 4 to 7).

@@ -75,7 +75,7 @@ XR3   VI    VSS   VSS         rppd         w=1u   l=48.5u       ; V_PTAT / 48.5 
 * V_SD of XMV, and drives VB. The op-amp and the high-impedance RC node make
 * two integrators in this loop. A 25 pF Miller capacitor and 8 pF on RC give
 * it 60 degrees at every corner, at the cost of a slew-limited VB that
-* settles 5 to 7 us after the supply.
+* settles 4 to 7 us after the supply.
 XMR   RC    PV    VDD   VDD   sg13_lv_pmos w={4*unit_ratio*8u} l=0.3u ng={4*unit_ratio*8}   ; 4 x I_unit
 
 .if (loop == 1)
