@@ -223,7 +223,7 @@ sense step until 10 us. The whole-macro testbenches take their operating
 point from a 3 us transient when gmin stepping fails. A hand run of the
 bias with one tap of each size at ss_cold, forced onto that same transient
 fallback, gave the same VB (0.9123 V) as the direct operating point
-(2026-12-21).
+(2026-12-20).
 
 17. Collector headroom of the main units
 ========================================
