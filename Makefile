@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 BUILD    ?= build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sparam test tcltest signoff plots clean
+.PHONY: all sparam test tcltest signoff plots crossings clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -53,3 +53,10 @@ clean:
 
 plots: sparam
 	gnuplot doc/plots.gp
+
+# ---------------------------------------------------------------------------
+# Crossing corners, outside CI (writes doc/crossings.rst)
+# ---------------------------------------------------------------------------
+
+crossings: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) tcl/crossings.tcl

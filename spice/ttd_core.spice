@@ -6,11 +6,11 @@
 * (C_D in series with the off base) plus 4 fF of estimated wiring, which the
 * top adds. The port nodes and the far-end nodes hold half of that, so the
 * ladder is matched at its mid-shunt image impedance. The output line runs
-* four sections past the last tap, a quarter period at 22 GHz, so that the
-* two far-end echoes arrive in antiphase.
+* five sections past the last tap, so that the two far-end echoes arrive
+* near antiphase across the band.
 
 .subckt ttd_core IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9
-+ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13
++ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VB SENSE VDD VDDT1 VDDT2 VSS
 
 * ----------------------------------------------------------------------------
@@ -58,20 +58,47 @@ xcpo9  OUT9  VSS cap_cmim w=5.48u l=5.48u ; 46 fF, offset sections carry no tap
 xcpo10 OUT10 VSS cap_cmim w=5.48u l=5.48u
 xcpo11 OUT11 VSS cap_cmim w=5.48u l=5.48u
 xcpo12 OUT12 VSS cap_cmim w=5.48u l=5.48u
-xcpo13 OUT13 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the termination
+xcpo13 OUT13 VSS cap_cmim w=5.48u l=5.48u
+xcpo14 OUT14 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the termination
 
 * ----------------------------------------------------------------------------
 * Terminations and decaps
 * ----------------------------------------------------------------------------
 
-* Each decap is also the series capacitance of its termination. The lossy
-* ladder's image impedance carries a reactive part that falls as 1/f, as a
-* series capacitance would, so the decap and R_d were set together for the
-* least delay ripple at tt (6.3 pF, 50.1 ohm). The delay rows move by
-* 0.5 ps for 1 ohm of R_d.
-xrd1  IN9   VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
-xdec1 VDDT1 VSS   cap_cmim w=65u l=65u            ; 6.3 pF, also the VDD decap
-xrd2  OUT13 VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm
-xdec2 VDDT2 VSS   cap_cmim w=65u l=65u            ; 6.3 pF
+* Each far end is a 10 dB rppd T pad ahead of a 50 ohm rsil. The pad cuts
+* the rsil echo by 20 dB, so the end follows the rppd spread instead of the
+* rsil temperature slope. The shunt arm returns to VDDT, not VSS, to avoid
+* about 11 mA of DC a line, and the DC path stays near 50 ohm. The pad sits
+* 3% above its match to centre the rppd spread between the corners.
+xpa1  IN9   pad1  VSS rppd w=12u l=0.965u         ; series arm, 26.8 ohm
+xpb1  pad1  end1  VSS rppd w=12u l=0.965u
+xps1  pad1  VDDT1 VSS rppd w=12u l=1.401u         ; shunt arm, 36.2 ohm
+xrd1  end1  VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
+
+xpa2  OUT14 pad2  VSS rppd w=12u l=0.965u
+xpb2  pad2  end2  VSS rppd w=12u l=0.965u
+xps2  pad2  VDDT2 VSS rppd w=12u l=1.401u
+xrd2  end2  VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm
+
+* The whole pad returns through its decap, which is also the series
+* capacitance that cancels the reactive part of the lossy ladder's image
+* impedance. Eight 29 um cmim squares make 10.1 pF on each end.
+xdec1a VDDT1 VSS cap_cmim w=29u l=29u
+xdec1b VDDT1 VSS cap_cmim w=29u l=29u
+xdec1c VDDT1 VSS cap_cmim w=29u l=29u
+xdec1d VDDT1 VSS cap_cmim w=29u l=29u
+xdec1e VDDT1 VSS cap_cmim w=29u l=29u
+xdec1f VDDT1 VSS cap_cmim w=29u l=29u
+xdec1g VDDT1 VSS cap_cmim w=29u l=29u
+xdec1h VDDT1 VSS cap_cmim w=29u l=29u
+
+xdec2a VDDT2 VSS cap_cmim w=29u l=29u
+xdec2b VDDT2 VSS cap_cmim w=29u l=29u
+xdec2c VDDT2 VSS cap_cmim w=29u l=29u
+xdec2d VDDT2 VSS cap_cmim w=29u l=29u
+xdec2e VDDT2 VSS cap_cmim w=29u l=29u
+xdec2f VDDT2 VSS cap_cmim w=29u l=29u
+xdec2g VDDT2 VSS cap_cmim w=29u l=29u
+xdec2h VDDT2 VSS cap_cmim w=29u l=29u
 
 .ends ttd_core
