@@ -65,19 +65,19 @@ xcpo14 OUT14 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the terminati
 * Terminations and decaps
 * ----------------------------------------------------------------------------
 
-* Each far end is a 15 dB rppd T pad ahead of a 50 ohm rsil. The pad cuts
-* the rsil echo by 30 dB, so the end follows the rppd spread instead of the
+* Each far end is a 10 dB rppd T pad ahead of a 50 ohm rsil. The pad cuts
+* the rsil echo by 20 dB, so the end follows the rppd spread instead of the
 * rsil temperature slope. The shunt arm returns to VDDT, not VSS, to avoid
-* about 11 mA of DC a line, and the DC path stays near 51 ohm. The pad sits
-* 2% above its match to centre the rppd spread between the corners.
-xpa1  IN9   pad1  VSS rppd w=12u l=1.374u         ; series arm, 35.6 ohm
-xpb1  pad1  end1  VSS rppd w=12u l=1.374u
-xps1  pad1  VDDT1 VSS rppd w=20u l=1.171u         ; shunt arm, 18.7 ohm
+* about 11 mA of DC a line, and the DC path stays near 53 ohm. The pad sits
+* 7% above its match because the loaded ladder reads above 50 ohm.
+xpa1  IN9   pad1  VSS rppd w=12u l=1.013u         ; series arm, 27.8 ohm
+xpb1  pad1  end1  VSS rppd w=12u l=1.013u
+xps1  pad1  VDDT1 VSS rppd w=12u l=1.466u         ; shunt arm, 37.6 ohm
 xrd1  end1  VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
 
-xpa2  OUT14 pad2  VSS rppd w=12u l=1.374u
-xpb2  pad2  end2  VSS rppd w=12u l=1.374u
-xps2  pad2  VDDT2 VSS rppd w=20u l=1.171u
+xpa2  OUT14 pad2  VSS rppd w=12u l=1.013u
+xpb2  pad2  end2  VSS rppd w=12u l=1.013u
+xps2  pad2  VDDT2 VSS rppd w=12u l=1.466u
 xrd2  end2  VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm
 
 * The whole pad returns through its decap, which is also the series
