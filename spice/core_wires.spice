@@ -8,7 +8,7 @@
 * 0.1 fF/um). Each termination reaches the VDD pin by its own strap.
 
 .subckt core_wires IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9
-+ OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14
++ OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VB SENSE VDD VDDT1 VDDT2 VSS
 
 * input line nodes
@@ -36,7 +36,6 @@ xwo10 OUT10 VSS cparasitic c=4f
 xwo11 OUT11 VSS cparasitic c=4f
 xwo12 OUT12 VSS cparasitic c=4f
 xwo13 OUT13 VSS cparasitic c=4f
-xwo14 OUT14 VSS cparasitic c=4f
 
 * select lines
 xws0  SEL0  VSS cparasitic c=10f

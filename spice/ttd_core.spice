@@ -6,11 +6,11 @@
 * (C_D in series with the off base) plus 4 fF of estimated wiring, which the
 * top adds. The port nodes and the far-end nodes hold half of that, so the
 * ladder is matched at its mid-shunt image impedance. The output line runs
-* five sections past the last tap, so that the two far-end echoes arrive
-* near antiphase across the band.
+* four sections past the last tap, a quarter period at 22 GHz, so that the
+* two far-end echoes arrive in antiphase.
 
 .subckt ttd_core IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9
-+ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14
++ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VB SENSE VDD VDDT1 VDDT2 VSS
 
 * ----------------------------------------------------------------------------
@@ -58,8 +58,7 @@ xcpo9  OUT9  VSS cap_cmim w=5.48u l=5.48u ; 46 fF, offset sections carry no tap
 xcpo10 OUT10 VSS cap_cmim w=5.48u l=5.48u
 xcpo11 OUT11 VSS cap_cmim w=5.48u l=5.48u
 xcpo12 OUT12 VSS cap_cmim w=5.48u l=5.48u
-xcpo13 OUT13 VSS cap_cmim w=5.48u l=5.48u
-xcpo14 OUT14 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the termination
+xcpo13 OUT13 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the termination
 
 * ----------------------------------------------------------------------------
 * Terminations and decaps
@@ -68,37 +67,31 @@ xcpo14 OUT14 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the terminati
 * Each far end is a 10 dB rppd T pad ahead of a 50 ohm rsil. The pad cuts
 * the rsil echo by 20 dB, so the end follows the rppd spread instead of the
 * rsil temperature slope. The shunt arm returns to VDDT, not VSS, to avoid
-* about 11 mA of DC a line, and the DC path stays near 53 ohm. The pad sits
-* 7% above its match because the loaded ladder reads above 50 ohm.
-xpa1  IN9   pad1  VSS rppd w=12u l=1.013u         ; series arm, 27.8 ohm
-xpb1  pad1  end1  VSS rppd w=12u l=1.013u
-xps1  pad1  VDDT1 VSS rppd w=12u l=1.466u         ; shunt arm, 37.6 ohm
+* about 11 mA of DC a line, and the DC path stays near 52 ohm. The pad sits
+* 4% above its match because the loaded ladder reads above 50 ohm.
+xpa1  IN9   pad1  VSS rppd w=12u l=0.989u         ; series arm, 27.3 ohm
+xpb1  pad1  end1  VSS rppd w=12u l=0.989u
+xps1  pad1  VDDT1 VSS rppd w=12u l=1.418u         ; shunt arm, 36.5 ohm
 xrd1  end1  VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
 
-xpa2  OUT14 pad2  VSS rppd w=12u l=1.013u
-xpb2  pad2  end2  VSS rppd w=12u l=1.013u
-xps2  pad2  VDDT2 VSS rppd w=12u l=1.466u
+xpa2  OUT13 pad2  VSS rppd w=12u l=0.989u
+xpb2  pad2  end2  VSS rppd w=12u l=0.989u
+xps2  pad2  VDDT2 VSS rppd w=12u l=1.418u
 xrd2  end2  VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm
 
 * The whole pad returns through its decap, which is also the series
 * capacitance that cancels the reactive part of the lossy ladder's image
-* impedance. Eight 29 um cmim squares make 10.1 pF on each end.
+* impedance. Five 29 um cmim squares make 6.3 pF on each end.
 xdec1a VDDT1 VSS cap_cmim w=29u l=29u
 xdec1b VDDT1 VSS cap_cmim w=29u l=29u
 xdec1c VDDT1 VSS cap_cmim w=29u l=29u
 xdec1d VDDT1 VSS cap_cmim w=29u l=29u
 xdec1e VDDT1 VSS cap_cmim w=29u l=29u
-xdec1f VDDT1 VSS cap_cmim w=29u l=29u
-xdec1g VDDT1 VSS cap_cmim w=29u l=29u
-xdec1h VDDT1 VSS cap_cmim w=29u l=29u
 
 xdec2a VDDT2 VSS cap_cmim w=29u l=29u
 xdec2b VDDT2 VSS cap_cmim w=29u l=29u
 xdec2c VDDT2 VSS cap_cmim w=29u l=29u
 xdec2d VDDT2 VSS cap_cmim w=29u l=29u
 xdec2e VDDT2 VSS cap_cmim w=29u l=29u
-xdec2f VDDT2 VSS cap_cmim w=29u l=29u
-xdec2g VDDT2 VSS cap_cmim w=29u l=29u
-xdec2h VDDT2 VSS cap_cmim w=29u l=29u
 
 .ends ttd_core

@@ -27,7 +27,7 @@ xli8 in7   in8 line_inductor
 xli9 in8   in9 line_inductor
 
 * ----------------------------------------------------------------------------
-* Output line, back to the ports, five offset sections at its far end
+* Output line, back to the ports, four offset sections at its far end
 * ----------------------------------------------------------------------------
 
 xlo1  RF_OUT out1  line_inductor
@@ -43,18 +43,17 @@ xlo10 out9   out10 line_inductor
 xlo11 out10  out11 line_inductor
 xlo12 out11  out12 line_inductor
 xlo13 out12  out13 line_inductor
-xlo14 out13  out14 line_inductor
 
 * ----------------------------------------------------------------------------
 * Core and its estimated wiring
 * ----------------------------------------------------------------------------
 
 xcore RF_IN in1 in2 in3 in4 in5 in6 in7 in8 in9
-+ RF_OUT out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
++ RF_OUT out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 vb sense VDD vddt1 vddt2 VSS ttd_core
 
 xwires in1 in2 in3 in4 in5 in6 in7 in8 in9
-+ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
++ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 vb sense VDD vddt1 vddt2 VSS core_wires
 
 * ----------------------------------------------------------------------------

@@ -34,16 +34,13 @@ set benches {
 # ----------------------------------------------------------------------------
 
 # Returns the status, the bench's figure lines and signoff's row lines.
-# The runs go one at a time because signoff starts one ngspice for every
-# temperature that a bench's rows name.
+# Two cores at most, because signoff starts one ngspice for every
+# temperature that a bench's rows name (sparam also runs at -40 C).
 proc run_bench {bench corner} {
     global config logs signoff
     set log [file join $logs $bench.$corner.log]
-    set status ok
-    if {[catch {exec $signoff sim $config $bench --corner $corner --samples 0 \
-            >& $log}]} {
-        set status "exit non-zero"
-    }
+    set failed [catch {exec $signoff sim $config $bench --corner $corner --samples 0 \
+            -j 2 --out [file join $logs $bench.$corner] >& $log}]
     set text ""
     if {[file exists $log]} {
         set channel [open $log]
@@ -53,14 +50,21 @@ proc run_bench {bench corner} {
     set figures {}
     set rows {}
     foreach line [split $text \n] {
-        if {[regexp "^$bench $corner: (.*)\$" $line -> values]} {
+        if {[regexp "^$bench ${corner}( temp=\\S+)?: (.*)\$" $line -> at values]} {
+            if {$at ne ""} {
+                set values "at [string trim $at]: $values"
+            }
             lappend figures $values
         } elseif {[regexp {^row (\S+), (met|missed)[^:]*: (.*)$} $line -> row verdict detail]} {
             lappend rows [list $row $verdict [lindex [split $detail ";"] 0]]
         }
     }
+    # signoff exits non-zero on a missed row as well as on a failed run
+    set status ran
     if {$figures eq ""} {
-        set status "no figures printed"
+        set status "failed, no figures"
+    } elseif {$failed && $rows eq ""} {
+        set status "failed"
     }
     return [list $status $figures $rows]
 }
