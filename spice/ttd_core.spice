@@ -67,16 +67,16 @@ xcpo13 OUT13 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the terminati
 * Each far end is a 10 dB rppd T pad ahead of a 50 ohm rsil. The pad cuts
 * the rsil echo by 20 dB, so the end follows the rppd spread instead of the
 * rsil temperature slope. The shunt arm returns to VDDT, not VSS, to avoid
-* about 11 mA of DC a line, and the DC path stays near 52 ohm. The pad sits
-* 4% above its match because the loaded ladder reads above 50 ohm.
-xpa1  IN9   pad1  VSS rppd w=12u l=0.989u         ; series arm, 27.3 ohm
-xpb1  pad1  end1  VSS rppd w=12u l=0.989u
-xps1  pad1  VDDT1 VSS rppd w=12u l=1.418u         ; shunt arm, 36.5 ohm
+* about 11 mA of DC a line, and the DC path stays near 51 ohm. The pad sits
+* 2% above its match because the loaded ladder reads above 50 ohm.
+xpa1  IN9   pad1  VSS rppd w=12u l=0.953u         ; series arm, 26.5 ohm
+xpb1  pad1  end1  VSS rppd w=12u l=0.953u
+xps1  pad1  VDDT1 VSS rppd w=12u l=1.385u         ; shunt arm, 35.8 ohm
 xrd1  end1  VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
 
-xpa2  OUT13 pad2  VSS rppd w=12u l=0.989u
-xpb2  pad2  end2  VSS rppd w=12u l=0.989u
-xps2  pad2  VDDT2 VSS rppd w=12u l=1.418u
+xpa2  OUT13 pad2  VSS rppd w=12u l=0.953u
+xpb2  pad2  end2  VSS rppd w=12u l=0.953u
+xps2  pad2  VDDT2 VSS rppd w=12u l=1.385u
 xrd2  end2  VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm
 
 * The whole pad returns through its decap, which is also the series
