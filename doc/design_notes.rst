@@ -3,10 +3,10 @@ Yamuna-Delay design notes
 =========================
 
 Each note records a design failure met on the way, its cause and its fix.
-Every figure is from the schematic at tt. Notes 1 to 7 quote hand ngspice
-runs of 2026-12-20 on working decks that are not kept. The figures of
-notes 8 and 10 come from the run ``bash .ci/run`` on a clean clone of
-2026-12-20.
+Every figure is from the schematic, at tt unless the note names its
+corners. Notes 1 to 7 quote hand ngspice runs of 2026-12-20 on working
+decks that are not kept. The figures of notes 8 and 10 come from the run
+``bash .ci/run`` on a clean clone of 2026-12-20.
 
 1. Tap gain with a small C_D
 ============================
@@ -134,3 +134,375 @@ where the burst finder's 5% threshold did, which cut the leading tail of
 the source envelope. The source window now reaches half a burst beyond
 each end. On an uneven time grid a DC level leaked into the 22 GHz bin of
 the fundamental, so the window mean is removed first.
+
+14. Termination decap larger than a drawn cmim
+==============================================
+
+Each termination decap was one 6.3 pF cap_cmim of 65 um a side. The kit's
+generator draws a cap_cmim of at most 30 um a side, and an array of several
+did not match its schematic, so that device could not be drawn. Every decap
+is now a set of separate 29 um squares (1.27 pF each).
+
+15. Termination echo, attempt 1: 10 dB rppd pad
+===============================================
+
+The far-end rsil terminations follow rsil's sheet spread and its
++3100 ppm/K, so rho ran from about -0.21 (bcs passives at -40 C) to +0.20
+(ss_hot) in the first cut. A 10 dB rppd T pad was placed ahead of each
+50 ohm rsil. The pad returns the rsil echo 20 dB down, so the end follows
+the rppd spread (234 to 286 ohm/sq, +170 ppm/K) instead. The shunt arm is
+returned to the termination's decap node VDDT, because a shunt arm to VSS
+would draw about 10.8 mA a line. The DC path from the line end to VDDT
+stays near 50 ohm, so the output line's DC drop and the cascode headroom
+are those of the first cut (about 0.13 V at 2.5 mA, hand figure). The hand
+estimate gave a worst \|rho\| of about 0.096 over the five cases.
+
+The offset section count, the decap and the end C_P were then chosen on a
+linear model of both lines with kit capacitors and resistors at each corner
+and ideal taps, which is not kept. It favoured five offset sections, a
+10.1 pF decap (eight 29 um squares) and the pad 3% above its match. The
+end C_P stayed at 21 fF.
+
+The design was run on the schematic on 2026-12-20 with
+``signoff sim signoff/yamuna.toml sparam --corner CORNER --samples 0`` for
+CORNER tt, ss_cold, ss_hot and ff_hot. The case of bcs passives at -40 C is
+the -40 C run (listed as ff_hot at -40 C) that the ff_hot command makes for the rows
+delay_step_bcs_cold and delay_flatness_bcs_cold, the same case as
+``--corner ff_hot --at temp=-40``. In this note and the ones below the
+steps are the range over the seven adjacent-state steps, the relative delay
+is the worst of states 1 to 7, S21 is the lowest state, and S11 and S22 are
+the highest over all states.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.69 to 5.29
+     - 1.56
+     - -4.06
+     - -17.9
+     - -27.6
+     - -51.5
+   * - ss_cold
+     - 4.80 to 5.46
+     - 5.86
+     - -6.18
+     - -16.5
+     - -21.5
+     - -52.7
+   * - ss_hot
+     - 4.57 to 5.80
+     - 7.86
+     - -6.55
+     - -14.7
+     - -20.0
+     - -52.9
+   * - ff_hot
+     - 4.28 to 5.62
+     - 6.07
+     - -2.25
+     - -16.2
+     - -20.3
+     - -50.4
+   * - ff_hot at -40 C
+     - 4.13 to 5.76
+     - 8.02
+     - -2.26
+     - -16.4
+     - -19.6
+     - -50.1
+
+Every step met the row, but the steps spread to 4.13 ps with bcs passives
+at -40 C and 5.80 ps at ss_hot. The relative delay at tt rose from 0.89 ps
+in the first cut to 1.56 ps, which misses the row.
+
+16. Termination echo, attempt 2: 15 dB rppd pad
+===============================================
+
+A heavier pad cuts the rsil echo further, to 30 dB down. The 15 dB pad
+(series arms 35.6 ohm, shunt arm 18.7 ohm, 2% above its match) replaced the
+10 dB pad, and the rest stayed as in attempt 1. The runs are those of
+attempt 1 at tt (2026-12-20), ss_hot and ff_hot (2026-12-21). The ss_cold
+case is the -40 C run of the ss_hot command, whose settings are exactly
+those of ss_cold (ss, 1.14 V, wcs). Attempt 1 ran both and they agreed in
+every figure.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.67 to 5.32
+     - 1.79
+     - -4.06
+     - -18.0
+     - -27.4
+     - -51.5
+   * - ss_cold
+     - 4.74 to 5.62
+     - 6.18
+     - -6.18
+     - -16.4
+     - -21.3
+     - -52.7
+   * - ss_hot
+     - 4.67 to 5.69
+     - 6.85
+     - -6.53
+     - -15.0
+     - -20.7
+     - -52.8
+   * - ff_hot
+     - 4.24 to 5.69
+     - 7.11
+     - -2.25
+     - -15.9
+     - -19.8
+     - -50.3
+   * - ff_hot at -40 C
+     - 4.14 to 5.73
+     - 7.73
+     - -2.26
+     - -16.4
+     - -19.8
+     - -50.2
+
+The steps were no better than those of attempt 1, because the rppd spread
+and not the rsil echo now sets the worst case. The relative delay at tt
+rose to 1.79 ps.
+
+17. Termination echo, attempt 3: 10 dB pad 7% above its match
+=============================================================
+
+The step pattern of attempts 1 and 2 at tt and ff_hot had the sign of a
+termination below the line impedance, so the loaded ladder's impedance is
+above the linear model's value. The 10 dB pad of attempt 1 was raised to 7% above its
+match (series arms 27.8 ohm, shunt arm 37.6 ohm). The run was
+``signoff sim signoff/yamuna.toml sparam --corner tt,ss_hot,ff_hot
+--samples 0 -j 2 --out build/echo_a3`` on 2026-12-21, whose -40 C runs give
+the ss_cold and bcs cases as in attempt 2.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.81 to 5.18
+     - 2.09
+     - -4.08
+     - -17.2
+     - -25.9
+     - -51.8
+   * - ss_cold
+     - 4.59 to 5.75
+     - 7.58
+     - -6.21
+     - -15.9
+     - -20.4
+     - -52.9
+   * - ss_hot
+     - 4.34 to 5.95
+     - 9.98
+     - -6.58
+     - -14.3
+     - -19.0
+     - -53.2
+   * - ff_hot
+     - 4.36 to 5.48
+     - 4.40
+     - -2.25
+     - -16.3
+     - -21.5
+     - -50.7
+   * - ff_hot at -40 C
+     - 4.20 to 5.63
+     - 6.35
+     - -2.26
+     - -16.8
+     - -20.6
+     - -50.4
+
+The steps at tt narrowed to 4.81 to 5.18 ps, but ss_hot moved out to
+5.95 ps and the relative delay at tt rose to 2.09 ps. The pad was raised
+too far.
+
+18. Termination echo, attempt 4: first-cut offset and decap
+===========================================================
+
+The first cut's four offset sections and 6.3 pF decap had been set for the
+least ripple on the full circuit at tt, not on the linear model. Both were
+restored (five 29 um squares a decap), with the 10 dB pad 4% above its
+match (series arms 27.3 ohm, shunt arm 36.5 ohm). The run was that of
+attempt 3 with ``--out build/echo_a4``, on 2026-12-21.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.70 to 5.29
+     - 1.58
+     - -4.11
+     - -17.6
+     - -27.0
+     - -48.4
+   * - ss_cold
+     - 4.75 to 5.19
+     - 6.85
+     - -6.08
+     - -16.2
+     - -21.3
+     - -49.6
+   * - ss_hot
+     - 4.71 to 5.20
+     - 9.01
+     - -6.76
+     - -14.5
+     - -19.7
+     - -49.7
+   * - ff_hot
+     - 4.57 to 5.37
+     - 5.17
+     - -2.36
+     - -16.4
+     - -20.2
+     - -47.3
+   * - ff_hot at -40 C
+     - 4.57 to 5.53
+     - 6.86
+     - -2.39
+     - -16.7
+     - -19.5
+     - -47.1
+
+The steps held 4.57 to 5.53 ps in all five cases, against 3.67 to 7.24 ps in
+the first cut. The relative delay at tt was still 1.58 ps.
+
+19. Termination echo, attempt 5: pad 2% above its match
+=======================================================
+
+Attempt 4 left the relative delay at tt just over the row. The pad was
+lowered to 2% above its match (series arms 26.5 ohm, shunt arm 35.8 ohm),
+with the offset and decap of attempt 4. The run was that of attempt 3 with
+``--out build/echo_a5``, on 2026-12-21.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.74 to 5.35
+     - 1.39
+     - -4.12
+     - -18.1
+     - -27.7
+     - -48.3
+   * - ss_cold
+     - 4.76 to 5.20
+     - 5.77
+     - -6.11
+     - -16.6
+     - -22.1
+     - -49.4
+   * - ss_hot
+     - 4.75 to 5.22
+     - 7.84
+     - -6.74
+     - -14.9
+     - -20.5
+     - -49.6
+   * - ff_hot
+     - 4.58 to 5.47
+     - 6.16
+     - -2.38
+     - -16.2
+     - -19.5
+     - -47.1
+   * - ff_hot at -40 C
+     - 4.59 to 5.63
+     - 7.89
+     - -2.42
+     - -16.4
+     - -18.8
+     - -47.0
+
+The steps held 4.58 to 5.63 ps and the relative delay at tt 1.39 ps. This
+attempt stays in the design. Against attempt 4 it gives up 0.10 ps of
+step at the bcs crossing (5.63 ps against 5.53 ps) for the flatness row at
+tt and a lower worst relative delay (7.89 ps against 9.01 ps).
+
+The whole-circuit transient of this attempt was run with ``signoff sim
+signoff/yamuna.toml tran --corner ss_hot --samples 0 -j 2 --out
+build/echo_tran`` on 2026-12-21. The pulse steps were 6.36, 5.56, 4.77,
+6.64, 4.76, 4.47 and 4.61 ps (first cut 2.63 to 8.93 ps), with no wrong
+flag, so the function row is still missed at ss_hot in two steps. The
+pulse times the delay at 22 GHz alone, where the 7.8 ps ripple of the
+relative delay at ss_hot still acts, so this row follows the flatness row
+and not the band-mean step.
+
+20. Termination echo, outcome
+=============================
+
+The step row is met in all five cases, but the design's aim of 4.5 to
+5.5 ps is missed with bcs passives at -40 C (5.63 ps). The flatness row
+stays out of reach at ss_cold, ss_hot, ff_hot and the bcs crossing. The
+relative delay follows about 100 \|rho\| ps, so it needs the end within 3% of
+the line impedance, and the rppd spread alone is 10%. No untrimmed
+resistor of the kit holds 3%. The pad also moves the row at ff_hot from a
+pass (1.06 ps in the first cut, where rsil's process and temperature
+happened to cancel) to a miss.
+
+rsil in parallel with rhigh was not run. Behind a 10 dB pad it would only
+trim the rsil share of the echo, which is already 20 dB down, while the
+rppd spread sets the worst case. A PMOS in parallel driven from V_PTAT was
+not run either, because it would carry the output line's DC, has the
+wrong temperature sign and adds 70 to 90 fF to the end node.
+
+The pad lowers the DC path at ss_hot to about 58 ohm, against 71 ohm for
+rsil alone, so the output line's DC drop there falls from about 0.18 V to
+0.15 V at 2.5 mA (hand figures).
+
+S21 at 22 GHz at ss_hot is -6.74 dB, short of the row. The echo no longer
+sets it (the eight states lie within 0.6 dB at that corner, against 1.1 dB
+in the first cut), so the rest is the bias current at the slow corners.

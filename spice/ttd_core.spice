@@ -68,7 +68,8 @@ xcpo13 OUT13 VSS cap_cmim w=3.69u l=3.69u ; 21 fF, half section at the terminati
 * the rsil echo by 20 dB, so the end follows the rppd spread instead of the
 * rsil temperature slope. The shunt arm returns to VDDT, not VSS, to avoid
 * about 11 mA of DC a line, and the DC path stays near 51 ohm. The pad sits
-* 2% above its match because the loaded ladder reads above 50 ohm.
+* 2% above its match, which balances the steps with bcs passives at -40 C
+* against the relative delay at tt.
 xpa1  IN9   pad1  VSS rppd w=12u l=0.953u         ; series arm, 26.5 ohm
 xpb1  pad1  end1  VSS rppd w=12u l=0.953u
 xps1  pad1  VDDT1 VSS rppd w=12u l=1.385u         ; shunt arm, 35.8 ohm
