@@ -417,7 +417,8 @@ the first cut. The relative delay at tt was still 1.58 ps.
 Attempt 4 left the relative delay at tt just over the row. The pad was
 lowered to 2% above its match (series arms 26.5 ohm, shunt arm 35.8 ohm),
 with the offset and decap of attempt 4. The run was that of attempt 3 with
-``--out build/echo_a5``, on 2026-12-21.
+``--out build/echo_a5``, on 2026-12-21. A separate run with ``--corner
+ss_cold`` gave the same ss_cold figures.
 
 The figures are given in the following table.
 
@@ -492,6 +493,13 @@ the line impedance, and the rppd spread alone is 10%. No untrimmed
 resistor of the kit holds 3%. The pad also moves the row at ff_hot from a
 pass (1.06 ps in the first cut, where rsil's process and temperature
 happened to cancel) to a miss.
+
+Among the crossings run outside the locked corners, ss transistors with bcs
+passives come closest to the step row, at 4.31 to 5.998 ps at -40 C, so
+the largest step sits 0.002 ps inside the limit. The pad of attempt 4
+gives 4.31 to 5.90 ps there (``signoff sim crossings/crossings.toml sparam
+--corner ss_bcs --samples 0 -j 2``, 2026-12-21), which is the choice if
+the tt flatness is given up.
 
 rsil in parallel with rhigh was not run. Behind a 10 dB pad it would only
 trim the rsil share of the echo, which is already 20 dB down, while the
