@@ -12,7 +12,7 @@ MAGIC    ?= magic
 PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sparam test tcltest signoff layout layout-plot plots clean
+.PHONY: all sparam test tcltest signoff layout layout-plot plots crossings clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -76,3 +76,10 @@ clean:
 
 plots: sparam
 	gnuplot doc/plots.gp
+
+# ---------------------------------------------------------------------------
+# Crossing corners, outside CI (writes doc/crossings.rst)
+# ---------------------------------------------------------------------------
+
+crossings: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) tcl/crossings.tcl

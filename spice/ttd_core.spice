@@ -71,14 +71,35 @@ xcpo13 OUT13 VSS cap_cmim w=3.74u l=3.74u ; 21.6 fF, half section at the termina
 * Terminations and decaps
 * ----------------------------------------------------------------------------
 
-* Each decap is also the series capacitance of its termination. The lossy
-* ladder's image impedance carries a reactive part that falls as 1/f, as a
-* series capacitance would, so the decap and R_d were set together for the
-* least delay ripple at tt (6.3 pF, 50.1 ohm). The delay rows move by
-* 0.5 ps for 1 ohm of R_d.
-xrd1  IN9   VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
-xdec1 VDDT1 VSS   cap_cmim w=65u l=65u            ; 6.3 pF, also the VDD decap
-xrd2  OUT13 VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm
-xdec2 VDDT2 VSS   cap_cmim w=65u l=65u            ; 6.3 pF
+* Each far end is a 10 dB rppd T pad ahead of a 50 ohm rsil. The pad cuts
+* the rsil echo by 20 dB, so the end follows the rppd spread instead of the
+* rsil temperature slope. The shunt arm returns to VDDT, not VSS, to avoid
+* about 11 mA of DC a line, and the DC path stays near 51 ohm. The pad sits
+* 2% above its match, which balances the steps with bcs passives at -40 C
+* against the relative delay at tt.
+xpa1  IN9   pad1  VSS rppd w=12u l=0.953u         ; series arm, 26.5 ohm
+xpb1  pad1  end1  VSS rppd w=12u l=0.953u
+xps1  pad1  VDDT1 VSS rppd w=12u l=1.385u         ; shunt arm, 35.8 ohm
+xrd1  end1  VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
+
+xpa2  OUT13 pad2  VSS rppd w=12u l=0.953u
+xpb2  pad2  end2  VSS rppd w=12u l=0.953u
+xps2  pad2  VDDT2 VSS rppd w=12u l=1.385u
+xrd2  end2  VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm
+
+* The whole pad returns through its decap, which is also the series
+* capacitance that cancels the reactive part of the lossy ladder's image
+* impedance. Five 29 um cmim squares make 6.3 pF on each end.
+xdec1a VDDT1 VSS cap_cmim w=29u l=29u
+xdec1b VDDT1 VSS cap_cmim w=29u l=29u
+xdec1c VDDT1 VSS cap_cmim w=29u l=29u
+xdec1d VDDT1 VSS cap_cmim w=29u l=29u
+xdec1e VDDT1 VSS cap_cmim w=29u l=29u
+
+xdec2a VDDT2 VSS cap_cmim w=29u l=29u
+xdec2b VDDT2 VSS cap_cmim w=29u l=29u
+xdec2c VDDT2 VSS cap_cmim w=29u l=29u
+xdec2d VDDT2 VSS cap_cmim w=29u l=29u
+xdec2e VDDT2 VSS cap_cmim w=29u l=29u
 
 .ends ttd_core
