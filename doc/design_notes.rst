@@ -418,7 +418,9 @@ Attempt 4 left the relative delay at tt just over the row. The pad was
 lowered to 2% above its match (series arms 26.5 ohm, shunt arm 35.8 ohm),
 with the offset and decap of attempt 4. The run was that of attempt 3 with
 ``--out build/echo_a5``, on 2026-12-21. A separate run with ``--corner
-ss_cold`` gave the same ss_cold figures.
+ss_cold`` gave the same ss_cold figures. Ten mismatch samples at tt
+(``--corner tt --samples 10``, 2026-12-21) gave S21 at 22 GHz of -5.15 to
+-3.18 dB and no wrong flag.
 
 The figures are given in the following table.
 
