@@ -900,3 +900,133 @@ rsil alone, so the output line's DC drop there falls from about 0.18 V to
 S21 at 22 GHz at ss_hot is -6.74 dB, short of the row. The echo no longer
 sets it (the eight states lie within 0.6 dB at that corner, against 1.1 dB
 in the first cut), so the rest is the bias current at the slow corners.
+
+32. Cascode of 40 um in the drawn core
+======================================
+
+The drawn cascode keeps the tab layout of note 15, now with 20 fingers of
+2 um. The script gave the drain tabs to the even positions and the last
+position to the source, which with an even finger count would have left
+the last finger between two source tabs, a shorted device that LVS drops.
+The sources now take the even positions, so both ends of the row are
+source and every drain tab is shared by two fingers.
+
+With 20 fingers the output node coupled 0.24 fF to the collector node of
+its tap, above the 0.2 fF a tap that the drawn core is held to. The drain
+contacts are now held 0.6 um off the channel in longer tabs, which brings
+the coupling to 0.19 fF a tap (0.21 fF with 0.3 um). The longer tabs add
+1.6 fF to the drain.
+
+A hand ngspice AC run at tt with the extracted finger areas and the tap
+off puts the drawn drain at 30.8 fF, against 23.7 fF for the schematic's
+device. The same run gives 22.2 fF for the drawn 30 um drain and 18.1 fF
+for its schematic device, close to the figures of note 15. Output line
+nodes 1 to 8 keep the 50.3 fF they had with the 30 um cascode (25.6 fF of
+C_P, 22.2 fF of drain and 2.5 fF of wiring), so C_P is now 16.9 fF
+(3.30 um squares) with 2.54 fF of wiring. The coupling and wiring figures
+come from the extracted layout (``signoff extract signoff/ttd_core.toml
+ttd_core``, 2026-12-21).
+
+Note that the schematic core now carries about 7 fF less than the
+extracted core on each output node, because its device has the smaller
+drain. Its own figures therefore move away from those of the extracted
+core, as note 34 shows.
+
+33. Termination pad in the drawn core
+=====================================
+
+Each T pad is drawn beside its far-end node with the series arms and the
+shunt arm as 12 um wide rppd heads joined by full-width plates on Metal1
+to Metal4. The shunt arm sits right above the first series arm, and the
+second series arm and the rsil stand in the next column. Magic extracts
+no wire resistance here, so the wiring of these 26 to 50 ohm arms was not
+checked beyond its construction.
+
+The first drawing failed DRC twice. The Metal2 to Metal4 plate of the pad
+node stopped 0.03 um short of the strip that joins the two columns
+(M2.b to M4.b), and the TopMetal1 pad of the input end node sat 0.94 um
+from the top plate of its line shunt (TM1.b, 1.64 um). The strip now
+overlaps the plate, and the pad stands 4.3 um above the shunt.
+
+The pad then loaded the end nodes with more wiring than the rsil alone.
+IN9 carries 8.35 fF and OUT13 9.63 fF of extracted wiring, against 3.5 fF
+and 3.4 fF before. Of that, 2.2 fF couples each end node to its pad node,
+which swings about half of the end node, so half of it loads the line.
+Counted that way the end nodes carry 7.0 fF and 8.2 fF, and xcpi9 and
+xcpo13 are now 18.0 fF and 16.9 fF (3.41 um and 3.30 um squares), which
+keeps each end node at 25 fF. The pad node itself carries 13.7 fF, which
+the pad design does not include.
+
+The decaps are now drawn as 29 um squares, as in the schematic, in place
+of 29.04 um.
+
+34. Extracted core after the redraw
+===================================
+
+The core testbench was run on the extracted core at each corner with
+``signoff sim signoff/ttd_core.toml core --corner CORNER`` and on the
+schematic at tt with ``--schematic`` added, on 2026-12-21. The last row is
+the schematic of the design before this redraw, with the 4.08 um output
+shunts. The figures are given in the following table, each as the range
+over the states (relative delay over states 1 to 7, S11 and S22 the
+highest, all-off S21 the highest).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - Extracted, tt
+     - 4.73 to 5.39
+     - 0.56 to 1.16
+     - -4.12 to -3.67
+     - -18.8
+     - -26.1
+     - -47.0
+   * - Extracted, ss_cold
+     - 4.74 to 5.43
+     - 2.26 to 6.02
+     - -5.65 to -5.28
+     - -17.3
+     - -21.7
+     - -48.1
+   * - Extracted, ss_hot
+     - 4.71 to 5.23
+     - 3.44 to 7.96
+     - -6.42 to -6.03
+     - -15.5
+     - -20.2
+     - -48.3
+   * - Extracted, ff_hot
+     - 4.48 to 5.67
+     - 1.99 to 6.50
+     - -2.75 to -1.96
+     - -17.4
+     - -19.3
+     - -45.9
+   * - Schematic, tt
+     - 3.49 to 5.47
+     - 2.71 to 6.15
+     - -2.89 to -1.78
+     - -15.7
+     - -18.7
+     - -47.9
+   * - Schematic before the redraw, tt
+     - 4.12 to 5.21
+     - 1.86 to 3.68
+     - -2.97 to -2.40
+     - -15.6
+     - -25.2
+     - -48.4
+
+The extracted core meets the core step row at every corner and holds the
+relative delay at tt to 1.16 ps. The schematic core misses the step row at
+tt (3.49 ps), because its output nodes lack the drawn drain and the wiring
+that the shunts now assume, and it no longer serves as a close reference
+for the extracted core. The relative delay at the other corners follows
+the termination spread of note 31.

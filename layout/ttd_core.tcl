@@ -10,12 +10,13 @@ set tap_units   {4 4 4 4 5 5 5 5}
 set cd_side     {10.53 11.04 12.01 13.05 10.87 11.38 12.16 12.77}
 set rb_length   {11.27 11.27 11.27 11.27 9.35 9.35 9.35 9.35}
 set rb_width    0.5
-set cpi_side    {3.96 3.89 3.84 3.77 3.70 3.56 3.52 3.44 3.38 3.73}
-set cpo_side    {3.96 4.08 4.08 4.08 4.08 4.08 4.08 4.08 4.08 5.65 5.65 5.65 5.65 3.74}
+set cpi_side    {3.96 3.89 3.84 3.77 3.70 3.56 3.52 3.44 3.38 3.41}
+set cpo_side    {3.96 3.30 3.30 3.30 3.30 3.30 3.30 3.30 3.30 5.65 5.65 5.65 5.65 3.30}
 set cas_finger  2.0
-set cas_fingers 15
+set cas_fingers 20
 set cas_contact 0.5         ;# length of each contact stripe, two cuts
 set cas_pitch   0.6         ;# gate pitch, room for a contact tab beside each gate end
+set cas_lift    0.6         ;# drain contacts held off the channel, away from the source diffusion
 set pass_width  4.0
 set clamp_width 1.0
 set invp_width  1.0
@@ -23,7 +24,10 @@ set invn_width  0.5
 set gate_length 0.13
 set rd_width    4.0
 set rd_length   27.5
-set dec_side    29.04
+set pad_width   12.0
+set arm_length  0.953       ;# drawn as 0.95 on the 5 nm grid
+set leg_length  1.385       ;# drawn as 1.39
+set dec_side    29.0
 set dec_count   5
 
 # ---------------------------------------------------------------------------
@@ -53,7 +57,7 @@ set y_vdd_low   -23.0
 set cas_tab     [expr {$cas_contact + 0.14}]
 set y_cascode   [expr {$y_npn_top + 1.22 + $cas_tab + $cas_finger / 2.0}]
 set y_vdd_top   [expr {$y_cascode - $cas_finger / 2.0 - $cas_tab - 0.22}]
-set y_drain     [expr {$y_cascode + $cas_finger / 2.0 + $cas_tab + 0.1}]
+set y_drain     [expr {$y_cascode + $cas_finger / 2.0 + $cas_tab + $cas_lift + 0.1}]
 set y_cpo_bot   [expr {$y_drain + 1.1}]
 set y_cd_bot    [expr {$y_npn_bot - 2.34 - [max_of $cd_side]}]
 set y_cpi_top   [expr {$y_cd_bot - 1.0}]
@@ -165,7 +169,7 @@ proc tap {index xr suffix} {
     global tap_units cd_side rb_length rb_width unit_pitch x_cascode x_cd
     global y_cascode y_drain y_cd_bot y_rb_top y_gate y_bias y_vdd_top y_sense
     global y_vss_low y_vb y_vdd_low cas_finger cas_fingers cas_contact
-    global cas_pitch cas_tab
+    global cas_pitch cas_tab cas_lift
     global pass_width clamp_width invp_width invn_width gate_length
     global x_vss_strap x_vdd_strap y_rail_top y_rail_bot rail_width
 
@@ -224,10 +228,11 @@ proc tap {index xr suffix} {
     set y_source [expr {$y_bot - 0.07 - $cas_contact / 2.0}]
     for {set k 0} {$k <= $cas_fingers} {incr k} {
         set xs [expr {$xc - $half + $cas_pitch * $k}]
-        if {$k % 2 == 0 && $k < $cas_fingers} {
-            rect ndiff  [expr {$xs - 0.15}] $y_top [expr {$xs + 0.15}] [expr {$y_top + $cas_tab}]
-            rect ndiffc [expr {$xs - 0.08}] [expr {$y_top + 0.07}] [expr {$xs + 0.08}] [expr {$y_top + 0.07 + $cas_contact}]
-            rect metal1 [expr {$xs - 0.13}] [expr {$y_top + 0.07}] [expr {$xs + 0.13}] $y_drain
+        if {$k % 2 == 1} {
+            set y_dc [expr {$y_top + 0.07 + $cas_lift}]
+            rect ndiff  [expr {$xs - 0.15}] $y_top [expr {$xs + 0.15}] [expr {$y_top + $cas_tab + $cas_lift}]
+            rect ndiffc [expr {$xs - 0.08}] $y_dc [expr {$xs + 0.08}] [expr {$y_dc + $cas_contact}]
+            rect metal1 [expr {$xs - 0.13}] $y_dc [expr {$xs + 0.13}] $y_drain
         } else {
             rect ndiff  [expr {$xs - 0.15}] [expr {$y_bot - $cas_tab}] [expr {$xs + 0.15}] $y_bot
             rect ndiffc [expr {$xs - 0.08}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.08}] [expr {$y_bot - 0.07}]
@@ -240,7 +245,7 @@ proc tap {index xr suffix} {
     # drain strap above the tabs, source plate down to the collector strap
     set xa [expr {$xc - $half - 0.13}]
     set xb [expr {$xc + $half + 0.13}]
-    rect metal1 $xa [expr {$y_drain - 0.2}] [expr {$xb - $cas_pitch}] [expr {$y_drain + 0.2}]
+    rect metal1 [expr {$xa + $cas_pitch}] [expr {$y_drain - 0.2}] [expr {$xb - $cas_pitch}] [expr {$y_drain + 0.2}]
     rect metal2 [expr {$xa - 0.05}] 1.64 [expr {$xb + 0.05}] $y_plate
     set xg [expr {$xc - $half - 1.175}]
     rect metal1 $xg [expr {$y_pad - 0.08}] [expr {$xc + $half - $cas_pitch / 2.0 + 0.13}] [expr {$y_pad + 0.08}]
@@ -352,6 +357,77 @@ proc shunt_out {name x side} {
 }
 
 # ---------------------------------------------------------------------------
+# Termination
+# ---------------------------------------------------------------------------
+
+# Metal1 over one contact row
+proc head {x y width} {
+    centered metal1 $x $y $width 0.36
+}
+
+# The T pad's series arm rises from the line node and its shunt arm sits
+# right above it, so the pad node joins them across one short gap. These
+# arms are 26 to 36 ohm and Magic extracts no wire resistance, so every
+# node is a full-width plate with its vias spread along the contact rows.
+proc termination {suffix x1 y0} {
+    global pad_width arm_length leg_length rd_width rd_length
+
+    set x2     [expr {$x1 + $pad_width + 1.0}]
+    set y_pad  [expr {$y0 + $arm_length + 0.56}]
+    set y_leg  [expr {$y_pad + 1.06}]
+    set y_top  [expr {$y_leg + $leg_length + 0.56}]
+    set y_end  [expr {$y_pad + $arm_length + 0.56}]
+    set y_rd0  [expr {$y_end + 1.2}]
+    set y_rd1  [expr {$y_rd0 + $rd_length + 0.4}]
+    set vias   [expr {$pad_width - 0.6}]
+
+    # arms and rsil
+    device rppd pa$suffix $x1 [expr {($y0 + $y_pad) / 2.0}] \
+        w $pad_width l $arm_length guard 0 bar 0 vias 0
+    device rppd ps$suffix $x1 [expr {($y_leg + $y_top) / 2.0}] \
+        w $pad_width l $leg_length guard 0 bar 0 vias 0
+    device rppd pb$suffix $x2 [expr {($y_pad + $y_end) / 2.0}] \
+        w $pad_width l $arm_length guard 0 bar 0 vias 0
+    device rsil rd$suffix $x2 [expr {($y_rd0 + $y_rd1) / 2.0}] \
+        w $rd_width l $rd_length guard 0 bar 0 vias 0
+
+    # line node up to TopMetal1
+    head $x1 $y0 $pad_width
+    stack 1 6 $x1 $y0 $vias 0.26
+
+    # pad node, one plate over both columns
+    foreach y [list $y_pad $y_leg] {
+        head $x1 $y $pad_width
+    }
+    head $x2 $y_pad $pad_width
+    rect metal1 [expr {$x1 - $pad_width / 2.0}] [expr {$y_pad - 0.18}] \
+        [expr {$x1 + $pad_width / 2.0}] [expr {$y_leg + 0.18}]
+    stack 1 4 $x1 [expr {($y_pad + $y_leg) / 2.0}] $vias [expr {$y_leg - $y_pad + 0.08}]
+    set xb [expr {$x1 + $pad_width / 2.0 + 0.5}]
+    stack 1 4 [expr {($xb + $x2 + $pad_width / 2.0) / 2.0}] [expr {($y0 + $y_pad) / 2.0 + 0.1}] \
+        [expr {$x2 + $pad_width / 2.0 - $xb - 0.14}] [expr {$y_pad - $y0 + 0.04}]
+    stack 1 4 $x2 $y_pad $vias 0.26
+    foreach metal {metal1 metal2 metal3 metal4} {
+        rect $metal [expr {$x1 + $pad_width / 2.0 - 0.5}] [expr {$y_pad - 0.2}] $xb [expr {$y_leg + 0.2}]
+    }
+
+    # end node, pad to rsil
+    head $x2 $y_end $pad_width
+    centered metal1 $x2 $y_rd0 [expr {$rd_width + 0.2}] 0.4
+    stack 1 4 $x2 $y_end $vias 0.26
+    stack 1 4 $x2 [expr {($y_end + $y_rd0) / 2.0}] [expr {$rd_width - 0.6}] [expr {$y_rd0 - $y_end}]
+
+    # VDDT ends
+    head $x1 $y_top $pad_width
+    stack 1 6 $x1 $y_top $vias 0.26
+    centered metal1 $x2 $y_rd1 [expr {$rd_width + 0.2}] 0.4
+    stack 1 6 $x2 $y_rd1 [expr {$rd_width - 0.6}] 0.26
+    rect metal6 [expr {$x1 - $pad_width / 2.0}] [expr {$y_top - 0.86}] [expr {$x2 + 1.0}] [expr {$y_top + 0.86}]
+
+    return [list $x2 $y_top $y_rd1]
+}
+
+# ---------------------------------------------------------------------------
 # Supply, bias and sense lanes
 # ---------------------------------------------------------------------------
 
@@ -422,49 +498,45 @@ if {$top eq "ttd_tap4"} {
     # lanes and rails along the row
     set x_left  [expr {-$pitch + 4.0}]
     set x_right [expr {7 * $pitch + $x_vdd_strap + 1.6}]
-    set x_end   [expr {8 * $pitch + 33.0 + $dec_count * ($dec_side + 2.2)}]
+    set x_dec1  [expr {8 * $pitch + $x_cd + 1.5 * $pad_width + 4.0}]
+    set x_end   [expr {$x_dec1 + $dec_count * ($dec_side + 2.2)}]
     lanes $x_left $x_right
     rect metal5 $x_left $y_rail_bot $x_end [expr {$y_rail_bot + $rail_width}]
     rect metal5 $x_left $y_rail_top [expr {12 * $pitch + $x_cascode + 3.0}] [expr {$y_rail_top + $rail_width}]
 
-    # terminations, each rising from its far-end node
-    set x_rd1 [expr {8 * $pitch + 30.0}]
-    set y_rd  [expr {$rd_length / 2.0 + 0.2}]
-    device rsil rd1 $x_rd1 [expr {$y_in(9) + $y_rd}] w $rd_width l $rd_length guard 0 bar 0 vias 0
-    set x_rd2 [expr {12 * $pitch + 20.0}]
-    device rsil rd2 $x_rd2 [expr {$y_out(13) + $y_rd}] w $rd_width l $rd_length guard 0 bar 0 vias 0
-    foreach {x y0} [list $x_rd1 $y_in(9) $x_rd2 $y_out(13)] {
-        foreach y [list $y0 [expr {$y0 + 2 * $y_rd}]] {
-            centered metal1 $x $y [expr {$rd_width + 0.2}] 0.4
-            stack 1 5 $x $y [expr {$rd_width - 0.6}] 0.26
-            via 5 $x $y
-        }
-    }
-    rect metal6 [expr {8 * $pitch + $x_cd}] [expr {$y_in(9) - 1.0}] [expr {$x_rd1 + 0.85}] [expr {$y_in(9) + 1.0}]
-    rect metal6 [expr {12 * $pitch + $x_cascode}] [expr {$y_out(13) - 1.0}] [expr {$x_rd2 + 0.85}] [expr {$y_out(13) + 1.0}]
+    # terminations, pad and rsil above each far-end node
+    set x_dec2 [expr {8 * $pitch + 33.0}]
+    set x_dec2_end [expr {$x_dec2 + $dec_count * ($dec_side + 2.2) - 2.2}]
+    set x_t1 [expr {8 * $pitch + $x_cd}]
+    set x_t2 [expr {$x_dec2_end + $pad_width / 2.0 + 2.5}]
+    set y_t1 [expr {$y_cpi_top - [lindex $cpi_side 9] / 2.0 + 3.7}]
+    set y_t2 [expr {$y_rail_top + $rail_width + 1.2}]
+    lassign [termination 1 $x_t1 $y_t1] x_r1 y_ps1 y_rd1
+    lassign [termination 2 $x_t2 $y_t2] x_r2 y_ps2 y_rd2
+    rect metal6 [expr {$x_t1 - 1.0}] $y_in(9) [expr {$x_t1 + 1.0}] $y_t1
+    set x_out13 [expr {12 * $pitch + $x_cascode}]
+    rect metal6 [expr {$x_out13 - 1.0}] $y_out(13) [expr {$x_out13 + 1.0}] $y_t2
+    rect metal6 [expr {$x_out13 - 1.0}] [expr {$y_t2 - 0.86}] $x_t2 [expr {$y_t2 + 0.86}]
 
     # decaps, each split into plates the generator can draw
     set y_dec1 [expr {$y_rail_bot + $rail_width + 0.5 + $dec_side / 2.0 + 0.6}]
     set y_dec2 [expr {$y_rail_top + $rail_width + 1.0 + $dec_side / 2.0 + 0.6}]
     for {set j 0} {$j < $dec_count} {incr j} {
-        set x [expr {8 * $pitch + 33.0 + $dec_side / 2.0 + 0.6 + $j * ($dec_side + 2.2)}]
-        cmim dec1_$j $x $y_dec1 $dec_side
-        cmim dec2_$j $x $y_dec2 $dec_side
+        set dx [expr {$dec_side / 2.0 + 0.6 + $j * ($dec_side + 2.2)}]
+        cmim dec1_$j [expr {$x_dec1 + $dx}] $y_dec1 $dec_side
+        cmim dec2_$j [expr {$x_dec2 + $dx}] $y_dec2 $dec_side
     }
-    set x_dec_start [expr {8 * $pitch + 33.0}]
-    set x_dec_end [expr {$x_dec_start + $dec_count * ($dec_side + 2.2) - 2.2}]
-    rect metal5 $x_dec_start $y_rail_bot $x_dec_end [expr {$y_dec1 - $dec_side / 2.0}]
-    rect metal5 $x_dec_start $y_rail_top $x_dec_end [expr {$y_dec2 - $dec_side / 2.0}]
+    set x_dec1_end [expr {$x_dec1 + $dec_count * ($dec_side + 2.2) - 2.2}]
+    rect metal5 $x_dec1 $y_rail_bot $x_dec1_end [expr {$y_dec1 - $dec_side / 2.0}]
+    rect metal5 $x_dec2 $y_rail_top $x_dec2_end [expr {$y_dec2 - $dec_side / 2.0}]
 
-    # termination straps
-    set y_top1 [expr {$y_in(9) + 2 * $y_rd}]
-    rect metal6 [expr {$x_rd1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_rd1 + 1.0}] $y_top1
-    rect metal6 [expr {$x_rd1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec_end - 1.0}] [expr {$y_dec1 + 1.0}]
-    set y_top2 [expr {$y_out(13) + 2 * $y_rd}]
-    rect metal6 [expr {$x_rd2 - 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_rd2 + 1.0}] $y_top2
-    rect metal6 [expr {$x_dec_start + 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_rd2 + 1.0}] [expr {$y_dec2 + 1.0}]
-    pin VDDT1 metal6 $x_rd1 [expr {$y_dec1 + 3.0}]
-    pin VDDT2 metal6 $x_rd2 [expr {$y_dec2 + 3.0}]
+    # termination straps across the decap plates
+    rect metal6 [expr {$x_r1 - 1.0}] $y_ps1 [expr {$x_r1 + 1.0}] $y_rd1
+    rect metal6 [expr {$x_r1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec1_end - 1.0}] [expr {$y_dec1 + 1.0}]
+    rect metal6 [expr {$x_r2 - 1.0}] $y_ps2 [expr {$x_r2 + 1.0}] $y_rd2
+    rect metal6 [expr {$x_dec2 + 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_r2 + 1.0}] [expr {$y_dec2 + 1.0}]
+    pin VDDT1 metal6 $x_r1 $y_dec1
+    pin VDDT2 metal6 $x_r2 $y_dec2
 
     # VSS strap at the port end
     rect metal4 [expr {-$pitch + $x_vss_strap - 0.75}] $y_rail_bot \

@@ -46,26 +46,26 @@ xcpi5 IN5 VSS cap_cmim w=3.56u l=3.56u    ; 19.6 fF, tap 4 off load 28.0 fF, 2.3
 xcpi6 IN6 VSS cap_cmim w=3.52u l=3.52u    ; 19.1 fF
 xcpi7 IN7 VSS cap_cmim w=3.44u l=3.44u    ; 18.3 fF
 xcpi8 IN8 VSS cap_cmim w=3.38u l=3.38u    ; 17.7 fF
-xcpi9 IN9 VSS cap_cmim w=3.73u l=3.73u    ; 21.5 fF, half section at the termination, 3.5 fF wiring
+xcpi9 IN9 VSS cap_cmim w=3.41u l=3.41u    ; 18.0 fF, half section at the termination, 7.0 fF wiring with the pad
 
 * ----------------------------------------------------------------------------
 * Output line shunts
 * ----------------------------------------------------------------------------
 
 xcpo0  OUT0  VSS cap_cmim w=3.96u l=3.96u ; 24.2 fF, half section at the port, 0.8 fF wiring
-xcpo1  OUT1  VSS cap_cmim w=4.08u l=4.08u ; 25.6 fF, drawn cascode drain 22.2 fF, 2.5 fF wiring
-xcpo2  OUT2  VSS cap_cmim w=4.08u l=4.08u
-xcpo3  OUT3  VSS cap_cmim w=4.08u l=4.08u
-xcpo4  OUT4  VSS cap_cmim w=4.08u l=4.08u
-xcpo5  OUT5  VSS cap_cmim w=4.08u l=4.08u
-xcpo6  OUT6  VSS cap_cmim w=4.08u l=4.08u
-xcpo7  OUT7  VSS cap_cmim w=4.08u l=4.08u
-xcpo8  OUT8  VSS cap_cmim w=4.08u l=4.08u
+xcpo1  OUT1  VSS cap_cmim w=3.30u l=3.30u ; 16.9 fF, drawn cascode drain 30.8 fF, 2.5 fF wiring
+xcpo2  OUT2  VSS cap_cmim w=3.30u l=3.30u
+xcpo3  OUT3  VSS cap_cmim w=3.30u l=3.30u
+xcpo4  OUT4  VSS cap_cmim w=3.30u l=3.30u
+xcpo5  OUT5  VSS cap_cmim w=3.30u l=3.30u
+xcpo6  OUT6  VSS cap_cmim w=3.30u l=3.30u
+xcpo7  OUT7  VSS cap_cmim w=3.30u l=3.30u
+xcpo8  OUT8  VSS cap_cmim w=3.30u l=3.30u
 xcpo9  OUT9  VSS cap_cmim w=5.65u l=5.65u ; 48.8 fF, offset sections carry no tap, 1.2 fF wiring
 xcpo10 OUT10 VSS cap_cmim w=5.65u l=5.65u
 xcpo11 OUT11 VSS cap_cmim w=5.65u l=5.65u
 xcpo12 OUT12 VSS cap_cmim w=5.65u l=5.65u
-xcpo13 OUT13 VSS cap_cmim w=3.74u l=3.74u ; 21.6 fF, half section at the termination, 3.4 fF wiring
+xcpo13 OUT13 VSS cap_cmim w=3.30u l=3.30u ; 16.9 fF, half section at the termination, 8.2 fF wiring with the pad
 
 * ----------------------------------------------------------------------------
 * Terminations and decaps
