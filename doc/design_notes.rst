@@ -1030,3 +1030,7 @@ tt (3.49 ps), because its output nodes lack the drawn drain and the wiring
 that the shunts now assume, and it no longer serves as a close reference
 for the extracted core. The relative delay at the other corners follows
 the termination spread of note 31.
+
+The whole-macro S-parameter testbench, which also holds the extracted
+core, gives the same figures at tt (``signoff sim signoff/yamuna.toml
+sparam --corner tt --samples 0``, 2026-12-21).
