@@ -45,6 +45,7 @@ Vinj3    inj3 0 dc 0 ac 0
 * operating point sees the 1 GH breaks as open loops.
 .nodeset v(xbias.amp1_inp)=0.73 v(xbias.amp1_inn)=0.73 v(xbias.amp2_inp)=0.6
 +        v(xbias.amp2_inn)=0.6 v(xbias.amp3_inp)=0.6 v(xbias.amp3_inn)=0.6
++        v(vb)=0.87 v(xbias.pv)=0.62 v(xbias.pg)=0.6
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -53,7 +54,7 @@ Vinj3    inj3 0 dc 0 ac 0
 Xwindow  sense iref_lo iref_hi flag vdd 0 window
 Cflag    flag 0 5f
 
-* Tap 7 base path on VB: pass switch, R_B = 4 R_rep / 6, five main units
+* Tap 7 base path on VB: pass switch, R_B = 2 R_rep / 6, five main units
 * and the sense unit. Self-heating is off in these units alone, because
 * Newton fails in it from a zero start. They load VB, the replica loop's output.
 XPASS    base 0 vb vdd sg13_lv_pmos w=4u l=0.13u

@@ -7,7 +7,7 @@
 * the macro.
 .subckt ptat_bias VB IREF_LO IREF_HI VDD VSS loop=0
 
-* Tap unit current over I_3 (48.5 uA), 10 for 0.485 mA a unit
+* Tap unit current over I_3 (58 uA), 10 for 0.58 mA a unit
 .param unit_ratio = 10
 
 * ----------------------------------------------------------------------------
@@ -64,8 +64,8 @@ XAMP2 AMP2_INP AMP2_INN PV VDD VSS opamp
 XAMP2 VI    PT    PV    VDD   VSS   opamp
 .endif
 
-XMV   VI    PV    VDD   VDD   sg13_lv_pmos w=8u   l=0.3u ng=8   ; I_3 = 48.5 uA, eight fingers
-XR3   VI    VSS   VSS         rppd         w=1u   l=48.5u       ; V_PTAT / 48.5 uA, rppd to cancel the rsil tempco, 3% long for the power limit
+XMV   VI    PV    VDD   VDD   sg13_lv_pmos w=8u   l=0.3u ng=8   ; I_3 = 58 uA, eight fingers
+XR3   VI    VSS   VSS         rppd         w=1u   l=40.4u       ; V_PTAT / 58 uA, rppd to cancel the rsil tempco, S21 at ss_hot
 
 * ----------------------------------------------------------------------------
 * Replica and VB
@@ -73,10 +73,10 @@ XR3   VI    VSS   VSS         rppd         w=1u   l=48.5u       ; V_PTAT / 48.5 
 
 * XAMP3 holds the replica collectors (RC) at VI, so XMR copies I_3 at the
 * V_SD of XMV, and drives VB. The op-amp and the high-impedance RC node make
-* two integrators in this loop. A 25 pF Miller capacitor and 8 pF on RC give
+* two integrators in this loop. A 25 pF Miller capacitor and 4 pF on RC give
 * it 60 degrees at every corner, at the cost of a slew-limited VB that
 * settles 4 to 7 us after the supply.
-XMR   RC    PV    VDD   VDD   sg13_lv_pmos w={4*unit_ratio*8u} l=0.3u ng={4*unit_ratio*8}   ; 4 x I_unit
+XMR   RC    PV    VDD   VDD   sg13_lv_pmos w={2*unit_ratio*8u} l=0.3u ng={2*unit_ratio*8}   ; 2 x I_unit
 
 .if (loop == 1)
 XAMP3 AMP3_INP AMP3_INN VB VDD VSS opamp cc_side=130u
@@ -84,13 +84,11 @@ XAMP3 AMP3_INP AMP3_INN VB VDD VSS opamp cc_side=130u
 XAMP3 RC    VI    VB    VDD   VSS   opamp cc_side=130u
 .endif
 
-XCRC  RC    VSS               cap_cmim     w=73u  l=73u         ; 8 pF
+XCRC  RC    VSS               cap_cmim     w=52u  l=52u         ; 4 pF
 XMRS  RS    VSS   VB    VDD   sg13_lv_pmos w=4u   l=0.13u       ; same as the tap pass switch, always on
-XRREP RS    RBASE VSS         rppd         w=0.5u l=14.09u      ; 7.5 kohm, R_B of a tap is 4 R_rep / (N+1)
+XRREP RS    RBASE VSS         rppd         w=0.5u l=28.58u      ; 15 kohm, R_B of a tap is 2 R_rep / (N+1)
 XQRa  RC    RBASE VSS   VSS   npn13G2
 XQRb  RC    RBASE VSS   VSS   npn13G2
-XQRc  RC    RBASE VSS   VSS   npn13G2
-XQRd  RC    RBASE VSS   VSS   npn13G2
 
 * ----------------------------------------------------------------------------
 * Window references
