@@ -10,7 +10,7 @@
 * gives the off-tap isolation (about 0.02 fF effective at 22 GHz).
 *
 * R_B = 2*R_rep/(N+1) with R_rep = 15 kohm in ptat_bias, so the base-current
-* drop of N main units plus the sense unit equals that of the 4-unit replica.
+* drop of N main units plus the sense unit equals that of the 2-unit replica.
 
 * ----------------------------------------------------------------------------
 * Four main units (taps 0 to 3)
