@@ -1036,3 +1036,53 @@ the termination spread of note 31.
 The whole-macro S-parameter testbench, which also holds the extracted
 core, gives the same figures at tt (``signoff sim signoff/yamuna.toml
 sparam --corner tt --samples 0``, 2026-12-21).
+
+35. Gain at the slow corners
+============================
+
+On the extracted core, with the bias of notes 17 to 22 and the pad of
+note 30, S21 at 22 GHz read -6.42 to -6.03 dB at ss_hot, short of the
+-6 dB row (``signoff sim signoff/ttd_core.toml core --corner ss_hot``,
+2026-12-21). The four-unit replica took 1.94 mA, a third of the supply
+current at tt, so it was cut back to two units (R_rep 15 kohm, which
+keeps R_B = 2 R_rep / (N + 1) at its drawn values) and R_3 was shortened
+from 48.5 to 40.4 um, which raises every unit current by 20% within the
+same power. The ratio sigma of the replica goes back from 6.7% to 8.4%.
+This is also the third recorded attempt at the s21_22g_spread_db goal.
+
+Its figures on the extracted core, from ``signoff sim signoff/yamuna.toml
+sparam --corner C --samples 0`` and ``tran`` on 2026-12-21, are given in
+the following table. The bcs case is the ff_hot run at -40 C.
+
+======================  ============  =============  ==============  ============
+Case                    Step (ps)     Rel. delay ps  S21 22 GHz dB   Tran step ps
+======================  ============  =============  ==============  ============
+tt                      4.74 to 5.39  0.64 to 1.23   -3.19 to -2.79  4.76 to 5.35
+ss_cold                 4.72 to 5.24  2.61 to 6.10   -4.68 to -4.38  4.52 to 6.03
+ss_hot                  4.72 to 5.46  3.06 to 8.03   -5.72 to -5.24  4.32 to 7.81
+ff_hot                  4.49 to 5.67  2.00 to 6.48   -1.83 to -1.10  3.87 to 5.91
+bcs passives, -40 C     4.52 to 5.80  2.58 to 8.10   -1.29 to -0.29  not run
+======================  ============  =============  ==============  ============
+
+S21 now meets the row at every corner, with 0.28 dB to spare at ss_hot
+against the 1 dB aimed for. The gain rose by 0.7 dB at ss_hot and by
+0.8 dB at ff_hot, so the spread over the corners grew from 4.46 to about
+4.6 dB, and the goal stays missed. The power at tt is 4.88 to 5.48 mW
+(``power --corner tt``). The main units' V_CE at ss_hot fell from 0.338
+to 0.314 V, still above the 0.30 V of tap_main_vce (``tap``, every
+corner).
+
+36. Replica loop with two units
+===============================
+
+With two replica units the loop testbench at tt settled on a dead PTAT
+core (delta-V_BE 9 mV) and printed no margin, and the replica loop had
+52 degrees at ff_hot. The operating point comes from a transient through
+the 1 GH loop breaks, which hold the opened op-amp inputs at their seeds,
+so VB, PV and PG are now seeded as well. The 8 pF on the replica
+collectors set the loop's second pole. A 12 pF capacitor there lowered
+the ff_hot margin to 46 degrees, and 4 pF raised it to 61 degrees. The
+replica loop now has 61 to 79 degrees and 18.9 dB or more over the four
+corners (``signoff sim signoff/yamuna.toml loop --schematic``,
+2026-12-21). The loop testbench holds no tap cell, so these figures do not
+depend on the layout.

@@ -159,3 +159,88 @@ was simulated by the reviewer.
        CI run of 2026-12-20). No fix yet; the echo-control attempts belong
        to corner closure.
      - rows delay_step_bcs_cold and delay_flatness_bcs_cold (CI, pending)
+
+3. Review of the corner-closure plan
+====================================
+
+The plan for closing the corners was reviewed in the same way after the
+first circuit landed, by hand and with one-device ngspice runs of the
+npn13G2, the NMOS cascode, the PMOS mirror and the kit's resistors. The
+cases and what became of them are given in the following table. Note
+numbers refer to the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The relative delay follows about 100 \|rho\| ps, so the flatness row
+       needs each far end within 3% of the line impedance, which no
+       untrimmed resistor of the kit holds over process and temperature.
+     - serious
+     - Five recorded echo-control attempts that keep rsil as the
+       terminating resistor (notes 26 to 31), judged at the four corners
+       and with bcs passives at -40 C. The best, a 10 dB rppd pad ahead of
+       the rsil, stays in the design. The flatness row stays open with its
+       best figures.
+     - rows delay_step, delay_flatness, function, delay_step_bcs_cold and
+       delay_flatness_bcs_cold (CI), notes 26 to 31
+   * - F1
+     - rsil in parallel with rhigh removes the slope but widens the process
+       spread to about 20% (rho -0.16 at ff_hot).
+     - serious
+     - Not built. The pad was tried first, and behind it a parallel rhigh
+       would trim only the rsil share of the echo, which the pad already
+       holds 20 dB down (note 31).
+     - notes 26 to 31, row delay_step at ff_hot and delay_step_bcs_cold
+       (CI)
+   * - F2
+     - A PMOS in parallel driven from V_PTAT carries the output line's DC,
+       has the wrong temperature sign and adds 70 to 90 fF to the end node.
+     - serious
+     - Candidate dropped.
+     - none needed
+   * - F3
+     - The VDD-gated cascode left the main units at 0.23 to 0.31 V of
+       V_CE at the slow and hot corners, below the model's 0.4 V.
+     - serious
+     - A 40 um cascode in 2 um fingers lowers its V_GS (note 20). The own
+       row tap_main_vce holds V_CE at 0.30 V or more, where a unit's f_T
+       stays within 6% of its 0.4 V value. No emitter degeneration is
+       used (note 24).
+     - row tap_main_vce at every corner (CI), planted fault
+       cascode_gate_on_vb
+   * - F4
+     - The replica mirror at 1.14 V and -40 C delivered 0.86 of its
+       current, so S21 fell to -6.17 dB at ss_cold.
+     - serious
+     - The replica collectors sit on their own node, held at the V-to-I
+       drain voltage by a third op-amp that drives VB through R_rep
+       (notes 17 to 19). Its loop has its own margins in the loop
+       testbench.
+     - rows s21_22g at ss_cold, loop_phase_margin and loop_gain_margin
+       (third value), startup_vb, window_high_trip (CI)
+   * - M1
+     - A pad whose shunt arm returns to VSS draws about 11 mA a line.
+     - minor
+     - The shunt arm returns to the termination's decap node.
+     - row power (CI)
+   * - M2
+     - The termination straps lived among the core's wire estimates and are
+       the terminations' only DC path.
+     - minor
+     - The straps stay in core_wires.spice while the core's own wiring
+       comes from extraction.
+     - every sparam and tran row on the extracted core (CI)
+   * - M3
+     - With R_E on the main units alone, the sense unit runs at 1.8 to 2.3
+       times the unit current and FLAG reads low in every state.
+     - minor
+     - No unit carries R_E, so the sense, main and replica units stay
+       alike.
+     - rows selftest and flags_mismatch (CI)
