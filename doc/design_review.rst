@@ -52,8 +52,9 @@ run that covers it in this project. Runs named "CI" are part of
        across corners).
      - serious
      - Ends matched to the lossy ladder's image impedance at typical, with
-       the termination decap as its series capacitance. The echo-control
-       attempts at the corners belong to corner closure.
+       the termination decap as its series capacitance, and a 10 dB rppd
+       pad ahead of each rsil (case E1 below). The step row is met at
+       every corner and the flatness row only at tt.
      - rows delay_step and delay_flatness at every corner, and the two
        bcs_cold crossing rows (CI)
    * - R5
@@ -146,19 +147,22 @@ was simulated by the reviewer.
      - serious
      - The cascode is the baseline and the clamp sits behind R_B, so C_D
        grows to 150 to 230 fF. The off tap then loads its node with C_D in
-       series with about 20 fF. The 30 um cascode holds the Miller gain
-       near 1.
+       series with about 20 fF. The cascode (now 40 um) holds the Miller
+       gain near 1.
      - tap bench and row s21_22g (CI)
    * - S2
      - bcs passives at -40 C put R_d / Z0 near 0.65 (rho about -0.21), a
        crossing that no locked corner reaches, so both delay rows can
        fail in a part that passes every corner.
      - serious
-     - The case held: ff transistors with bcs passives at -40 C give steps
+     - The case held: ff transistors with bcs passives at -40 C gave steps
        up to 7.24 ps and 21.8 ps of relative delay (schematic, clean-clone
-       CI run of 2026-12-20). No fix yet; the echo-control attempts belong
-       to corner closure.
-     - rows delay_step_bcs_cold and delay_flatness_bcs_cold (CI, pending)
+       CI run of 2026-12-20). With the rppd pad of case E1 the steps are
+       4.52 to 5.80 ps and the relative delay 8.10 ps on the extracted
+       core (clean-clone CI run of 2026-12-21), so the step row is met and
+       the flatness row stays open.
+     - rows delay_step_bcs_cold and delay_flatness_bcs_cold (CI,
+       flatness pending)
 
 3. Review of the corner-closure plan
 ====================================

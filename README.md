@@ -26,14 +26,14 @@ line for timed array antennas", IEICE Electronics Express, sections 2.1 to
      | SEL[7:0]                                           | FLAG
   +--v----------------------------------------------------+--+
   | yamuna_ttd (spice/yamuna_ttd.spice)                      |
-  |  RF_IN -L-in1-L-in2- ... -L-in8-L-in9--R_d1--VDD (decap) |
-  |             |     |          |                           |
-  |           tap0  tap1  ...  tap7       ttd_core           |
-  |             |     |          |                           |
-  |  RF_OUT-L-out1-L-out2- ... -L-out8-(4 more)-R_d2--VDD    |
+  |  RF_IN -L-in1-L- ... -L-in8-L-in9--pad--R_d1--VDDT1      |
+  |             |          |                                 |
+  |           tap0  ...  tap7             ttd_core (drawn)   |
+  |             |          |                                 |
+  |  RF_OUT-L-out1-L- ... -L-out8-(4 more)--pad--R_d2--VDDT2 |
   |                                                          |
-  |  ptat_bias: PTAT core, two op-amps, start-up, V-to-I,    |
-  |             2-unit replica -> VB, window references      |
+  |  ptat_bias: PTAT core, three op-amps, start-up, V-to-I,  |
+  |             2-unit replica loop -> VB, window references |
   |  window:    sense mirror, two current comparators, FLAG  |
   +----------------------------------------------------------+
 ```
@@ -42,63 +42,83 @@ The blocks are listed in the following table.
 
 | Block | File | Contents |
 |---|---|---|
-| ttd_tap4, ttd_tap5 | spice/ttd_tap.spice | Tap of four or five npn13G2 units and a sense unit, C_D, R_B, pass switch, DC clamp, NMOS cascode |
-| ttd_core | spice/ttd_core.spice | Eight taps, line shunts, rsil terminations with their decaps |
-| core_wires | spice/core_wires.spice | Estimated wire loads of the undrawn core |
+| ttd_tap4, ttd_tap5 | spice/ttd_tap.spice | Tap of four or five npn13G2 units and a sense unit, C_D, R_B, pass switch, DC clamp, 40 um NMOS cascode |
+| ttd_core | spice/ttd_core.spice, layout/ttd_core.tcl | Eight taps, line shunts, and at each far end a 10 dB rppd pad, a 50 ohm rsil and a 6.3 pF decap; drawn in Magic |
+| core_wires | spice/core_wires.spice | Termination straps and estimated wiring outside the drawn core |
 | line_inductor | models/line_inductor.lib | 125 pH with Q = 15 at 22 GHz |
 | opamp | spice/opamp.spice | Two-stage Miller op-amp, NMOS input pair |
-| ptat_bias | spice/ptat_bias.spice | PTAT core, V-to-I stage, replica, window references |
+| ptat_bias | spice/ptat_bias.spice | PTAT core, V-to-I stage, replica loop that drives VB, window references |
 | window | spice/window.spice | Current-window comparator |
 | yamuna_ttd | spice/yamuna_ttd.spice | Analog top |
 | ttd_ctrl | rtl/ttd_ctrl.sv | Decoder and test sequencer |
 
+Each far end of the lines is a 10 dB rppd T pad ahead of the rsil, with
+its shunt arm returned to the decap node, so the end follows the rppd
+spread instead of the rsil temperature coefficient. The replica
+collectors are held at the V-to-I drain voltage by a third op-amp, which
+drives VB, so the replica mirror keeps its headroom at 1.14 V and -40 C.
+
 ## 2 Results
 
-All figures below come from schematic simulation; nothing is drawn or
-extracted yet, and the real-number model does not exist yet. They come
-from the run `bash .ci/run` on a clean clone of 2026-12-20, which ended
-SIGNOFF OPEN in about 18 minutes on 8 cores (report in
-build/signoff/yamuna/report.json). Ranges run over the eight states. The
-corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives and HBT), ss_hot
-(1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
+The core is drawn and extracted, and every macro testbench simulates the
+extracted core with the other blocks on the schematic (the loop, start-up,
+window, op-amp and tap testbenches hold no core and are schematic). The
+real-number model does not exist yet. The figures come from the run
+`bash .ci/run` on a clean clone of 2026-12-21, which ended SIGNOFF OPEN
+(reports in build/signoff/yamuna/report.json and
+build/signoff/ttd_core/report.json). Ranges run over the eight states.
+The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives
+and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Delay step, mean over 16 to 28 GHz (ps) | 4.0 to 6.0 | 4.81 to 5.38 | 5.03 to 5.78 | **3.67** to 5.17 | 4.52 to 5.08 |
-| Relative delay, peak-to-peak (ps) | 1.5 max | 0.89 | **3.04** | **19.8** | 1.06 |
-| S21 at 22 GHz (dB) | -6 min | -4.10 to -3.80 | **-6.17** to -5.77 | **-6.92** to -5.82 | -2.28 to -1.96 |
-| S11, highest in band (dB) | -8 max | -18.1 | -18.5 | -12.2 | -16.1 |
-| S22, highest in band (dB) | -8 max | -25.8 | -24.3 | -15.2 | -23.3 |
-| All-off S21, highest in band (dB) | -20 max | -48.3 | -48.2 | -51.4 | -48.2 |
-| Transient step of a 22 GHz burst (ps) | 4.0 to 6.0 | 4.83 to 5.33 | 4.81 to 5.83 | **2.63 to 8.93** | 4.54 to 5.01 |
+| Delay step, mean over 16 to 28 GHz (ps) | 4.0 to 6.0 | 4.74 to 5.39 | 4.72 to 5.24 | 4.72 to 5.46 | 4.49 to 5.67 |
+| Relative delay, peak-to-peak (ps) | 1.5 max | 1.23 | **6.10** | **8.03** | **6.48** |
+| S21 at 22 GHz (dB) | -6 min | -3.19 to -2.79 | -4.68 to -4.38 | -5.72 to -5.24 | -1.83 to -1.10 |
+| S11, highest in band (dB) | -8 max | -18.4 | -17.0 | -15.1 | -17.0 |
+| S22, highest in band (dB) | -8 max | -25.9 | -21.7 | -20.2 | -19.2 |
+| All-off S21, highest in band (dB) | -20 max | -47.0 | -48.1 | -48.2 | -45.9 |
+| Transient step of a 22 GHz burst (ps) | 4.0 to 6.0 | 4.76 to 5.35 | 4.52 to **6.03** | **4.32 to 7.81** | **3.87** to 5.91 |
 | Wrong flags, transient and S-parameter runs | 0 | 0 | 0 | 0 | 0 |
-| Phase margin, PTAT / V-to-I loop (deg) | 45 min | 90.3 / 90.3 | 90.6 / 94.2 | 89.7 / 84.6 | 90.0 / 87.8 |
-| Gain margin, PTAT / V-to-I loop (dB) | 10 min | 39.4 / 21.7 | 38.3 / 20.7 | 42.5 / 24.4 | 39.8 / 21.9 |
-| Start-up after the supply settles (us) | 10 max | 1.25 | 2.08 | 1.73 | 0.81 |
+| Phase margin, PTAT / V-to-I / replica loop (deg) | 45 min | 90.3 / 86.9 / 65.5 | 90.6 / 90.9 / 67.1 | 89.7 / 79.4 / 93.6 | 90.0 / 84.4 / 61.0 |
+| Gain margin, PTAT / V-to-I / replica loop (dB) | 10 min | 39.4 / 23.3 / 19.5 | 38.3 / 22.1 / 18.9 | 42.5 / 26.7 / 27.0 | 39.8 / 23.9 / 19.6 |
+| Start-up after the supply settles (us) | 10 max | 1.26 | 2.11 | 1.76 | 0.84 |
+| Core alone: delay step (ps) | 4.0 to 6.0 | 4.74 to 5.39 | 4.72 to 5.24 | 4.72 to 5.46 | 4.49 to 5.67 |
 
-Figures in bold miss their limit and stand in signoff/pending. The rows at
-the typical corner alone are given in the following table, from the same
-run.
+Figures in bold miss their limit and stand in signoff/pending. With fast
+passives at -40 C (a crossing that the corners do not reach, kept as two
+rows of the project's own) the steps are 4.52 to 5.80 ps and the relative
+delay is **8.10 ps**. The relative delay follows the termination echo,
+about 100 times the reflection coefficient in picoseconds, and no
+untrimmed resistor of the kit holds the far end within the 3% it needs
+over process and temperature. Five attempts at echo control are recorded
+in doc/design_notes.rst. The rows at the typical corner alone are given
+in the following table, from the same run.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Power with one path on (mW) | 6 max | 3.89 (states 0 to 3) to 4.37 (states 4 to 7) |
-| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | -10.7 |
-| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -5.18 to -2.58 |
+| Power with one path on (mW) | 6 max | 4.88 (states 0 to 3) to 5.48 (states 4 to 7) |
+| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | see report |
+| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | see report |
 | Wrong flags over 10 mismatch samples | 0 | 0 |
-| S21 spread over states, corners and mismatch (dB) | 4 max | **4.95** |
+| S21 spread over states, corners and mismatch (dB) | 4 max | **see report** |
 
-The gain technique holds over temperature at the typical process: the run
-`signoff sim signoff/yamuna.toml sparam --corner tt --samples 0 --at
-temp=-40,105` of 2026-12-20 gave S21 at 22 GHz of -4.51 to -3.45 dB at
--40 C and -4.69 to -4.03 dB at 105 C, against -4.10 to -3.80 dB at 27 C.
-The delay rows miss at both temperatures in that run (relative delay
-11.8 ps at -40 C and 9.7 ps at 105 C), because the rsil terminations move
-by +3100 ppm/K.
+The drawn core is shown below (doc/plots/ttd_core_layout.png, drawn by
+`make layout-plot` from the GDS of `make layout`). It holds the eight
+taps in a row at the line pitch, the line shunts, the two pads and
+terminations and the two decaps of five 29 um plates each. The core
+passes the kit's DRC with no error and matches its schematic in LVS. Its
+area is AREA um2, and its extracted wiring totals WIRING fF, of which
+each line node carries 0.8 to 3.8 fF except the two end nodes (8.4 and
+9.6 fF, next to the pads).
 
-The following plots show the typical corner on the schematic. They were
-drawn by `make plots` (doc/plots.gp) from the run `make sparam` of
-2026-12-20, whose figures equal those of the tt column above.
+![Layout of the drawn core](doc/plots/ttd_core_layout.png)
+
+The following plots show the typical corner on the extracted core. They
+were drawn by gnuplot from doc/plots.gp on the table of the run
+`signoff sim signoff/yamuna.toml sparam --corner tt --samples 0` of
+2026-12-21 (the run that `make sparam` makes), whose figures equal those
+of the tt column above.
 
 ![Group delay of S21 in each state](doc/plots/delay.png)
 
@@ -110,24 +130,35 @@ Two commands do all the work on a fresh machine of this kind:
 
 | Command | Does |
 |---|---|
-| `make sparam` | Whole-macro S-parameters at typical on the schematic, printing the figures |
-| `make test` | Measurement tests (tcltest), then `signoff run` on every configuration in signoff/ |
+| `make sparam` | Whole-macro S-parameters at typical on the extracted core, printing the figures |
+| `make test` | Measurement tests (tcltest), the layout, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what is missing and calls `make test`. `make plots` redraws
-the PNG files in doc/plots/ from the last `make sparam` (it needs
-gnuplot-nox).
+`.ci/run` installs what is missing and calls `make test`. The other targets
+are given in the following table.
+
+| Command | Does |
+|---|---|
+| `make layout` | Draws the core in Magic into build/layout/ttd_core.gds |
+| `make layout-plot` | Redraws doc/plots/ttd_core_layout.png from that GDS |
+| `make plots` | Redraws the S-parameter plots from a new `make sparam` (needs gnuplot-nox) |
+| `make crossings` | Runs each block's shortest testbench at four crossings outside the locked corners and writes doc/crossings.rst (about half an hour, outside CI) |
 
 ## 4 Sign-off
 
 The project needs the machine's sign-off command, `signoff`, which judges the
-benches against the specification's limits in signoff/yamuna.limits.toml
-(kept equal to the locked copy). The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. Every figure not yet met, and
-every part of the specification not yet built, is listed with its reason in
-signoff/pending, which `make test` prints.
+benches against the specification's limits. signoff/yamuna.toml (kind
+models) holds the macro and includes signoff/yamuna.limits.toml, and
+signoff/ttd_core.toml (kind analog) holds the drawn core with its DRC, LVS
+and the core row, and includes signoff/ttd_core.limits.toml. Both limits
+files are kept equal to the locked copies. The last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. Every figure not yet
+met, and every part of the specification not yet built, is listed with
+its reason in signoff/pending, which `make test` prints.
 
-The tools used are ngspice 45 with the kit's models, Icarus Verilog for the
-logic in ngspice's d_cosim, and Tcl 8.6 with tcltest for the measurements.
+The tools used are ngspice 45 with the kit's models, Magic with the kit's
+device generators for the layout, the klayout Python module for a GDS
+step and the layout plot, Icarus Verilog for the logic in ngspice's
+d_cosim, and Tcl 8.6 with tcltest for the measurements.
 
 ## 5 Documents
 
@@ -135,3 +166,4 @@ logic in ngspice's d_cosim, and Tcl 8.6 with tcltest for the measurements.
 |---|---|
 | doc/design_review.rst | Findings on the architecture, their fixes and the runs that cover them |
 | doc/design_notes.rst | Design failures met on the way, with cause and fix |
+| doc/crossings.rst | Figures of the crossing runs (generated by `make crossings`) |
