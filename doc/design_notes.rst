@@ -1086,3 +1086,27 @@ replica loop now has 61 to 79 degrees and 18.9 dB or more over the four
 corners (``signoff sim signoff/yamuna.toml loop --schematic``,
 2026-12-21). The loop testbench holds no tap cell, so these figures do not
 depend on the layout.
+
+37. Crossings and CI time on the drawn core
+===========================================
+
+The crossing runs were made again on the final design, with the core
+extracted from its layout in the sparam testbench (``make crossings``,
+2026-12-21; the figures are in doc/crossings.rst). The tap, op-amp,
+window, start-up and loop testbenches meet every row at all four
+crossings, so the window's upper trip, which missed at two crossings with
+the first bias, now holds. The sparam testbench misses the flatness row
+at every crossing (6.2 to 10.3 ps), as it does at the locked corners
+other than tt. It also misses the step row with ss transistors and bcs
+passives (6.20 ps at 27 C and 6.26 ps at -40 C). That case is not
+mended. No locked corner combines slow transistors with fast passives,
+so it cannot be kept as a row, and it stands in signoff/pending.
+
+The clean-clone run ``bash .ci/run`` of 2026-12-21 took 32 minutes on
+8 cores, while the crossing runs used two more. The macro's spec check
+took 18.4 minutes and the core's 12.7 minutes (its core testbench at four
+corners). A single sparam run at tt takes about 49 s on the schematic core
+and on the extracted one alike (``signoff sim signoff/ttd_core.toml core
+--corner tt``, with and without ``--schematic``, 2026-12-20), so the
+extraction itself adds little. The added time is the core's own
+configuration.

@@ -66,7 +66,8 @@ window, op-amp and tap testbenches hold no core and are schematic). The
 real-number model does not exist yet. The figures come from the run
 `bash .ci/run` on a clean clone of 2026-12-21, which ended SIGNOFF OPEN
 (reports in build/signoff/yamuna/report.json and
-build/signoff/ttd_core/report.json). Ranges run over the eight states.
+build/signoff/ttd_core/report.json) in 32 minutes on 8 cores, with the
+crossing runs sharing the machine. Ranges run over the eight states.
 The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives
 and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
@@ -98,17 +99,17 @@ in the following table, from the same run.
 | Row | Limit | Figure |
 |---|---|---|
 | Power with one path on (mW) | 6 max | 4.88 (states 0 to 3) to 5.48 (states 4 to 7) |
-| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | see report |
-| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | see report |
+| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | -11.1 |
+| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -4.10 to -2.22 |
 | Wrong flags over 10 mismatch samples | 0 | 0 |
-| S21 spread over states, corners and mismatch (dB) | 4 max | **see report** |
+| S21 spread over states, corners and mismatch (dB) | 4 max | **4.62** |
 
 The drawn core is shown below (doc/plots/ttd_core_layout.png, drawn by
 `make layout-plot` from the GDS of `make layout`). It holds the eight
 taps in a row at the line pitch, the line shunts, the two pads and
 terminations and the two decaps of five 29 um plates each. The core
 passes the kit's DRC with no error and matches its schematic in LVS. Its
-area is AREA um2, and its extracted wiring totals WIRING fF, of which
+area is 50,082 um2, and its extracted wiring totals 633 fF, of which
 each line node carries 0.8 to 3.8 fF except the two end nodes (8.4 and
 9.6 fF, next to the pads).
 
