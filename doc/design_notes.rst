@@ -1110,3 +1110,25 @@ and on the extracted one alike (``signoff sim signoff/ttd_core.toml core
 --corner tt``, with and without ``--schematic``, 2026-12-20), so the
 extraction itself adds little. The added time is the core's own
 configuration.
+
+38. Function row over the recorded designs
+==========================================
+
+The function row times a 10-cycle 22 GHz burst through each state, so its
+step is the group delay at 22 GHz and carries the echo ripple of the
+flatness row, not the band mean of the step row. Its figures for the three
+recorded designs are given in the following table, each from the whole-
+circuit transient (tran) testbench.
+
+=============================  ============  ============  ============  ============
+Design and run                 tt (ps)       ss_cold (ps)  ss_hot (ps)   ff_hot (ps)
+=============================  ============  ============  ============  ============
+First cut, CI of 2026-12-20    4.83 to 5.33  4.81 to 5.83  2.63 to 8.93  4.54 to 5.01
+Pad of note 30, first bias     not run       not run       4.47 to 6.64  not run
+Final design, note 35          4.76 to 5.35  4.52 to 6.03  4.32 to 7.81  3.87 to 5.91
+=============================  ============  ============  ============  ============
+
+The pad narrowed the ss_hot range, where the first cut's rsil ends sat
+furthest from the line, but it moved ff_hot from a pass to a miss, as it
+did for the flatness row (note 31). The row follows the flatness row and
+stays open with it.
