@@ -3,6 +3,7 @@
 # ============================================================================
 
 IVERILOG ?= iverilog
+VVP      ?= vvp
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 BUILD    ?= build
@@ -12,7 +13,7 @@ MAGIC    ?= magic
 PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sparam test tcltest signoff layout layout-plot plots crossings clean
+.PHONY: all logic sparam test tcltest signoff layout layout-plot plots crossings clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -23,6 +24,20 @@ all: $(BUILD)/ttd_ctrl.vvp
 $(BUILD)/ttd_ctrl.vvp: rtl/ttd_ctrl.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# ---------------------------------------------------------------------------
+# Logic testbenches (the command bench named logic)
+# ---------------------------------------------------------------------------
+
+# Compiled afresh on every run, into the run's own folder under signoff.
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
+
+logic:
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -o $(LOGIC_DIR)/ttd_ctrl_tb.vvp benches/ttd_ctrl_tb.sv rtl/ttd_ctrl.sv
+	$(IVERILOG) -g2012 -o $(LOGIC_DIR)/ttd_ctrl_reset_tb.vvp benches/ttd_ctrl_reset_tb.sv rtl/ttd_ctrl.sv
+	$(VVP) -n $(LOGIC_DIR)/ttd_ctrl_tb.vvp
+	$(VVP) -n $(LOGIC_DIR)/ttd_ctrl_reset_tb.vvp
 
 # ---------------------------------------------------------------------------
 # Drawn core

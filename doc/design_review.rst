@@ -95,8 +95,10 @@ run that covers it in this project. Runs named "CI" are part of
      - minor
      - TEST held low while VDD ramps. TEST clears the sequencer
        asynchronously and also gates its outputs. The reset test in Icarus
-       is not built yet.
-     - row logic_reset (pending)
+       powers one part up with TEST low and another with TEST high, then
+       lowers TEST, and counts unknown outputs over every code and a whole
+       sequence.
+     - row logic_reset (CI)
    * - R11
      - The only drawn npn13G2 cell is Nx = 1, so tap gain moves in 1.2 dB
        unit steps.

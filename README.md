@@ -103,6 +103,8 @@ in the following table, from the same run.
 | S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -4.10 to -2.22 |
 | Wrong flags over 10 mismatch samples | 0 | 0 |
 | S21 spread over states, corners and mismatch (dB) | 4 max | **4.62** |
+| Logic testbench failures (ttd_ctrl alone, Icarus) | 0 | 0 |
+| Unknown outputs after TEST low (reset test, Icarus) | 0 | 0 |
 
 The drawn core is shown below (doc/plots/ttd_core_layout.png, drawn by
 `make layout-plot` from the GDS of `make layout`). It holds the eight
@@ -139,6 +141,7 @@ are given in the following table.
 
 | Command | Does |
 |---|---|
+| `make logic` | Runs the self-checking testbench and the reset test of ttd_ctrl in Icarus |
 | `make layout` | Draws the core in Magic into build/layout/ttd_core.gds |
 | `make layout-plot` | Redraws doc/plots/ttd_core_layout.png from that GDS |
 | `make plots` | Redraws the S-parameter plots from a new `make sparam` (needs gnuplot-nox) |
