@@ -13,7 +13,7 @@ MAGIC    ?= magic
 PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic sparam test tcltest signoff layout layout-plot plots crossings clean
+.PHONY: all logic flow sparam test tcltest signoff layout layout-plot plots crossings clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -38,6 +38,10 @@ logic:
 	$(IVERILOG) -g2012 -o $(LOGIC_DIR)/ttd_ctrl_reset_tb.vvp benches/ttd_ctrl_reset_tb.sv rtl/ttd_ctrl.sv
 	$(VVP) -n $(LOGIC_DIR)/ttd_ctrl_tb.vvp
 	$(VVP) -n $(LOGIC_DIR)/ttd_ctrl_reset_tb.vvp
+
+# Stock OpenROAD flow of ttd_ctrl (the command bench named flow)
+flow:
+	$(TCLSH) flow/run.tcl
 
 # ---------------------------------------------------------------------------
 # Drawn core

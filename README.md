@@ -105,6 +105,9 @@ in the following table, from the same run.
 | S21 spread over states, corners and mismatch (dB) | 4 max | **4.62** |
 | Logic testbench failures (ttd_ctrl alone, Icarus) | 0 | 0 |
 | Unknown outputs after TEST low (reset test, Icarus) | 0 | 0 |
+| Routing violations of ttd_ctrl (stock OpenROAD flow) | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | 0 min | 58.3 |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | 0 min | 0.035 |
 
 The drawn core is shown below (doc/plots/ttd_core_layout.png, drawn by
 `make layout-plot` from the GDS of `make layout`). It holds the eight
@@ -142,6 +145,7 @@ are given in the following table.
 | Command | Does |
 |---|---|
 | `make logic` | Runs the self-checking testbench and the reset test of ttd_ctrl in Icarus |
+| `make flow` | Takes ttd_ctrl through the stock OpenROAD flow on the IHP platform (flow/config.mk, flow/ttd_ctrl.sdc) and prints its violations and slacks |
 | `make layout` | Draws the core in Magic into build/layout/ttd_core.gds |
 | `make layout-plot` | Redraws doc/plots/ttd_core_layout.png from that GDS |
 | `make plots` | Redraws the S-parameter plots from a new `make sparam` (needs gnuplot-nox) |
@@ -159,7 +163,7 @@ is its verdict, and only SIGNOFF PASS is signed off. Every figure not yet
 met, and every part of the specification not yet built, is listed with
 its reason in signoff/pending, which `make test` prints.
 
-The tools used are ngspice 45 with the kit's models, Magic with the kit's
+The tools used are ngspice 45 with the kit's models, OpenROAD-flow-scripts with Yosys and OpenROAD for the logic's layout, Magic with the kit's
 device generators for the layout, the klayout Python module for a GDS
 step and the layout plot, Icarus Verilog for the logic in ngspice's
 d_cosim, and Tcl 8.6 with tcltest for the measurements.
