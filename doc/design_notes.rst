@@ -1109,7 +1109,9 @@ corners). A single sparam run at tt takes about 49 s on the schematic core
 and on the extracted one alike (``signoff sim signoff/ttd_core.toml core
 --corner tt``, with and without ``--schematic``, 2026-12-20), so the
 extraction itself adds little. The added time is the core's own
-configuration.
+configuration. A second clean-clone run of 2026-12-21, with the logic
+testbench and the flow added and the machine to itself, took 29 minutes
+(spec checks of 16.4 and 11.7 minutes).
 
 38. Function row over the recorded designs
 ==========================================

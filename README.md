@@ -66,8 +66,8 @@ window, op-amp and tap testbenches hold no core and are schematic). The
 real-number model does not exist yet. The figures come from the run
 `bash .ci/run` on a clean clone of 2026-12-21, which ended SIGNOFF OPEN
 (reports in build/signoff/yamuna/report.json and
-build/signoff/ttd_core/report.json) in 32 minutes on 8 cores, with the
-crossing runs sharing the machine. Ranges run over the eight states.
+build/signoff/ttd_core/report.json) in 29 minutes on 8 cores. Ranges
+run over the eight states.
 The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives
 and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
