@@ -63,12 +63,12 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py $(BUILD)/layout/ttd_core.gds doc/plots/ttd_core_layout.png
 
 # ---------------------------------------------------------------------------
-# Whole-macro S-parameters at typical, schematic
+# Whole-macro S-parameters at typical, on the extracted core
 # ---------------------------------------------------------------------------
 
 # The crossing rows add a run at -40 C and may miss, so the figures of the
 # typical run are printed whatever the verdict.
-sparam: all
+sparam: all layout
 	-$(SIGNOFF) sim signoff/yamuna.toml sparam --corner tt --samples 0
 	cat build/signoff/yamuna.sim.sparam/spec/sparam/tt/post.log
 
@@ -100,5 +100,5 @@ plots: sparam
 # Crossing corners, outside CI (writes doc/crossings.rst)
 # ---------------------------------------------------------------------------
 
-crossings: all
+crossings: all layout
 	SIGNOFF=$(SIGNOFF) $(TCLSH) tcl/crossings.tcl

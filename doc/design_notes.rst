@@ -1085,7 +1085,11 @@ the ff_hot margin to 46 degrees, and 4 pF raised it to 61 degrees. The
 replica loop now has 61 to 79 degrees and 18.9 dB or more over the four
 corners (``signoff sim signoff/yamuna.toml loop --schematic``,
 2026-12-21). The loop testbench holds no tap cell, so these figures do not
-depend on the layout.
+depend on the layout. The op-amp testbench's gate load had stayed at the four-unit
+mirror (320 fingers) and was brought back to the 160 fingers of XMR, with
+its drain near VI. The op-amp then reads 57.8 to 61.2 dB of gain and 88.9
+to 91.1 degrees over the four corners (``signoff sim signoff/yamuna.toml
+opamp --samples 0``, 2026-12-21).
 
 37. Crossings and CI time on the drawn core
 ===========================================

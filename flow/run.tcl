@@ -16,10 +16,8 @@ proc fail {message} {
 # Flow
 # ----------------------------------------------------------------------------
 
-foreach name {FLOW_HOME} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
+if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
+    fail "FLOW_HOME is not set"
 }
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set work [file join $::env(SIGNOFF_DIR) flow]

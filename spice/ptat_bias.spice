@@ -65,7 +65,7 @@ XAMP2 VI    PT    PV    VDD   VSS   opamp
 .endif
 
 XMV   VI    PV    VDD   VDD   sg13_lv_pmos w=8u   l=0.3u ng=8   ; I_3 = 58 uA, eight fingers
-XR3   VI    VSS   VSS         rppd         w=1u   l=40.4u       ; V_PTAT / 58 uA, rppd to cancel the rsil tempco, S21 at ss_hot
+XR3   VI    VSS   VSS         rppd         w=1u   l=40.4u       ; V_PTAT / 58 uA, rppd to cancel the rsil tempco, short for S21 at ss_hot
 
 * ----------------------------------------------------------------------------
 * Replica and VB
