@@ -13,7 +13,7 @@ MAGIC    ?= magic
 PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic flow sparam test tcltest signoff layout layout-plot plots crossings clean
+.PHONY: all logic flow sparam test tcltest signoff layout layout-plot plots datasheet-tables crossings clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -70,7 +70,7 @@ layout-plot: layout
 # typical run are printed whatever the verdict.
 sparam: all layout
 	-$(SIGNOFF) sim signoff/yamuna.toml sparam --corner tt --samples 0
-	cat build/signoff/yamuna.sim.sparam/spec/sparam/tt/post.log
+	$(TCLSH) tcl/sparam_table.tcl build/signoff/yamuna.sim.sparam/spec/sparam/tt
 
 # ---------------------------------------------------------------------------
 # Tests: measurements, then sign-off of every configuration
@@ -90,11 +90,22 @@ clean:
 	rm -rf $(BUILD)
 
 # ---------------------------------------------------------------------------
-# Datasheet plots (needs gnuplot-nox; not part of the tests)
+# Datasheet tables and plots from a whole signoff run (not part of the tests)
 # ---------------------------------------------------------------------------
 
-plots: sparam
-	gnuplot doc/plots.gp
+# RUN names the run in the generated file, for example
+# make datasheet-tables RUN="clean-clone CI run of commit c832ab0, 2026-12-21"
+RUN_DIR   ?= $(BUILD)/signoff/yamuna/spec
+NOISE_RUN ?= $(RUN_DIR)
+
+datasheet-tables:
+	@test -n "$(RUN)" || { echo "RUN must name the run behind $(RUN_DIR)/values.csv"; exit 1; }
+	$(TCLSH) tcl/datasheet_tables.tcl signoff/yamuna.toml $(RUN_DIR)/values.csv "$(RUN)" doc/electrical.rst
+
+# Needs gnuplot-nox
+plots:
+	$(TCLSH) tcl/tran_arrivals.tcl $(RUN_DIR)/tran/tt/tran.raw $(BUILD)/plots/arrivals_tt.csv
+	gnuplot -e "run='$(RUN_DIR)'; noise_run='$(NOISE_RUN)'; arrivals='$(BUILD)/plots/arrivals_tt.csv'" doc/plots.gp
 
 # ---------------------------------------------------------------------------
 # Crossing corners, outside CI (writes doc/crossings.rst)

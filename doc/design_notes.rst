@@ -1138,3 +1138,41 @@ The pad narrowed the ss_hot range, where the first cut's rsil ends sat
 furthest from the line, but it moved ff_hot from a pass to a miss, as it
 did for the flatness row (note 31). The row follows the flatness row and
 stays open with it.
+
+39. Noise figure testbench
+==========================
+
+The noise testbench (bench ``noise``) runs ``.noise`` once in each of the
+eight states, at that state's own operating point, with the 50 ohm port
+fixture of the sparam testbench and a sweep from 16 to 28 GHz in 0.5 GHz
+steps. ngspice refers the noise at the output port to the input source
+(inoise_spectrum), and that figure holds the noise of the source resistor
+at the run's temperature. The noise figure is therefore taken as
+NF = 10 log10(inoise^2 / (4 k T0 R_s)) with T0 = 290 K and R_s = 50 ohm,
+so at 105 C the source alone accounts for 1.15 dB and at -40 C it lowers
+the figure by 0.95 dB. The load resistor stands for the receiver and is
+declared noiseless. The first cut counted it and read about 0.85 dB high
+at tt (10.69 to 10.97 dB at 22 GHz), because a load behind -3 dB of S21
+adds about 2 to the noise factor. The post script is tested on resistive
+pads whose noise figure is known. The figure has no row and gates nothing.
+
+The results on the extracted core are given in the following table, each
+from ``signoff sim signoff/yamuna.toml noise --corner CORNER --samples 0
+--out build/nsim_CORNER`` of 2026-12-21.
+
+=======  ===========================  ====================  ========
+Corner   NF at 22 GHz, states 0 to 7  NF over 16 to 28 GHz  Run time
+=======  ===========================  ====================  ========
+tt       9.85 to 10.12 dB             9.79 to 10.35 dB      1.6 min
+ss_cold  9.60 to 10.26 dB             9.43 to 10.49 dB      6.8 min
+ss_hot   11.88 to 12.71 dB            11.70 to 13.14 dB     2.1 min
+ff_hot   9.97 to 10.43 dB             9.87 to 10.63 dB      1.8 min
+=======  ===========================  ====================  ========
+
+The run times were taken with two runs side by side on a shared machine.
+At ss_cold the operating point of every state needs the transient start
+after gmin stepping fails, as it does in the sparam testbench, which sets
+the time there. The first deck found each operating point by its plot
+number, and ngspice skipped a number in the tt run (no op3), which voided
+the run. The deck now steps back from the integrated-noise plot with
+``setplot previous``, so a wrong step names a missing vector and fails.

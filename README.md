@@ -120,15 +120,18 @@ each line node carries 0.8 to 3.8 fF except the two end nodes (8.4 and
 
 ![Layout of the drawn core](doc/plots/ttd_core_layout.png)
 
-The following plots show the typical corner on the extracted core. They
-were drawn by gnuplot from doc/plots.gp on the table of the run
-`signoff sim signoff/yamuna.toml sparam --corner tt --samples 0` of
-2026-12-21 (the run that `make sparam` makes), whose figures equal those
-of the tt column above.
+The following plots show the extracted core at tt. They were drawn by
+`make plots` (gnuplot, doc/plots.gp) from the clean-clone CI run of
+commit c832ab0 of 2026-12-21, whose figures equal those of the tt column
+above. The same command draws the group delay and S21 at ss_hot and
+ff_hot, S11 and S22 and the burst envelopes of the transient into
+doc/plots/. That CI run has no noise testbench, so the noise figure plot
+comes from `signoff sim signoff/yamuna.toml noise --corner tt --samples 0
+--out build/nsim_tt` of 2026-12-21 (`make plots NOISE_RUN=build/nsim_tt/spec`).
 
-![Group delay of S21 in each state](doc/plots/delay.png)
+![Group delay of S21 in each state](doc/plots/delay_tt.png)
 
-![S21 in each state and all-off](doc/plots/s21.png)
+![S21 in each state and all-off](doc/plots/s21_tt.png)
 
 ## 3 Use
 
@@ -136,7 +139,7 @@ Two commands do all the work on a fresh machine of this kind:
 
 | Command | Does |
 |---|---|
-| `make sparam` | Whole-macro S-parameters at typical on the extracted core, printing the figures |
+| `make sparam` | Whole-macro S-parameters at typical on the extracted core, printing a table of each state |
 | `make test` | Measurement tests (tcltest), the layout, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what is missing and calls `make test`. The other targets
@@ -148,7 +151,8 @@ are given in the following table.
 | `make flow` | Takes ttd_ctrl through the stock OpenROAD flow on the IHP platform (flow/config.mk, flow/ttd_ctrl.sdc) and prints its violations and slacks |
 | `make layout` | Draws the core in Magic into build/layout/ttd_core.gds |
 | `make layout-plot` | Redraws doc/plots/ttd_core_layout.png from that GDS |
-| `make plots` | Redraws the S-parameter plots from a new `make sparam` (needs gnuplot-nox) |
+| `make plots` | Redraws the datasheet plots from the run folders under build/signoff/yamuna/spec (RUN_DIR, NOISE_RUN; needs gnuplot-nox) |
+| `make datasheet-tables RUN="..."` | Writes doc/electrical.rst from that run's values.csv, naming the run as given |
 | `make crossings` | Runs each block's shortest testbench at four crossings outside the locked corners and writes doc/crossings.rst (about half an hour, outside CI) |
 
 ## 4 Sign-off
