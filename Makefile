@@ -13,7 +13,7 @@ MAGIC    ?= magic
 PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic flow sparam test tcltest signoff layout layout-plot plots crossings clean
+.PHONY: all logic flow sparam test tcltest signoff layout layout-plot plots crossings model-sweep clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -102,3 +102,10 @@ plots: sparam
 
 crossings: all layout
 	SIGNOFF=$(SIGNOFF) $(TCLSH) tcl/crossings.tcl
+
+# ---------------------------------------------------------------------------
+# Delay-code sweep of the model at typical, outside CI (writes doc/model_sweep.rst)
+# ---------------------------------------------------------------------------
+
+model-sweep: all layout
+	SIGNOFF=$(SIGNOFF) $(TCLSH) tcl/model_sweep.tcl
