@@ -1138,3 +1138,36 @@ The pad narrowed the ss_hot range, where the first cut's rsil ends sat
 furthest from the line, but it moved ff_hot from a pass to a miss, as it
 did for the flatness row (note 31). The row follows the flatness row and
 stays open with it.
+
+39. Pulse arrival window at ss_hot
+==================================
+
+The model bench first timed its transistor pulse with the output window of
+the whole-circuit transient, which runs 1 ns past the end of the burst. At
+ss_hot the state-7 arrival then read 48.14 ps against a weighted group
+delay of 45.85 ps from the AC run, so the model missed the agreement row
+(1.67 ps against 1.5). A finer grid made it worse (52.5 ps at 1 ps and
+65.8 ps at 0.5 ps), and a 40 mV burst read 47.10 ps, which ruled out
+compression and pointed at the measurement.
+
+The 2 ps grid ends 0.76 ns after the burst starts, and past it the output
+is held by a few coarse steps on a slowly wandering level. The baseline fit
+is a straight line, so the wander counts as signal energy late in the
+window and pulls the centroid late. The output window was cut to 0.3 ns
+past the burst, which still holds the longest state delay and the far-end
+echo. With it the three grids give 46.09, 45.87 and 45.83 ps and the model
+agrees within 0.22 ps at every corner.
+
+The same 1 ns window is used by the tran post script. Measured again with a
+0.3 ns window, the raw files of the clean-clone run give the steps in the
+following table. The ss_hot step of 7.81 ps is an artefact of the window,
+while the misses at ss_cold, ss_hot and ff_hot remain.
+
+=========  =================  =================
+Corner     1 ns window (ps)   0.3 ns window (ps)
+=========  =================  =================
+tt         4.76 to 5.35       4.75 to 5.35
+ss_cold    4.52 to 6.03       4.55 to 6.04
+ss_hot     4.32 to 7.81       4.51 to 6.38
+ff_hot     3.87 to 5.91       3.87 to 5.91
+=========  =================  =================
