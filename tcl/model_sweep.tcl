@@ -81,6 +81,8 @@ proc main {} {
     set failures {}
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
+    # signoff sim exits 1 when a row misses, as the sparam crossing rows at
+    # -40 C do, so a run counts as failed only when its file is missing.
     lassign [signoff_sim sparam] sparam_failed sparam_dir sparam_log
     lassign [signoff_sim model] model_failed model_dir model_log
     set parameters [file join $model_dir ttd_model.par]
