@@ -163,7 +163,8 @@ proc main {} {
 delay code after every other code, then with EN low. After each change a\
 train of Gaussian 22 GHz pulses (50 ps envelope, about twice the bandwidth\
 of the 10-cycle burst that sets the model's delays) passes through it, and\
-each pulse's energy centroid is timed. The parameters come from the model\
+each pulse's energy centroid is timed on a 0.1 ps sample grid, which sets\
+the resolution of the arrivals. The parameters come from the model\
 bench of the same corner and the S-parameters from the sparam bench on the\
 extracted core, both run by this target on $date." \
         "" \

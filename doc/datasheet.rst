@@ -1,0 +1,237 @@
+==========================================
+Yamuna-Delay 3-bit true-time delay macro
+==========================================
+
+1. Description
+==============
+
+Yamuna-Delay is a 3-bit true-time delay macro in IHP SG13G2 for one
+channel of a timed-array wideband radar receiver. It sets the group delay
+between RF_IN and RF_OUT in eight steps of about 5 ps across 16 to 28 GHz,
+with a gain near 0 dB that holds over supply and temperature.
+
+Two lumped 50 ohm ladders of 125 pH and about 50 fF a section form a
+trombone. The input line carries the signal away from the ports, the
+output line brings it back, and one of eight common-emitter npn13G2 taps
+couples them. Moving the selected tap by one position adds one section to
+each line. A tap is switched by its base bias alone, so nothing switches
+in the signal path, and an unselected tap has its base clamped to VSS.
+Each far end is a 10 dB rppd pad ahead of a 50 ohm rsil termination with
+its own 6.3 pF decap.
+
+A PTAT core sets the bias. Its voltage is forced across an rppd resistor
+in a V-to-I stage, and a replica of two tap units turns that current into
+the base voltage VB of the selected tap, so the tap gain follows the
+ratio of rppd resistors instead of the rsil temperature coefficient. A
+current-window comparator reports on FLAG whether exactly one tap draws
+its bias. The control block decodes DLY and EN, and runs a production
+test that reads FLAG in every state and shifts the result out on TDO.
+
+The block diagram is shown below.
+
+::
+
+    DLY[2:0] EN TEST TCK                                   TDO
+       |      |   |    |                                    ^
+    +--v------v---v----v------------------------------------+--+
+    | ttd_ctrl: decoder, test sequencer                        |
+    +--+----------------------------------------------------^--+
+       | SEL[7:0]                                           | FLAG
+    +--v----------------------------------------------------+--+
+    | yamuna_ttd                                               |
+    |  RF_IN -L-in1-L- ... -L-in8-L-in9--pad--R_d1--VDDT1      |
+    |             |          |                                 |
+    |           tap0  ...  tap7             ttd_core (drawn)   |
+    |             |          |                                 |
+    |  RF_OUT-L-out1-L- ... -L-out8-(4 more)--pad--R_d2--VDDT2 |
+    |                                                          |
+    |  ptat_bias: PTAT core, three op-amps, start-up, V-to-I,  |
+    |             2-unit replica loop -> VB, window references |
+    |  window:    sense mirror, two current comparators, FLAG  |
+    +----------------------------------------------------------+
+
+2. Pins
+=======
+
+The pins of the macro are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - RF_IN
+     - analog
+     - 50 ohm signal input, rests near VDD, AC-coupled by the adjoining block
+   * - RF_OUT
+     - analog
+     - 50 ohm signal output, rests near VDD, AC-coupled by the adjoining block
+   * - VDD
+     - supply
+     - 1.14 to 1.32 V
+   * - VSS
+     - supply
+     - Ground and RF return shared by both ports
+   * - DLY[2:0]
+     - input
+     - Delay state 0 to 7, used while TEST is low
+   * - EN
+     - input
+     - Low selects the all-off state, used while TEST is low
+   * - TEST
+     - input
+     - High runs the production test, low clears the sequencer
+   * - TCK
+     - input
+     - Tester clock, 10 MHz at most
+   * - TDO
+     - output
+     - Serial test result
+
+3. Operating conditions
+=======================
+
+The recommended operating conditions are given in the following table.
+Every figure of this datasheet was simulated within them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 1.14
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 105
+     - C
+   * - TCK frequency
+     - 
+     - 10
+     - MHz
+   * - Source and load impedance at RF_IN and RF_OUT
+     - 50
+     - 50
+     - ohm
+   * - Coupling capacitance at each RF pin
+     - 10
+     - 
+     - pF
+
+TEST must be held low while VDD ramps, because TEST is the only clear of
+the sequencer. The benches feed VDD through 0.1 ohm and 1 nH as a model
+of the supply pin and its bond, and drive every logic input through real
+edges. The macro uses the kit's 1.2 V core transistors, npn13G2, rsil,
+rppd and cap_cmim, and the absolute maximum ratings are those of these
+devices in the kit's documentation. No stress beyond the recommended
+conditions has been simulated, and no input power above the P1dB figure
+of section 4.
+
+4. Electrical characteristics
+=============================
+
+The figures below come from the benches of the sign-off configuration.
+Every macro bench holds the core extracted from its layout and the bias,
+window and wiring on the schematic with estimated wire loads. The loop,
+start-up, op-amp, window and tap benches hold no core and are schematic.
+The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, slow passives
+and HBT), ss_hot (1.14 V, 105 C, slow passives and HBT) and ff_hot
+(1.32 V, 105 C, fast passives and HBT). The typical column is tt.
+
+.. include:: electrical.rst
+
+5. Typical curves
+=================
+
+The plots were drawn by ``make plots`` (doc/plots.gp) from the run folders
+of the clean-clone CI run named in section 4, on the extracted core.
+
+PLOTS
+
+6. Production test
+=================
+
+With TEST low the sequencer is held clear and the selected tap follows
+EN and DLY. When TEST rises, the sequencer starts on the next rising
+edge of TCK and spends one TCK period in each of states 0 to 7 and then
+in the all-off state. FLAG is latched on the rising edge that ends each
+step into a 9-bit result, which then leaves on TDO over nine periods,
+state 0 first. The macro then holds the all-off state until TEST falls,
+so the tester can measure isolation. A healthy part returns 1 for
+states 0 to 7 and 0 for all-off.
+
+The sequence is shown below, counted in rising edges of TCK after TEST
+rises.
+
+::
+
+    TCK   __/‾\__/‾\__/‾\__ .. __/‾\__/‾\__/‾\__ .. __/‾\__/‾\__/‾\__
+    edge     1     2     3        9    10    11       18    19
+    TEST  _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+    state  idle | s0  | s1  | .. | off |        all-off, held        | DLY
+    FLAG         latched at edges 2 to 10 (states 0 to 7, all-off)
+    TDO   ____________________________| b0  | b1  | .. | b8  |__________
+
+The timing of the test is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - TCK period
+     - 100 ns at least
+   * - Steps, states 0 to 7 and all-off
+     - 9 periods
+   * - Result on TDO, bits 0 (state 0) to 8 (all-off)
+     - 9 periods, changing on the rising edge
+   * - FLAG settling after a state change
+     - 50 ns at most (window testbench)
+   * - Whole test
+     - 19 periods from the first edge
+
+TIMING
+
+7. Real-number model
+====================
+
+MODEL
+
+8. Layout
+=========
+
+The drawn core holds the eight taps in a row at the line pitch, the line
+shunts, the two pads and terminations and the two decaps of five 29 um
+plates each. It is drawn by ``make layout`` (layout/ttd_core.tcl, Magic
+with the kit's device generators). It passes the kit's DRC with no error
+and matches its schematic in LVS. The line inductors, the bias, the
+window and the logic are not drawn.
+
+The size of the drawn core is given in the following table, read from
+the GDS of ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Width
+     - 624.5 um
+   * - Height
+     - 80.2 um
+   * - Area
+     - 50,082 um2
+   * - Extracted wiring capacitance, whole core
+     - 633 fF
+
+.. image:: plots/ttd_core_layout.png
+
+9. Unmet rows
+=============
+
+UNMET
