@@ -97,6 +97,15 @@ test tran_post-1.4 {ngspice run: arrivals of 80 ps plus 5.2 ps a state} -body {
         [misses [figures $output step_ps] [lrepeat 7 5.2] 0.03]
 } -result {0 {} {} {}}
 
+# Test-mode timing of the bench: a burst 70 ns into each 100 ns state,
+# then 1.2 us without a burst while TDO shifts out
+test tran_post-1.5 {bursts 100 ns apart and a long quiet tail} -body {
+    set spaced [lmap k {0 1 2 3 4 5 6 7} {expr {(190.0 + 100.0 * $k) * 1e-9}}]
+    set dir [write_run [scratch_dir tran] $spaced $delays 2100e-9]
+    lassign [run_post tran_post.tcl $dir] code output errors
+    list $code $errors [misses [figures $output arrival_ps] $delays 0.01]
+} -result {0 {} {}}
+
 # ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
