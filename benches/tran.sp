@@ -86,8 +86,9 @@ vtck   tck_src  0 pulse(0 {vdd} {first} {edge} {edge} {period / 2 - edge} {perio
 vtest  test_src 0 pwl(0 0 {test_on} 0 {test_on + edge} {vdd} {test_off} {vdd} {test_off + edge} 0)
 rtck   tck_src  tck  50
 rtest  test_src test 50
-ctck   tck      0    1p
-ctest  test     0    1p
+
+* No pin capacitance on TCK and TEST. An RC edge at the adc bridge made
+* every time point at ss_cold cost about 1.5 times as much.
 
 * Code 5 with EN asserted, which the sequencer must override while it runs
 vdly0  dly0 0 {vdd}

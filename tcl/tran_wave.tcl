@@ -11,7 +11,7 @@ set half_width      0.4e-9
 set time_step       2e-12
 set carrier         22e9
 
-# Envelope: root mean square over one carrier period, times sqrt(2)
+# Envelope as the RMS over one carrier period times sqrt(2)
 proc envelope {times squares t period} {
     lassign [num::window $times $squares [expr {$t - 0.5 * $period}] \
         [expr {$t + 0.5 * $period}]] window_times window_squares
