@@ -1138,3 +1138,75 @@ The pad narrowed the ss_hot range, where the first cut's rsil ends sat
 furthest from the line, but it moved ff_hot from a pass to a miss, as it
 did for the flatness row (note 31). The row follows the flatness row and
 stays open with it.
+
+39. Whole-circuit transient in test mode
+========================================
+
+The whole-circuit transient (tran) testbench runs the production test
+mode. TEST and TCK come from pulse sources with 100 ps edges through 50
+ohm. DLY holds code 5 with EN asserted, which the
+sequencer must override while it runs. TCK runs at its 10 MHz limit,
+because FLAG read the same within 1 mV 50 ns after every tap change as
+at the edge that latches it, at all four corners. That leaves half a
+period in hand. A 10-cycle 22 GHz burst of 20 mV starts 70 ns into each
+of states 0 to 7, and the 2 ps breakpoint grid still runs over each burst
+only. TDO is driven through 1 kohm into a 1 pF pin and sampled in the
+middle of each bit. SEL must stay low from the all-off state until TEST
+falls, 1.5 periods after the last bit. The flag_errors figure counts the
+bits of the TDO word that differ from the healthy word (1 for states 0 to
+7, 0 for all-off). A bit that cannot be sampled, a bit between the logic
+levels or a SEL that rises during the hold leaves the figure out, so the
+selftest row fails.
+
+In a logic-only d_cosim deck with TCK held low until TEST rose, the
+sequencer stayed unknown for the whole sequence. TDO sat at the bridge's
+undefined level and SEL stayed low, because the model clears its
+sequencer only on a TCK edge or a falling TEST, and the start of d_cosim
+gives it neither. A flop with an asynchronous clear acts on the TEST
+level, so the gap is in the model alone. TCK now
+starts one period before TEST rises, as a tester clock would, and its
+first edge clears the sequencer. The logic itself is unchanged.
+
+The largest time step is 2 ns, so the TDO shift and the hold run on
+coarse steps. Against a 500 ps limit it moved no arrival by more than
+0.005 ps at ss_cold and no step by more than 0.03 ps at ss_hot. Removing
+the pin loads described below moved the ss_hot steps by up to 0.03 ps as
+well, so the steps at ss_hot carry about that much numerical scatter.
+
+The results of ``signoff sim signoff/yamuna.toml tran --corner CORNER
+--samples 0`` on 2026-12-21, with the core from its extracted layout, are
+given in the following table. The TDO word is read state 0 first. Run
+times are wall-clock times with two runs sharing the machine with other
+work.
+
+=======  ============  ===========  =========  ========
+Corner   Step (ps)     flag_errors  TDO word   Run time
+=======  ============  ===========  =========  ========
+tt       4.76 to 5.35  0            111111110  4.2 min
+ss_cold  4.52 to 6.03  0            111111110  10.3 min
+ss_hot   4.35 to 7.84  0            111111110  5.4 min
+ff_hot   3.87 to 5.91  0            111111110  4.5 min
+=======  ============  ===========  =========  ========
+
+The function rows read as before at tt, ss_cold and ff_hot (note 38). At
+ss_hot the steps span 4.35 to 7.84 ps against 4.32 to 7.81 ps, and the
+arrivals there sit up to 0.13 ps later than before. The burst now
+follows a tap change by 70 ns instead of 100 ns, and the bias at ss_hot
+settles more slowly than at the other corners (state 0 draws 4.40 mA
+against 4.20 mA before). Settling is the likely cause, but it was not
+simulated on its own.
+
+The first version put 1 pF pin loads on TCK and TEST, and its ss_cold
+run took 11.4 minutes, against 6.9 minutes for the previous testbench on
+the same machine, with as many time points as at the other corners. Runs
+stopped at 400 ns took 2.4 minutes on the previous testbench (5569 time
+points) and, with EN held low, 4.8 minutes with the pin loads (7507 time
+points) and 3.5 minutes without them (7100 time points). Each of these
+includes about 1.1 minutes of operating point. The likely cause is that
+the adc bridges saw RC edges between the sources' breakpoints, and it
+costs the most at ss_cold. The pin capacitors were removed. A time point
+at ss_cold still costs about 1.5 times as much as on the previous
+testbench, for a reason not found. Holding EN low saved about a tenth in
+a run with the pin loads, but EN stays asserted so that the sequencer's
+override is tested. The ss_cold run without the pin loads took 10.3
+minutes, so it still misses the aim of 8 minutes a run.
