@@ -1143,29 +1143,28 @@ stays open with it.
 ========================================
 
 The whole-circuit transient (tran) testbench runs the production test
-mode. TEST and TCK come from pulse sources with 100 ps edges through 50
-ohm. DLY holds code 5 with EN asserted, which the
-sequencer must override while it runs. TCK runs at its 10 MHz limit,
-because FLAG read the same within 1 mV 50 ns after every tap change as
-at the edge that latches it, at all four corners. That leaves half a
-period in hand. A 10-cycle 22 GHz burst of 20 mV starts 70 ns into each
-of states 0 to 7, and the 2 ps breakpoint grid still runs over each burst
-only. TDO is driven through 1 kohm into a 1 pF pin and sampled in the
-middle of each bit. SEL must stay low from the all-off state until TEST
-falls, 1.5 periods after the last bit. The flag_errors figure counts the
-bits of the TDO word that differ from the healthy word (1 for states 0 to
-7, 0 for all-off). A bit that cannot be sampled, a bit between the logic
-levels or a SEL that rises during the hold leaves the figure out, so the
-selftest row fails.
+mode. TEST and TCK come from pulse sources with 100 ps edges through
+50 ohm. DLY holds code 5 with EN asserted, which the sequencer must override
+while it runs. TCK runs at its 10 MHz limit, because FLAG read the same
+within 1 mV 50 ns after every tap change as at the edge that latches it,
+at all four corners. That leaves half a period in hand. A 10-cycle 22 GHz
+burst of 20 mV starts 70 ns into each of states 0 to 7, and the 2 ps
+breakpoint grid still runs over each burst only. TDO is driven through
+1 kohm into a 1 pF pin and sampled in the middle of each bit. SEL must stay
+low from the all-off state until TEST falls, 1.5 periods after the last
+bit. The flag_errors figure counts the bits of the TDO word that differ
+from the healthy word (1 for states 0 to 7, 0 for all-off). A bit that
+cannot be sampled, a bit between the logic levels or a SEL that rises
+during the hold leaves the figure out, so the selftest row fails.
 
 In a logic-only d_cosim deck with TCK held low until TEST rose, the
 sequencer stayed unknown for the whole sequence. TDO sat at the bridge's
-undefined level and SEL stayed low, because the model clears its
-sequencer only on a TCK edge or a falling TEST, and the start of d_cosim
-gives it neither. A flop with an asynchronous clear acts on the TEST
-level, so the gap is in the model alone. TCK now
-starts one period before TEST rises, as a tester clock would, and its
-first edge clears the sequencer. The logic itself is unchanged.
+undefined level and SEL stayed low, because the model clears its sequencer
+only on a TCK edge or a falling TEST, and the start of d_cosim gives it
+neither. A flop with an asynchronous clear acts on the TEST level, so the
+gap is in the model alone. TCK now starts one period before TEST rises, as
+a tester clock would, and its first edge clears the sequencer. The logic
+itself is unchanged.
 
 The largest time step is 2 ns, so the TDO shift and the hold run on
 coarse steps. Against a 500 ps limit it moved no arrival by more than
