@@ -104,7 +104,8 @@ datasheet-tables:
 
 # Needs gnuplot-nox
 plots:
-	$(TCLSH) tcl/tran_arrivals.tcl $(RUN_DIR)/tran/tt/tran.raw $(BUILD)/plots/arrivals_tt.csv
+	mkdir -p $(BUILD)/plots
+	$(TCLSH) tcl/tran_wave.tcl $(RUN_DIR)/tran/tt/tran.raw $(BUILD)/plots/arrivals_tt.csv
 	gnuplot -e "run='$(RUN_DIR)'; noise_run='$(NOISE_RUN)'; arrivals='$(BUILD)/plots/arrivals_tt.csv'" doc/plots.gp
 
 # ---------------------------------------------------------------------------

@@ -78,5 +78,9 @@ set xlabel 'Time from the source centroid (ps)'
 set ylabel 'Envelope (mV)'
 set autoscale x
 set autoscale y
-plot arrivals using ($1==0 ? $2 : NaN):($3*1e3) with lines dashtype 2 lc 'gray30' title 'incident', \
-     for [s=0:7] arrivals using ($1==s ? $2 : NaN):($4*1e3) with lines lt s+1 title sprintf('state %d', s)
+# tcl/tran_wave.tcl writes one column group a state: source, output and
+# their envelopes. The open-circuit source is halved to the incident wave.
+set datafile separator ','
+set key autotitle columnhead
+plot arrivals using 1:($4 / 2) with lines dashtype 2 lc 'gray30' title 'incident', \
+     for [s=0:7] arrivals using 1:(column(5 + 4 * s)) with lines lt s+1 title sprintf('state %d', s)

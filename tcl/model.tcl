@@ -103,45 +103,6 @@ proc model::weighted_delay {freqs transfer power} {
 }
 
 # ----------------------------------------------------------------------------
-# Arrival
-# ----------------------------------------------------------------------------
-
-# Output centroid less source centroid for each burst of the source, in
-# seconds. The source window reaches half a burst beyond each end and the
-# output window a tail beyond the burst's end.
-#
-# The tail is kept to 0.3 ns, which holds the slowest state's delay and the
-# far-end echo. With the 1 ns of the whole-circuit transient the window ran
-# past the 2 ps grid into coarse steps where the output wanders slowly, and
-# at ss_hot that moved the state-7 arrival 2 ps late (46.09 ps against
-# 48.14 ps, and 65.8 ps with a 0.5 ps grid).
-proc model::arrivals {times source output count {tail 0.3e-9}} {
-    set bursts [pulse::bursts $times $source 0.05 0.5e-9]
-    if {[llength $bursts] != $count} {
-        error "the source holds [llength $bursts] bursts, expected $count"
-    }
-    set result {}
-    foreach burst $bursts next [lrange $bursts 1 end] {
-        lassign $burst start end
-        set stop [expr {$end + $tail}]
-        if {$stop > [lindex $times end]} {
-            error [format "the record ends %.3f ns after a burst, %.1f ns are needed" \
-                [expr {([lindex $times end] - $end) * 1e9}] [expr {$tail * 1e9}]]
-        }
-        if {$next ne "" && $stop >= [lindex $next 0]} {
-            error [format "the burst at %.3f ns starts inside the tail of the one before" \
-                [expr {[lindex $next 0] * 1e9}]]
-        }
-        set half [expr {0.5 * ($end - $start)}]
-        set before [expr {max([lindex $times 0], $start - $half)}]
-        set leave [pulse::centroid $times $source $before [expr {$end + $half}]]
-        set arrive [pulse::centroid $times $output $start $stop]
-        lappend result [expr {$arrive - $leave}]
-    }
-    return $result
-}
-
-# ----------------------------------------------------------------------------
 # Model trace
 # ----------------------------------------------------------------------------
 

@@ -138,8 +138,8 @@ proc pulse_timing {dir} {
     }
 
     set plot [raw::find [raw::read [file join $dir pulse.raw]] "Transient*"]
-    set arrivals [model::arrivals [raw::vector $plot time] [raw::vector $plot v(src)] \
-        [raw::vector $plot v(p2)] 2]
+    set arrivals [pulse::arrivals [raw::vector $plot time] [raw::vector $plot v(src)] \
+        [raw::vector $plot v(p2)] 2 0.3e-9]
 
     dict set result flag_start_ns [expr {1e9 * ([dict get $times flag_start] - $ramp)}]
     dict set result bias_settle_ns [expr {1e9 * $vb_settle}]
@@ -187,7 +187,7 @@ proc model_run {dir parameters} {
         error "the model testbench printed no failure count, see $log"
     }
     lassign [model::read_trace $trace] times inputs outputs
-    set arrivals [model::arrivals $times $inputs $outputs 2]
+    set arrivals [pulse::arrivals $times $inputs $outputs 2 0.3e-9]
     return [list $failures {*}[lmap t $arrivals {expr {1e12 * $t}}]]
 }
 

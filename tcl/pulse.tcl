@@ -109,3 +109,41 @@ proc pulse::bursts {times values fraction gap} {
     lappend segments [list $start $end]
     return $segments
 }
+
+# ----------------------------------------------------------------------------
+# Arrival
+# ----------------------------------------------------------------------------
+
+# Output centroid less source centroid for each burst of the source, in
+# seconds. The source window reaches half a burst beyond each end and the
+# output window a tail beyond the burst's end.
+#
+# A tail of 0.3 ns holds the slowest state's delay and the far-end echo. A
+# longer one runs past the benches' 2 ps grid into coarse steps where the
+# output wanders slowly, and the centroid counts the wander (2 ps late at
+# ss_hot with 1 ns).
+proc pulse::arrivals {times source output count tail} {
+    set bursts [pulse::bursts $times $source 0.05 0.5e-9]
+    if {[llength $bursts] != $count} {
+        error "the source holds [llength $bursts] bursts, expected $count"
+    }
+    set result {}
+    foreach burst $bursts next [lrange $bursts 1 end] {
+        lassign $burst start end
+        set stop [expr {$end + $tail}]
+        if {$stop > [lindex $times end]} {
+            error [format "the record ends %.3f ns after a burst, %.1f ns are needed" \
+                [expr {([lindex $times end] - $end) * 1e9}] [expr {$tail * 1e9}]]
+        }
+        if {$next ne "" && $stop >= [lindex $next 0]} {
+            error [format "the burst at %.3f ns starts inside the tail of the one before" \
+                [expr {[lindex $next 0] * 1e9}]]
+        }
+        set half [expr {0.5 * ($end - $start)}]
+        set before [expr {max([lindex $times 0], $start - $half)}]
+        set leave [pulse::centroid $times $source $before [expr {$end + $half}]]
+        set arrive [pulse::centroid $times $output $start $stop]
+        lappend result [expr {$arrive - $leave}]
+    }
+    return $result
+}

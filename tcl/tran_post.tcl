@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set states          8
 set burst_fraction  0.05
 set burst_gap       0.5e-9
-set output_tail     1e-9
+set output_tail     0.3e-9
 
 proc main {} {
     global states burst_fraction burst_gap output_tail
@@ -30,28 +30,11 @@ proc main {} {
             (found: [join $found {, }])"
     }
 
-    # Arrival: output centroid less source centroid. The source window reaches
-    # half a burst beyond each end, so the envelope tails below the finder's
-    # threshold still count.
-    set arrivals {}
-    foreach burst $bursts next [lrange $bursts 1 end] {
-        lassign $burst start end
-        set stop [expr {$end + $output_tail}]
-        if {$stop > [lindex $times end]} {
-            error [format "%s: the record ends %.3f ns after the last burst, %.1f ns are needed" \
-                $path [expr {([lindex $times end] - $end) * 1e9}] [expr {$output_tail * 1e9}]]
-        }
-        if {$next ne "" && $stop >= [lindex $next 0]} {
-            error [format "%s: the burst at %.3f ns starts before the output of the\
-                one before has had %.1f ns to pass" $path [expr {[lindex $next 0] * 1e9}] \
-                [expr {$output_tail * 1e9}]]
-        }
-        set half [expr {0.5 * ($end - $start)}]
-        set before [expr {max([lindex $times 0], $start - $half)}]
-        set leave [pulse::centroid $times $source $before [expr {$end + $half}]]
-        set arrive [pulse::centroid $times $output $start $stop]
-        lappend arrivals [expr {($arrive - $leave) * 1e12}]
+    # Arrival: output centroid less source centroid
+    if {[catch {pulse::arrivals $times $source $output $states $output_tail} arrivals]} {
+        error "$path: $arrivals"
     }
+    set arrivals [lmap t $arrivals {expr {$t * 1e12}}]
 
     set lines {}
     foreach a [lrange $arrivals 0 end-1] b [lrange $arrivals 1 end] {

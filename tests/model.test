@@ -88,8 +88,8 @@ test model-2.5 {ngspice run: weighted delay equals the burst arrival} -body {
     set weighted [model::weighted_delay $freqs $s21 [model::burst_power $freqs 22e9 10]]
     set at_carrier [band::at 22e9 $freqs [delay::group $freqs $s21]]
     set tran [raw::find [raw::read [file join $dir tran.raw]] "Transient*"]
-    set arrival [lindex [model::arrivals [raw::vector $tran time] [raw::vector $tran v(src)] \
-        [raw::vector $tran v(p2)] 1] 0]
+    set arrival [lindex [pulse::arrivals [raw::vector $tran time] [raw::vector $tran v(src)] \
+        [raw::vector $tran v(p2)] 1 0.3e-9] 0]
     list [expr {abs($arrival - $weighted) < 0.1e-12}] \
         [expr {abs($arrival - $at_carrier) > 2.0 * abs($arrival - $weighted)}]
 } -result {1 1}
@@ -105,17 +105,17 @@ test model-3.1 {arrival of each burst, output less source} -body {
     set source [lmap t $times {expr {[burst $t 1e-9 $sigma 22e9] + [burst $t 4e-9 $sigma 22e9]}}]
     set output [lmap t $times {expr {0.1 + 0.7 * [burst $t 1.0823e-9 $sigma 22e9]
                                      + 0.6 * [burst $t 4.1256e-9 $sigma 22e9]}}]
-    misses [lmap t [model::arrivals $times $source $output 2] {expr {$t * 1e12}}] {82.3 125.6} 0.01
+    misses [lmap t [pulse::arrivals $times $source $output 2 0.3e-9] {expr {$t * 1e12}}] {82.3 125.6} 0.01
 } -result {}
 
 test model-3.2 {a missing burst fails} -body {
     set source [lmap t $times {burst $t 1e-9 $sigma 22e9}]
-    model::arrivals $times $source $source 2
+    pulse::arrivals $times $source $source 2 0.3e-9
 } -returnCodes error -result {the source holds 1 bursts, expected 2}
 
 test model-3.3 {a record too short for the output tail fails} -body {
     set source [lmap t $times {burst $t 5.8e-9 $sigma 22e9}]
-    model::arrivals $times $source $source 1
+    pulse::arrivals $times $source $source 1 0.3e-9
 } -returnCodes error -match glob -result {the record ends 0.05* ns after a burst, 0.3 ns are needed}
 
 test model-3.4 {trace of the model testbench in femtoseconds} -body {

@@ -117,10 +117,10 @@ test tran_post-2.1 {seven bursts fail} -body {
 } -match glob -result {1 {} {Error: */tran.raw: v(src) holds 7 bursts, expected 8 (found: 9.8*-10.1* ns, *)}}
 
 test tran_post-2.2 {a record that stops before the last output has passed fails} -body {
-    set dir [write_run [scratch_dir tran] $centres $delays 151e-9]
+    set dir [write_run [scratch_dir tran] $centres $delays 150.35e-9]
     lassign [run_post tran_post.tcl $dir] code output errors
     list $code $errors
-} -match glob -result {1 {Error: */tran.raw: the record ends 0.8* ns after the last burst, 1.0 ns are needed}}
+} -match glob -result {1 {Error: */tran.raw: the record ends 0.2* ns after a burst, 0.3 ns are needed}}
 
 test tran_post-2.3 {a run without the output node fails} -body {
     set dir [write_run [scratch_dir tran] $centres $delays 170e-9 {time v(src) v(out)}]
