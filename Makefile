@@ -13,7 +13,7 @@ MAGIC    ?= magic
 PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic flow sparam test tcltest signoff layout layout-plot plots datasheet-tables crossings model-sweep clean
+.PHONY: all logic flow sparam test tcltest signoff layout layout-plot plots datasheet-tables noise crossings model-sweep clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -81,10 +81,21 @@ test: tcltest signoff
 tcltest:
 	$(TCLSH) tests/all.tcl
 
+# The configurations run side by side, because each spends its last
+# minutes on a few slow-corner runs that leave most cores idle.
 signoff: all layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p $(BUILD)/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
@@ -96,11 +107,17 @@ clean:
 # RUN names the run in the generated file, for example
 # make datasheet-tables RUN="clean-clone CI run of commit c832ab0, 2026-12-21"
 RUN_DIR   ?= $(BUILD)/signoff/yamuna/spec
-NOISE_RUN ?= $(RUN_DIR)
+NOISE_RUN ?= $(BUILD)/noise/spec
 
 datasheet-tables:
 	@test -n "$(RUN)" || { echo "RUN must name the run behind $(RUN_DIR)/values.csv"; exit 1; }
 	$(TCLSH) tcl/datasheet_tables.tcl signoff/yamuna.toml $(RUN_DIR)/values.csv "$(RUN)" doc/electrical.rst
+
+# The noise testbench has no row, so signoff run leaves it out and this
+# target runs it at every corner for the datasheet.
+noise: all layout
+	$(SIGNOFF) sim signoff/yamuna.toml noise --samples 0 --out $(BUILD)/noise
+	cat $(BUILD)/noise/spec/noise/*/post.log
 
 # Needs gnuplot-nox
 plots:

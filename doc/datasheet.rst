@@ -81,7 +81,7 @@ The pins of the macro are given in the following table.
      - Low selects the all-off state, used while TEST is low
    * - TEST
      - input
-     - High runs the production test, low clears the sequencer
+     - High runs the production test, low clears the sequencer, held low while VDD ramps
    * - TCK
      - input
      - Tester clock, 10 MHz at most
@@ -151,7 +151,40 @@ and HBT), ss_hot (1.14 V, 105 C, slow passives and HBT) and ff_hot
 The plots were drawn by ``make plots`` (doc/plots.gp) from the run folders
 of the clean-clone CI run named in section 4, on the extracted core.
 
-PLOTS
+The group delay and S21 of every state at tt are shown below.
+
+.. image:: plots/delay_tt.png
+
+.. image:: plots/s21_tt.png
+
+The slow and hot corner gives the lowest S21 and the largest relative
+delay, and the fast and hot corner the highest S21. Both are shown below.
+
+.. image:: plots/delay_ss_hot.png
+
+.. image:: plots/s21_ss_hot.png
+
+.. image:: plots/delay_ff_hot.png
+
+.. image:: plots/s21_ff_hot.png
+
+The input and output match at tt are shown below.
+
+.. image:: plots/s11_tt.png
+
+.. image:: plots/s22_tt.png
+
+The noise figure of every state at tt comes from .noise at that state's
+operating point, with the 50 ohm source at the run's temperature and the
+load taken as noiseless. It is shown below.
+
+.. image:: plots/nf_tt.png
+
+The envelopes of the 22 GHz bursts that the whole-circuit transient sends
+through states 0 to 7 at tt, while the production test steps the macro,
+are shown below on a common time axis about the source burst.
+
+.. image:: plots/arrivals_tt.png
 
 6. Production test
 =================

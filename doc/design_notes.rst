@@ -1280,3 +1280,51 @@ testbench, for a reason not found. Holding EN low saved about a tenth in
 a run with the pin loads, but EN stays asserted so that the sequencer's
 override is tested. The ss_cold run without the pin loads took 10.3
 minutes, so it still misses the aim of 8 minutes a run.
+
+42. Planted fault of the model testbench
+========================================
+
+The planted circuit fault must move a figure of the model at every
+corner. A base resistor R_B of tap 6 drawn at half its length was tried
+first, in a scratch copy of the project with the drawn core rebuilt, and
+the model testbench did not catch it at tt. FLAG stayed high and the
+state-6 gain rose only from 0.721 to 0.788, because R_B carries the base
+current alone and halving or doubling it moves the tap current by 10 to
+15%, well inside the window of 0.5 to 1.5 times I_unit. Starving the tap
+would need about six times the length, which does not fit under the tap.
+
+The fault kept leaves tap 6's sense collector off the SENSE lane, in the
+schematic (its pin on a net of its own) and in the drawing (the via2 onto
+the lane left out) alike, so the core still matches its schematic in LVS
+(``signoff run signoff/ttd_core.toml --only lvs`` on the patched copy,
+2026-12-21). The tap still passes RF, but no sense current reaches the
+window comparator in state 6. The model then carries FLAG low for state 6,
+and its logic testbench counts three failures at each of the four corners
+(DLY 6 with FLAG low, test step 6, and the TDO word 010111111), against
+none on the clean design (``signoff sim signoff/yamuna.toml model
+--corner CORNER --samples 0``, 2026-12-21, on a copy with the drawing's
+part of the patch, which alone sets the simulated core).
+
+43. Step with slow transistors and fast passives
+================================================
+
+The crossing with ss transistors and HBT and bcs passives misses the step
+row at 6.20 ps (27 C) and 6.26 ps (-40 C), between states 4 and 5. The
+group delays of that run (``make crossings``, 2026-12-21, extracted core)
+show where it comes from. Across 16 to 28 GHz the delay of state 0 rises
+from 6.5 to 11.3 ps, that of state 4 falls from 30.9 to 27.1 ps, and that
+of state 7 stays at 45.8 ps. The slope is the far-end echo. Its round trip
+runs through the sections beyond the selected tap, about 40 ps on the
+input line for state 0 and 5 ps for state 7, so its ripple period falls
+from 200 GHz at state 7 to about 25 GHz at state 0. Near the width of the
+band, the mean over 16 to 28 GHz no longer averages the ripple out, and
+each state's mean delay moves by a different amount. With bcs passives
+both the pad and the rsil sit below their match, and the relative delay
+reaches 9.46 ps, more than at any locked corner.
+
+The step case is therefore the echo of the flatness row and not a second
+fault. Raising the pad further above its match would lower the echo with
+bcs passives, but it costs the flatness row at tt, which is met (note 28
+gives 2.09 ps at tt for 7% above match), and it was not run at this
+crossing. No attempt was run on the drawn
+core for this crossing, so it stays open in signoff/pending.

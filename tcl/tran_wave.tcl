@@ -11,22 +11,37 @@ set half_width      0.4e-9
 set time_step       2e-12
 set carrier         22e9
 
-# Envelope as the RMS over one carrier period times sqrt(2)
-proc envelope {times squares t period} {
-    lassign [num::window $times $squares [expr {$t - 0.5 * $period}] \
-        [expr {$t + 0.5 * $period}]] window_times window_squares
-    expr {sqrt(2.0 * [num::trapz $window_times $window_squares] / $period)}
+# Envelope by mixing down with the carrier under a Hann window of two
+# periods. A plain average over one period, like a sliding RMS, passes the
+# rise of a burst in half-period stairs. The signal is resampled evenly.
+proc envelope {times signal t period} {
+    set count 64
+    set span [expr {2.0 * $period}]
+    set pi [expr {acos(-1.0)}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set weights 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set fraction [expr {($k + 0.5) / $count}]
+        set s [expr {$t + ($fraction - 0.5) * $span}]
+        set weight [expr {1.0 - cos(2.0 * $pi * $fraction)}]
+        set u [expr {$weight * [num::interp $s $times $signal]}]
+        set phase [expr {2.0 * $pi * $s / $period}]
+        set in_phase [expr {$in_phase + $u * cos($phase)}]
+        set quadrature [expr {$quadrature + $u * sin($phase)}]
+        set weights [expr {$weights + $weight}]
+    }
+    expr {2.0 * hypot($in_phase, $quadrature) / $weights}
 }
 
-# Samples in the window less their fitted baseline: {times signal squares}
+# Samples in the window less their fitted baseline: {times signal}
 proc detrend {times values t0 t1} {
     lassign [num::window $times $values $t0 $t1] window_times window_values
     lassign [pulse::baseline $window_times $window_values] middle offset slope
     set signal [lmap t $window_times v $window_values {
         expr {$v - $offset - $slope * ($t - $middle)}
     }]
-    set squares [lmap u $signal {expr {$u * $u}}]
-    return [list $window_times $signal $squares]
+    return [list $window_times $signal]
 }
 
 proc main {arguments} {
@@ -58,8 +73,8 @@ proc main {arguments} {
 
         set t0 [expr {$centre - $half_width - $period}]
         set t1 [expr {$centre + $half_width + $period}]
-        lassign [detrend $times $source $t0 $t1] window_times source_signal source_squares
-        lassign [detrend $times $output $t0 $t1] window_times output_signal output_squares
+        lassign [detrend $times $source $t0 $t1] window_times source_signal
+        lassign [detrend $times $output $t0 $t1] window_times output_signal
 
         set source_wave {}
         set output_wave {}
@@ -69,8 +84,8 @@ proc main {arguments} {
             set t [expr {$centre - $half_width + $i * $time_step}]
             lappend source_wave [num::interp $t $window_times $source_signal]
             lappend output_wave [num::interp $t $window_times $output_signal]
-            lappend source_envelope [envelope $window_times $source_squares $t $period]
-            lappend output_envelope [envelope $window_times $output_squares $t $period]
+            lappend source_envelope [envelope $window_times $source_signal $t $period]
+            lappend output_envelope [envelope $window_times $output_signal $t $period]
         }
         lappend columns $source_wave $output_wave $source_envelope $output_envelope
     }
