@@ -143,13 +143,41 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, slow passives
 and HBT), ss_hot (1.14 V, 105 C, slow passives and HBT) and ff_hot
 (1.32 V, 105 C, fast passives and HBT). The typical column is tt.
 
+The figures come from the run ``signoff run signoff/yamuna.toml`` of
+2026-12-21 on commit 616f02b, whose circuits, layout and benches are
+those of this release, and the drawn core's own figures from the
+clean-clone CI run of commit c832ab0 of the same day, whose core is the
+same. The tables of this section are generated from that run's figures
+by ``make datasheet-tables``.
+
 .. include:: electrical.rst
+
+The noise figure has no row. It comes from .noise at each state's
+operating point, with the 50 ohm source at the run's temperature and the
+load taken as noiseless, in the run ``make noise`` of 2026-12-21 on the
+extracted core. Its value at 22 GHz over the eight states is given in
+the following table. The typical noise figure is 10.0 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise figure at 22 GHz (dB)
+   * - tt
+     - 9.85 to 10.12
+   * - ss_cold
+     - 9.60 to 10.26
+   * - ss_hot
+     - 11.88 to 12.71
+   * - ff_hot
+     - 9.97 to 10.43
 
 5. Typical curves
 =================
 
 The plots were drawn by ``make plots`` (doc/plots.gp) from the run folders
-of the clean-clone CI run named in section 4, on the extracted core.
+of the run named in section 4, and the noise figure from those of
+``make noise``, all on the extracted core.
 
 The group delay and S21 of every state at tt are shown below.
 
@@ -187,7 +215,7 @@ are shown below on a common time axis about the source burst.
 .. image:: plots/arrivals_tt.png
 
 6. Production test
-=================
+==================
 
 With TEST low the sequencer is held clear and the selected tap follows
 EN and DLY. When TEST rises, the sequencer starts on the next rising
@@ -228,12 +256,127 @@ The timing of the test is given in the following table.
    * - Whole test
      - 19 periods from the first edge
 
-TIMING
+The whole-circuit transient runs this test at every corner, with TCK at
+100 ns and the real edges of a tester, on the extracted core. The words
+it read back are given in the following table (run named in section 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TDO word, state 0 first
+     - Wrong bits
+   * - tt
+     - 111111110
+     - 0
+   * - ss_cold
+     - 111111110
+     - 0
+   * - ss_hot
+     - 111111110
+     - 0
+   * - ff_hot
+     - 111111110
+     - 0
+
+The logic alone has a self-checking testbench in Icarus, over every DLY
+and EN code, whole sequences against a FLAG pattern with one failing
+state, TEST dropped during the sequence and during the shift, and TCK at
+10 MHz, and a reset test that counts unknown outputs after power-up with
+TEST low. ttd_ctrl also goes through the stock OpenROAD flow on the IHP
+platform at the slow and fast corners with a 5% derate. Its figures are
+in the table of section 4.
 
 7. Real-number model
 ====================
 
-MODEL
+The timed real-number model of the macro (rtl/ttd_model.sv) passes
+RF_IN to RF_OUT through the selected tap with that state's delay and
+gain, passes the all-off leakage with every tap off, and drives FLAG with
+its rise and fall times. FLAG stays low until the bias has started after
+VDD rises, and RF_OUT carries nothing until VB has settled. Its equations,
+pins and parameter file are given in the Yamuna-Delay timing model,
+sections 1 to 3.
+
+The model takes one parameter set for each corner, which the model
+testbench writes from a transistor run of the extracted core and the
+schematic bias at that corner. The delay of a state is its group delay
+weighted by the spectrum of the 10-cycle 22 GHz burst, and its gain is
+\|S21\| at 22 GHz. The parameters at tt are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Delay (ps)
+     - Gain
+     - FLAG
+   * - 0
+     - 9.976
+     - 0.713
+     - 1
+   * - 1
+     - 14.825
+     - 0.704
+     - 1
+   * - 2
+     - 19.564
+     - 0.701
+     - 1
+   * - 3
+     - 24.357
+     - 0.693
+     - 1
+   * - 4
+     - 29.145
+     - 0.717
+     - 1
+   * - 5
+     - 34.342
+     - 0.713
+     - 1
+   * - 6
+     - 39.667
+     - 0.721
+     - 1
+   * - 7
+     - 44.955
+     - 0.725
+     - 1
+   * - all-off
+     - 52.825
+     - 0.004
+     - 0
+
+The testbench then times one burst through states 0 and 7 of the
+transistors and of the model, and runs the logic's self-checking
+testbench with ttd_ctrl around the model. The agreement is given in the
+following table (run named in section 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - State 7 relative to state 0, model against transistors (ps)
+     - Logic testbench failures around the model
+   * - tt
+     - 0.15
+     - 0
+   * - ss_cold
+     - 0.21
+     - 0
+   * - ss_hot
+     - 0.17
+     - 0
+   * - ff_hot
+     - 0.18
+     - 0
+
+The limits are 1.5 ps and no failure. A delay-code sweep through the model
+at tt, every code after every other code with a Gaussian pulse train, is
+recorded in the model delay-code sweep record (``make model-sweep``). Its
+arrivals relative to state 0 lie within 0.43 ps of the S-parameter group
+delays weighted by the pulse spectrum, with no failure.
 
 8. Layout
 =========
@@ -267,4 +410,40 @@ the GDS of ``make layout``.
 9. Unmet rows
 =============
 
-UNMET
+The rows of the specification that the design misses are given in the
+following table, with their best figures on the extracted core from the
+run named in section 4. Each is listed in signoff/pending with its
+reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figures
+     - Reason
+   * - Relative delay, states 1 to 7
+     - 1.5 ps
+     - 1.23 ps at tt (met), 6.10 ps at ss_cold, 8.03 ps at ss_hot,
+       6.48 ps at ff_hot, 8.10 ps with fast passives at -40 C
+     - The far-end echo sets about 100 \|rho\| ps of ripple, and no
+       untrimmed resistor of the kit holds the ends within the 3% it
+       needs. Five attempts at echo control are recorded in the design
+       notes, sections 26 to 31.
+   * - Transient step of a 22 GHz burst
+     - 4.0 to 6.0 ps
+     - 4.75 to 5.35 ps at tt (met), 4.55 to 6.04 ps at ss_cold,
+       4.52 to 6.40 ps at ss_hot, 3.87 to 5.91 ps at ff_hot
+     - The burst times the delay near 22 GHz alone, where the echo
+       ripple of the relative delay acts (design notes, sections 30, 35
+       and 38).
+   * - S21 spread over states, corners and mismatch (goal)
+     - 4.0 dB
+     - 4.62 dB (ff_hot -1.10 dB to ss_hot -5.72 dB)
+     - The corner range follows the rppd and HBT process corners, which
+       no untrimmed bias tracks (design notes, sections 24, 31 and 35).
+
+Outside the locked corners, ss transistors with fast passives give a
+largest step of 6.20 ps at 27 C and 6.26 ps at -40 C (crossing runs of
+``make crossings``, 2026-12-21). It is the same echo, seen in the band
+mean of the early states, and is not mended.

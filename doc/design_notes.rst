@@ -351,7 +351,7 @@ because it reads only the bias.
 
 The own row tap_main_vce bounds V_CE at 0.30 V, from the f_T of one unit
 against V_CE at the corner's unit current, given in GHz in the following
-table (|h21| at 20 GHz times 20 GHz, hand runs of 2026-12-21).
+table (\|h21\| at 20 GHz times 20 GHz, hand runs of 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -1300,8 +1300,8 @@ the lane left out) alike, so the core still matches its schematic in LVS
 2026-12-21). The tap still passes RF, but no sense current reaches the
 window comparator in state 6. The model then carries FLAG low for state 6,
 and its logic testbench counts three failures at each of the four corners
-(DLY 6 with FLAG low, test step 6, and the TDO word 010111111), against
-none on the clean design (``signoff sim signoff/yamuna.toml model
+(DLY 6 with FLAG low, test step 6, and the TDO word 111111010 read state 0
+first), against none on the clean design (``signoff sim signoff/yamuna.toml model
 --corner CORNER --samples 0``, 2026-12-21, on a copy with the drawing's
 part of the patch, which alone sets the simulated core).
 

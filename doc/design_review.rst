@@ -122,8 +122,9 @@ run that covers it in this project. Runs named "CI" are part of
        millions of points.
      - minor
      - Fine time steps only around each 22 GHz burst.
-     - CI time of the tran bench: 2.2 CPU-minutes at tt (``signoff sim
-       signoff/yamuna.toml tran --corner tt``, 2026-12-20)
+     - CI time of the tran bench, now in test mode over 2.1 us: about
+       4 minutes at tt and 10 minutes at ss_cold on one core each (run
+       ``signoff run signoff/yamuna.toml`` of 2026-12-21)
 
 2. Second review of the plan
 ============================

@@ -27,7 +27,7 @@ ready rises flag_start after VDD reaches the corner value, and the RF path
 passes nothing until bias_settle after that moment, when VB has settled
 within 10 mV. Both drop at once with VDD.
 
-The delay tau_k is the group delay of S21 weighted by |S21|^2 and by the
+The delay tau_k is the group delay of S21 weighted by \|S21\|^2 and by the
 power spectrum of the 10-cycle Hann burst of the whole-circuit transient.
 The energy centroid of a burst moves by exactly this delay through a
 linear path, so the model's arrival agrees with the transistors' where the

@@ -63,11 +63,13 @@ drives VB, so the replica mirror keeps its headroom at 1.14 V and -40 C.
 The core is drawn and extracted, and every macro testbench simulates the
 extracted core with the other blocks on the schematic (the loop, start-up,
 window, op-amp and tap testbenches hold no core and are schematic). The
-figures come from the run
-`bash .ci/run` on a clean clone of 2026-12-21, which ended SIGNOFF OPEN
-(reports in build/signoff/yamuna/report.json and
-build/signoff/ttd_core/report.json) in 29 minutes on 8 cores. Ranges
-run over the eight states.
+figures come from the run `signoff run signoff/yamuna.toml` of 2026-12-21
+on commit 616f02b, which ended SIGNOFF OPEN with only the rows of
+signoff/pending failing, and the core's own row from the clean-clone run
+`bash .ci/run` of commit c832ab0 of the same day, whose core is the same.
+Ranges run over the eight states. The datasheet (doc/datasheet.rst) gives
+every row with its minimum, typical and maximum, the test mode, the model
+and the main curves.
 The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives
 and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
@@ -79,8 +81,8 @@ and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 | S11, highest in band (dB) | -8 max | -18.4 | -17.0 | -15.1 | -17.0 |
 | S22, highest in band (dB) | -8 max | -25.9 | -21.7 | -20.2 | -19.2 |
 | All-off S21, highest in band (dB) | -20 max | -47.0 | -48.1 | -48.2 | -45.9 |
-| Transient step of a 22 GHz burst (ps) | 4.0 to 6.0 | 4.76 to 5.35 | 4.52 to **6.03** | **4.32 to 7.81** | **3.87** to 5.91 |
-| Wrong flags, transient and S-parameter runs | 0 | 0 | 0 | 0 | 0 |
+| Transient step of a 22 GHz burst, test mode (ps) | 4.0 to 6.0 | 4.75 to 5.35 | 4.55 to **6.04** | 4.52 to **6.40** | **3.87** to 5.91 |
+| Wrong bits of the TDO word, transient (flags of the S-parameter run) | 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
 | Phase margin, PTAT / V-to-I / replica loop (deg) | 45 min | 90.3 / 86.9 / 65.5 | 90.6 / 90.9 / 67.1 | 89.7 / 79.4 / 93.6 | 90.0 / 84.4 / 61.0 |
 | Gain margin, PTAT / V-to-I / replica loop (dB) | 10 min | 39.4 / 23.3 / 19.5 | 38.3 / 22.1 / 18.9 | 42.5 / 26.7 / 27.0 | 39.8 / 23.9 / 19.6 |
 | Start-up after the supply settles (us) | 10 max | 1.26 | 2.11 | 1.76 | 0.84 |
@@ -88,10 +90,8 @@ and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
 The real-number model (rtl/ttd_model.sv) takes one parameter set for
 each corner from the model testbench, which simulates the extracted core
-and the other blocks at that corner. Its rows come from
-`signoff sim signoff/yamuna.toml model --corner C --samples 0` of
-2026-12-21, run apart from the clean clone, and are given in the
-following table.
+and the other blocks at that corner. Its rows, from the same run, are
+given in the following table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -133,13 +133,12 @@ each line node carries 0.8 to 3.8 fF except the two end nodes (8.4 and
 ![Layout of the drawn core](doc/plots/ttd_core_layout.png)
 
 The following plots show the extracted core at tt. They were drawn by
-`make plots` (gnuplot, doc/plots.gp) from the clean-clone CI run of
-commit c832ab0 of 2026-12-21, whose figures equal those of the tt column
-above. The same command draws the group delay and S21 at ss_hot and
-ff_hot, S11 and S22 and the burst envelopes of the transient into
-doc/plots/. That CI run has no noise testbench, so the noise figure plot
-comes from `signoff sim signoff/yamuna.toml noise --corner tt --samples 0
---out build/nsim_tt` of 2026-12-21 (`make plots NOISE_RUN=build/nsim_tt/spec`).
+`make plots` (gnuplot, doc/plots.gp) from the run folders of the run
+named above. The same command draws the group delay and S21 at ss_hot
+and ff_hot, S11 and S22, the noise figure (from the folders of
+`make noise`, because signoff runs no testbench without a row) and the
+burst envelopes of the test-mode transient into doc/plots/, and the
+datasheet shows them all.
 
 ![Group delay of S21 in each state](doc/plots/delay_tt.png)
 
@@ -166,7 +165,8 @@ are given in the following table.
 | `make plots` | Redraws the datasheet plots from the run folders under build/signoff/yamuna/spec (RUN_DIR, NOISE_RUN; needs gnuplot-nox) |
 | `make datasheet-tables RUN="..."` | Writes doc/electrical.rst from that run's values.csv, naming the run as given |
 | `make crossings` | Runs each block's shortest testbench at four crossings outside the locked corners and writes doc/crossings.rst (about half an hour, outside CI) |
-| `make model-sweep` | Sweeps every delay code through the real-number model at typical and compares the arrivals with the S-parameter delays, writing doc/model_sweep.rst (about 15 minutes, outside CI) |
+| `make model-sweep` | Sweeps every delay code through the real-number model at typical and compares the arrivals with the S-parameter delays, writing doc/model_sweep.rst (about 18 minutes, outside CI) |
+| `make noise` | Runs the noise-figure testbench at every corner into build/noise (about 7 minutes, outside CI) |
 
 ## 4 Sign-off
 
@@ -189,6 +189,8 @@ d_cosim, and Tcl 8.6 with tcltest for the measurements.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | Datasheet: pins, conditions, electrical characteristics over the corners and mismatch, test mode, model, layout and unmet rows |
+| doc/electrical.rst | Tables of the datasheet's electrical characteristics (generated by `make datasheet-tables`) |
 | doc/design_review.rst | Findings on the architecture, their fixes and the runs that cover them |
 | doc/design_notes.rst | Design failures met on the way, with cause and fix |
 | doc/crossings.rst | Figures of the crossing runs (generated by `make crossings`) |
