@@ -1323,8 +1323,12 @@ both the pad and the rsil sit below their match, and the relative delay
 reaches 9.46 ps, more than at any locked corner.
 
 The step case is therefore the echo of the flatness row and not a second
-fault. Raising the pad further above its match would lower the echo with
-bcs passives, but it costs the flatness row at tt, which is met (note 28
-gives 2.09 ps at tt for 7% above match), and it was not run at this
-crossing. No attempt was run on the drawn
-core for this crossing, so it stays open in signoff/pending.
+fault. The echo attempts of notes 26 to 31 show the trade at this
+crossing. The pad of attempt 4 met the step there (5.90 ps, schematic
+core, first bias) but gave 1.58 ps of relative delay at tt, and a pad
+further above its match does the same (note 28 gives 2.09 ps at tt for 7%
+above match). The design keeps the flatness row met at tt, which is a row
+of the specification, over the step at this crossing, which no locked
+corner holds. No attempt was run at this crossing on the drawn core, so
+it stays open in signoff/pending.
+
