@@ -85,13 +85,19 @@ proc model::burst_power {freqs carrier cycles {points 2000}} {
 # it is the delay that the transient arrival measures.
 proc model::weighted_delay {freqs transfer power} {
     num::CheckPair $freqs $transfer
+    model::energy_weighted $freqs [lmap z $transfer {cx::abs $z}] \
+        [delay::group $freqs $transfer] $power
+}
+
+# The same from gains and group delays already taken
+proc model::energy_weighted {freqs gains delays power} {
+    num::CheckPair $freqs $gains
+    num::CheckPair $freqs $delays
     num::CheckPair $freqs $power
-    set tau [delay::group $freqs $transfer]
     set weights {}
     set moments {}
-    foreach z $transfer p $power t $tau {
-        set magnitude [cx::abs $z]
-        set weight [expr {$magnitude * $magnitude * $p}]
+    foreach g $gains p $power t $delays {
+        set weight [expr {$g * $g * $p}]
         lappend weights $weight
         lappend moments [expr {$weight * $t}]
     }
@@ -109,9 +115,7 @@ proc model::weighted_delay {freqs transfer power} {
 # Lines "TIME_FS RF_IN RF_OUT" of the model testbench: {times in out}, times
 # in seconds
 proc model::read_trace {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [run::slurp $path]
     set times {}
     set inputs {}
     set outputs {}

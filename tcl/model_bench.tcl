@@ -16,26 +16,6 @@ set healthy     0.5
 # Runs
 # ----------------------------------------------------------------------------
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Blocks that are not sign-off cells come from spice/, and the macro's own
 # subcircuit is cut out of its file, whose includes would repeat the cells.
 proc write_blocks {dir} {
@@ -44,22 +24,22 @@ proc write_blocks {dir} {
     foreach part {models/line_inductor.lib spice/core_wires.spice spice/ptat_bias.spice} {
         append text ".include [file join $root $part]\n"
     }
-    set macro [slurp [file join $root spice yamuna_ttd.spice]]
+    set macro [run::slurp [file join $root spice yamuna_ttd.spice]]
     set start [string first "\n.subckt yamuna_ttd " $macro]
     set end [string first "\n.ends yamuna_ttd" $macro $start]
     if {$start < 0 || $end < 0} {
         error "spice/yamuna_ttd.spice holds no yamuna_ttd subcircuit"
     }
     append text [string range $macro [expr {$start + 1}] [expr {$end + 17}]]\n
-    spit [file join $dir blocks.spice] $text
+    run::spit [file join $dir blocks.spice] $text
 }
 
 proc write_deck {dir name} {
     global root
-    set deck [slurp [file join $root benches $name.sp]]
-    set deck [string map [list @header@ [setting SIGNOFF_HEADER] \
-        @netlist@ [setting SIGNOFF_NETLIST] @blocks@ [file join $dir blocks.spice]] $deck]
-    spit [file join $dir $name.sp] $deck
+    set deck [run::slurp [file join $root benches $name.sp]]
+    set deck [string map [list @header@ [run::setting SIGNOFF_HEADER] \
+        @netlist@ [run::setting SIGNOFF_NETLIST] @blocks@ [file join $dir blocks.spice]] $deck]
+    run::spit [file join $dir $name.sp] $deck
 }
 
 # Runs one deck in the run folder and returns its log
@@ -72,12 +52,12 @@ proc ngspice {dir name} {
     # Notes on stderr would otherwise split the echoed lines of stdout
     set failed [catch {exec ngspice -b $name.sp > $log 2> $notes} message]
     cd $here
-    set text [slurp $log]
+    set text [run::slurp $log]
     if {$failed} {
         error "ngspice failed on $name.sp ($message), see $log"
     }
     foreach path [list $log $notes] {
-        set trouble [model::log_error [slurp $path]]
+        set trouble [model::log_error [run::slurp $path]]
         if {$trouble ne ""} {
             error "ngspice reported '$trouble' on $name.sp, see $path"
         }
@@ -97,7 +77,7 @@ proc ngspice {dir name} {
 proc small_signal {dir} {
     global states carrier cycles healthy
     set log [ngspice $dir model_ac]
-    set vdd [setting SIGNOFF_VDD]
+    set vdd [run::setting SIGNOFF_VDD]
     set flags [model::tagged $log flag_v [list {*}$states two]]
 
     set power ""
@@ -120,7 +100,7 @@ proc small_signal {dir} {
 # Bias start, FLAG edges and the arrival of one burst in states 0 and 7
 proc pulse_timing {dir} {
     set log [ngspice $dir model_pulse]
-    set vdd [setting SIGNOFF_VDD]
+    set vdd [run::setting SIGNOFF_VDD]
     set times [model::tagged $log timing {flag_start flag_fall flag_rise vb_settle}]
     set levels [model::tagged $log level {flag_first flag_gap flag_last vb_final}]
     set marks [model::tagged $log mark {ramp edge first sel_off sel_on}]
@@ -156,7 +136,7 @@ proc pulse_timing {dir} {
 # ----------------------------------------------------------------------------
 
 proc write_parameters {path taps timing} {
-    set lines [list [format "%-15s %.4f" vdd_v [setting SIGNOFF_VDD]]]
+    set lines [list [format "%-15s %.4f" vdd_v [run::setting SIGNOFF_VDD]]]
     foreach name {flag_start_ns bias_settle_ns flag_rise_ns flag_fall_ns} {
         lappend lines [format "%-15s %.4f" $name [dict get $timing $name]]
     }
@@ -168,7 +148,7 @@ proc write_parameters {path taps timing} {
     }
     lappend lines [format "off     %10.4f %10.6f %d" [dict get $taps off delay_ps] \
         [dict get $taps off gain] [dict get $taps off flag]]
-    spit $path [join $lines \n]\n
+    run::spit $path [join $lines \n]\n
 }
 
 # Runs the logic testbench around the model: {failures arrival_0 arrival_7}
@@ -182,7 +162,7 @@ proc model_run {dir parameters} {
     if {[catch {exec vvp -n $vvp +ttd_model=$parameters +trace=$trace > $log 2>@1} message]} {
         error "vvp failed ($message), see $log"
     }
-    set text [slurp $log]
+    set text [run::slurp $log]
     if {![regexp -line {^failures (\d+)$} $text -> failures]} {
         error "the model testbench printed no failure count, see $log"
     }
@@ -196,7 +176,7 @@ proc model_run {dir parameters} {
 # ----------------------------------------------------------------------------
 
 proc main {} {
-    set dir [setting SIGNOFF_DIR]
+    set dir [run::dir]
     write_blocks $dir
 
     set taps [small_signal $dir]

@@ -14,13 +14,6 @@ set carrier 22e9
 set sigma   50e-12
 set limit   1.5
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -39,7 +32,7 @@ proc signoff_sim {bench} {
 # mean, and the group delay weighted by the sweep pulse's spectrum and |S21|^2
 proc sparam_delays {csv} {
     global carrier sigma
-    set rows [lrange [split [string trim [slurp $csv]] \n] 1 end]
+    set rows [lrange [split [string trim [run::slurp $csv]] \n] 1 end]
     foreach row $rows {
         lassign [split $row ,] state freq_ghz s21_db delay_ps
         dict lappend freqs $state [expr {$freq_ghz * 1e9}]
@@ -49,16 +42,10 @@ proc sparam_delays {csv} {
     set result [dict create]
     foreach state {0 1 2 3 4 5 6 7} {
         set f [dict get $freqs $state]
-        set weights {}
-        set moments {}
-        foreach x $f g [dict get $gains $state] tau [dict get $delays $state] {
-            set spectrum [expr {exp(-(2.0 * $cx::pi * $sigma * ($x - $carrier)) ** 2)}]
-            set weight [expr {$g * $g * $spectrum}]
-            lappend weights $weight
-            lappend moments [expr {$weight * $tau}]
-        }
+        set spectrum [lmap x $f {expr {exp(-(2.0 * $cx::pi * $sigma * ($x - $carrier)) ** 2)}}]
         dict set result $state mean [band::mean $f [dict get $delays $state] 16e9 28e9]
-        dict set result $state pulse [expr {[num::trapz $f $moments] / [num::trapz $f $weights]}]
+        dict set result $state pulse [model::energy_weighted $f [dict get $gains $state] \
+            [dict get $delays $state] $spectrum]
     }
     return $result
 }
@@ -103,7 +90,7 @@ proc main {} {
         if {[catch {exec vvp -n $vvp +ttd_model=$parameters > $log 2>@1}]} {
             lappend failures "the sweep testbench stopped (see $log)"
         }
-        set text [slurp $log]
+        set text [run::slurp $log]
         foreach line [split $text \n] {
             if {[regexp {^pulse (\d+) (\d+) (\d+) (\S+) (\S+)$} $line -> from to index arrival gain]} {
                 dict lappend arrivals $to $arrival
@@ -121,7 +108,7 @@ proc main {} {
     if {[dict size $arrivals] == 9} {
         set sparam [sparam_delays $csv]
         set model [dict create]
-        foreach line [split [slurp $parameters] \n] {
+        foreach line [split [run::slurp $parameters] \n] {
             if {[regexp {^state (\d) +(\S+)} $line -> state delay]} {
                 dict set model $state $delay
             }

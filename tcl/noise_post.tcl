@@ -16,16 +16,9 @@ set r_source    50.0
 # Reading
 # ----------------------------------------------------------------------------
 
-proc run_dir {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    return $::env(SIGNOFF_DIR)
-}
-
 # Frequencies and input-referred noise (V/sqrt(Hz)) of one state
 proc load_state {state} {
-    set path [file join [run_dir] noise_$state.raw]
+    set path [file join [run::dir] noise_$state.raw]
     set plot [raw::find [raw::read $path] "*noise spectral density*"]
     set freqs [raw::real $plot frequency]
     set density [raw::real $plot inoise_spectrum]
@@ -57,7 +50,7 @@ proc main {} {
         }
     }
 
-    set channel [open [file join [run_dir] noise.csv] w]
+    set channel [open [file join [run::dir] noise.csv] w]
     puts $channel [join $rows \n]
     close $channel
 

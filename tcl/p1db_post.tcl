@@ -35,10 +35,7 @@ proc levels {dir} {
 proc main {} {
     global freq periods impedance
 
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set dir $::env(SIGNOFF_DIR)
+    set dir [run::dir]
 
     set inputs {}
     set outputs {}

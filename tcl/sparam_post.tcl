@@ -13,15 +13,8 @@ set states      {0 1 2 3 4 5 6 7 off}
 # Reading
 # ----------------------------------------------------------------------------
 
-proc run_dir {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    return $::env(SIGNOFF_DIR)
-}
-
 proc load_drive {state port} {
-    set path [file join [run_dir] ac_${state}_${port}.raw]
+    set path [file join [run::dir] ac_${state}_${port}.raw]
     set plots [raw::read $path]
     if {[llength $plots] != 1} {
         error "$path holds [llength $plots] plots, expected one AC plot"
@@ -109,7 +102,7 @@ proc main {} {
                 $state [expr {$f * 1e-9}] $s21 $t $s11 $s22]
         }
     }
-    set channel [open [file join [run_dir] sparam.csv] w]
+    set channel [open [file join [run::dir] sparam.csv] w]
     puts $channel [join $rows \n]
     close $channel
 

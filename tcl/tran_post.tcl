@@ -12,10 +12,7 @@ set output_tail     0.3e-9
 proc main {} {
     global states burst_fraction burst_gap output_tail
 
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set path [file join $::env(SIGNOFF_DIR) tran.raw]
+    set path [file join [run::dir] tran.raw]
     set plot [raw::find [raw::read $path] "Transient*"]
     set times [raw::vector $plot time]
     set source [raw::vector $plot v(src)]
