@@ -1332,3 +1332,24 @@ of the specification, over the step at this crossing, which no locked
 corner holds. No attempt was run at this crossing on the drawn core, so
 it stays open in signoff/pending.
 
+
+44. Time-out of the model testbench
+===================================
+
+The project's CI run of commit ac81374 (2026-12-21) failed after 1911 s.
+The part of its output that was printed shows the yamuna spec check
+failed and the planted fault tap6_sense_open refused, because its row
+logic_with_model failed in the spec run without the fault. The lines
+that would give the cause of that row were not in the printed part, so
+the cause was not read. The same commit passed in a clean clone here
+(1759 s), where the model testbench took 7.4 minutes at ss_cold, most of
+it in ten operating points that each need ngspice's transient fallback
+(about 40 s each). The testbench carried its own time-out of 10 minutes,
+and a run that stops at a time-out gives no value, so a CI host about a
+third slower than this machine at ss_cold fails the row. A run here with
+the time-out set to 1 minute (``signoff run signoff/yamuna.toml --only
+=spec --items=logic_with_model``, 2026-12-21) left the row without a
+value at every corner and failed the spec check, as in CI.
+
+The testbench now has no time-out of its own and takes the sign-off
+default, like every other testbench. No row, corner or figure changed.
