@@ -444,6 +444,9 @@ reason.
        no untrimmed bias tracks (design notes, sections 24, 31 and 35).
 
 Outside the locked corners, ss transistors with fast passives give a
-largest step of 6.20 ps at 27 C and 6.26 ps at -40 C (crossing runs of
-``make crossings``, 2026-12-21). It is the same echo, seen in the band
-mean of the early states, and is not mended.
+largest step of 6.20 ps at 27 C and 6.26 ps at -40 C on the extracted
+core (crossing runs of ``make crossings``, 2026-12-21). It is the same
+echo, seen in the band mean of the early states. Of three recorded
+attempts, an output-line pad 6% above its match met the step there
+(5.89 and 5.95 ps) but raised the relative delay at tt to 2.96 ps, so
+the design keeps its pads (design notes, sections 45 to 48).

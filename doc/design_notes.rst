@@ -1329,8 +1329,8 @@ core, first bias) but gave 1.58 ps of relative delay at tt, and a pad
 further above its match does the same (note 28 gives 2.09 ps at tt for 7%
 above match). The design keeps the flatness row met at tt, which is a row
 of the specification, over the step at this crossing, which no locked
-corner holds. No attempt was run at this crossing on the drawn core, so
-it stays open in signoff/pending.
+corner holds. Notes 45 to 48 give three attempts at this crossing on the
+drawn core.
 
 
 44. Time-out of the model testbench
@@ -1353,3 +1353,310 @@ value at every corner and failed the spec check, as in CI.
 
 The testbench now has no time-out of its own and takes the sign-off
 default, like every other testbench. No row, corner or figure changed.
+
+45. Crossing step, attempt 1: both pads 4% above match
+======================================================
+
+The crossing of note 43 puts ss transistors and HBT with bcs passives, and
+there both T pads sit furthest below their match. Both pads were raised
+to 4% above match, with series arms of 27.0 ohm (0.976 um, drawn as
+0.975 um) and shunt arms of 36.5 ohm (1.416 um, drawn as 1.415 um). The
+rsil ends and the decaps stayed as in the design. The drawn core was rebuilt with ``make layout`` and the sparam testbench was run with ``signoff sim signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a copy of the project, on 2026-12-21. The second run also gives the crossing at -40 C.
+
+The figures are given in the following table, with the core extracted
+from its layout. S11 and S22 are the highest over the states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.73 to 5.34
+     - 1.504
+     - -3.18 to -2.80
+     - -18.0
+     - -26.6
+     - -47.1
+   * - ss_cold
+     - 4.69 to 5.13
+     - 7.36
+     - -4.68 to -4.39
+     - -16.6
+     - -21.0
+     - -48.2
+   * - ss_hot
+     - 4.68 to 5.21
+     - 9.01
+     - -5.74 to -5.21
+     - -14.8
+     - -19.6
+     - -48.4
+   * - ff_hot
+     - 4.47 to 5.59
+     - 5.63
+     - -1.81 to -1.12
+     - -17.3
+     - -19.7
+     - -46.0
+   * - ff_hot at -40 C
+     - 4.51 to 5.72
+     - 7.22
+     - -1.27 to -0.33
+     - -17.3
+     - -19.1
+     - -45.8
+   * - ss_bcs
+     - 4.19 to 6.12
+     - 8.54
+     - -4.41 to -3.30
+     - -17.8
+     - -19.8
+     - -46.1
+   * - ss_bcs at -40 C
+     - 4.18 to 6.18
+     - 9.34
+     - -4.20 to -3.01
+     - -18.1
+     - -19.4
+     - -46.0
+
+The largest step at the crossing fell by 0.08 ps, to 6.12 ps at 27 C and
+6.18 ps at -40 C, which still misses the row. The relative delay at tt
+rose to 1.504 ps, just over the row, in states 6 and 7.
+
+46. Crossing step, attempt 2: input-line pad 6% above match
+===========================================================
+
+Note 43 gives the input line the longest echo round trip, so only the
+input-line pad was raised, to 6% above match (series arms 27.5 ohm at
+1.000 um, shunt arm 37.3 ohm at 1.448 um, drawn as 1.45 um). The
+output-line pad stayed 2% above match. The drawn core was rebuilt with ``make layout`` and the sparam testbench was run with ``signoff sim signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a copy of the project, on 2026-12-21. The second run also gives the crossing at -40 C.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.52 to 5.54
+     - 1.60
+     - -3.30 to -2.69
+     - -17.7
+     - -25.9
+     - -47.1
+   * - ss_cold
+     - 4.69 to 5.30
+     - 5.49
+     - -4.79 to -4.41
+     - -16.3
+     - -21.7
+     - -48.2
+   * - ss_hot
+     - 4.67 to 5.24
+     - 7.42
+     - -5.80 to -5.20
+     - -14.6
+     - -20.2
+     - -48.4
+   * - ff_hot
+     - 4.29 to 5.79
+     - 7.47
+     - -1.94 to -1.01
+     - -17.5
+     - -19.2
+     - -46.0
+   * - ff_hot at -40 C
+     - 4.33 to 5.91
+     - 9.04
+     - -1.38 to -0.28
+     - -17.5
+     - -18.6
+     - -45.8
+   * - ss_bcs
+     - 4.01 to 6.31
+     - 10.33
+     - -4.48 to -3.20
+     - -18.0
+     - -19.3
+     - -46.1
+   * - ss_bcs at -40 C
+     - 4.00 to 6.37
+     - 11.13
+     - -4.60 to -3.03
+     - -18.7
+     - -18.9
+     - -46.0
+
+The largest step at the crossing rose to 6.31 ps at 27 C and 6.37 ps at
+-40 C, and the relative delay at tt rose to 1.60 ps. The input-line pad
+therefore moves the crossing the wrong way.
+
+47. Crossing step, attempt 3: output-line pad 6% above match
+============================================================
+
+From attempts 1 and 2, each percent of offset moves the largest step at
+the crossing at -40 C by +0.03 ps on the input-line pad and by -0.07 ps
+on the output-line pad. The input-line pad was set to its match (series
+arms 26.0 ohm at 0.928 um, shunt arm 35.1 ohm at 1.351 um, drawn as 0.93
+and 1.35 um) and the output-line pad to 6% above match (series arms
+27.5 ohm at 1.000 um, shunt arm 37.3 ohm at 1.448 um). The drawn core was rebuilt with ``make layout`` and the sparam testbench was run with ``signoff sim signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a copy of the project, on 2026-12-21. The second run also gives the crossing at -40 C.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.72 to 5.18
+     - 2.96
+     - -3.04 to -2.73
+     - -18.8
+     - -26.1
+     - -47.0
+   * - ss_cold
+     - 4.72 to 5.45
+     - 8.76
+     - -4.78 to -4.21
+     - -17.3
+     - -20.5
+     - -48.1
+   * - ss_hot
+     - 4.71 to 5.42
+     - 10.78
+     - -5.87 to -5.16
+     - -15.4
+     - -19.2
+     - -48.3
+   * - ff_hot
+     - 4.75 to 5.36
+     - 3.52
+     - -1.73 to -1.19
+     - -16.7
+     - -20.1
+     - -45.9
+   * - ff_hot at -40 C
+     - 4.77 to 5.50
+     - 5.19
+     - -1.17 to -0.37
+     - -16.7
+     - -19.5
+     - -45.8
+   * - ss_bcs
+     - 4.46 to 5.89
+     - 6.59
+     - -4.23 to -3.45
+     - -17.1
+     - -20.3
+     - -46.0
+   * - ss_bcs at -40 C
+     - 4.46 to 5.95
+     - 7.40
+     - -4.07 to -3.14
+     - -17.5
+     - -19.9
+     - -45.9
+
+The step row is met at the crossing (5.89 ps at 27 C, 5.95 ps at -40 C,
+against 5.92 ps from the two slopes above), and the steps lie within
+4.46 to 5.95 ps everywhere. The relative delay falls at ff_hot (3.52 ps
+against 6.48 ps) and with fast passives at -40 C (5.19 ps against
+8.10 ps). It rises at tt to 2.96 ps, which loses the flatness row there,
+and at ss_cold and ss_hot to 8.76 and 10.78 ps.
+
+48. Crossing step, outcome
+==========================
+
+The design keeps the pads of note 30. The figures of the design are given
+in the following table, from the clean-clone CI run of commit ac81374 for
+the locked corners and from ``make crossings`` of 2026-12-21 for the
+crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - tt
+     - 4.74 to 5.39
+     - 1.23
+     - -3.19 to -2.79
+     - -18.4
+     - -25.9
+     - -47.0
+   * - ss_cold
+     - 4.72 to 5.24
+     - 6.10
+     - -4.68 to -4.38
+     - -17.0
+     - -21.7
+     - -48.1
+   * - ss_hot
+     - 4.72 to 5.46
+     - 8.03
+     - -5.72 to -5.24
+     - -15.1
+     - -20.2
+     - -48.2
+   * - ff_hot
+     - 4.49 to 5.67
+     - 6.48
+     - -1.83 to -1.10
+     - -17.0
+     - -19.2
+     - -45.9
+   * - ff_hot at -40 C
+     - 4.52 to 5.80
+     - 8.10
+     - -1.29 to -0.29
+     - -17.0
+     - -18.6
+     - -45.7
+   * - ss_bcs
+     - 4.19 to 6.20
+     - 9.46
+     - -4.38 to -3.29
+     - -17.4
+     - -19.3
+     - -46.0
+   * - ss_bcs at -40 C
+     - 4.19 to 6.26
+     - 10.27
+     - -4.21 to -2.99
+     - -17.8
+     - -18.9
+     - -45.9
+
+The crossing step follows the output-line pad, and the flatness row at tt
+needs both pads near 2% above match. Meeting the crossing takes about
+3.5% more offset on the output-line pad than the design has, and every
+attempt that raised a pad lost the flatness row at tt (1.504, 1.60 and
+2.96 ps). The tt row is a row of the specification and is met, while no
+locked corner holds the crossing, so the crossing step stays open in
+signoff/pending with its best figure of attempt 3 and the figure of the
+design. The layouts of the three attempts were not checked by DRC or
+LVS, because none of them is kept.

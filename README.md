@@ -105,7 +105,12 @@ delay is **8.10 ps**. The relative delay follows the termination echo,
 about 100 times the reflection coefficient in picoseconds, and no
 untrimmed resistor of the kit holds the far end within the 3% it needs
 over process and temperature. Five attempts at echo control are recorded
-in doc/design_notes.rst. The rows at the typical corner alone are given
+in doc/design_notes.rst. With ss transistors and fast passives, outside
+the locked corners, the largest step is **6.20 ps** at 27 C and
+**6.26 ps** at -40 C (crossing runs of `make crossings`, 2026-12-21,
+extracted core). It stays in signoff/pending after three recorded
+attempts, because the pad that meets it loses the relative delay at tt.
+The rows at the typical corner alone are given
 in the following table, from the same run.
 
 | Row | Limit | Figure |
