@@ -1352,7 +1352,15 @@ the time-out set to 1 minute (``signoff run signoff/yamuna.toml --only
 value at every corner and failed the spec check, as in CI.
 
 The testbench now has no time-out of its own and takes the sign-off
-default, like every other testbench. No row, corner or figure changed.
+default of 30 minutes. The next clean-clone run (``bash .ci/run`` of
+commit 1de166c, 2026-12-21, exit 0 in 2213 s) was slower than the one
+before, and its longest runs were the sparam testbench at ss_cold
+(19.6 minutes), the core testbench of the drawn core at ss_cold
+(19.4 minutes), P1dB at tt (16.4 minutes), the transient at ss_cold
+(11.2 minutes) and the model testbench at ss_cold (9.8 minutes). The
+sparam, core and P1dB testbenches now have time-outs of 60 minutes, about
+three times their runs, and the others keep the 30 minutes of the
+default. No row, corner or figure changed.
 
 45. Crossing step, attempt 1: both pads 4% above match
 ======================================================
