@@ -1366,10 +1366,15 @@ default. No row, corner or figure changed.
 ======================================================
 
 The crossing of note 43 puts ss transistors and HBT with bcs passives, and
-there both T pads sit furthest below their match. Both pads were raised
-to 4% above match, with series arms of 27.0 ohm (0.976 um, drawn as
-0.975 um) and shunt arms of 36.5 ohm (1.416 um, drawn as 1.415 um). The
-rsil ends and the decaps stayed as in the design. The drawn core was rebuilt with ``make layout`` and the sparam testbench was run with ``signoff sim signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a copy of the project, on 2026-12-21. The second run also gives the crossing at -40 C.
+there both T pads sit furthest below their match. Both pads were raised to
+4% above match, with series arms of 27.0 ohm (0.976 um, drawn as 0.975 um)
+and shunt arms of 36.5 ohm (1.416 um, drawn as 1.415 um). The rsil ends
+and the decaps stayed as in the design. The drawn core was rebuilt with
+``make layout`` and the sparam testbench was run with ``signoff sim
+signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim
+crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a
+copy of the project, on 2026-12-21. The second run also gives the crossing
+at -40 C.
 
 The figures are given in the following table, with the core extracted
 from its layout. S11 and S22 are the highest over the states.
@@ -1444,9 +1449,15 @@ rose to 1.504 ps, just over the row, in states 6 and 7.
 Note 43 gives the input line the longest echo round trip, so only the
 input-line pad was raised, to 6% above match (series arms 27.5 ohm at
 1.000 um, shunt arm 37.3 ohm at 1.448 um, drawn as 1.45 um). The
-output-line pad stayed 2% above match. The drawn core was rebuilt with ``make layout`` and the sparam testbench was run with ``signoff sim signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a copy of the project, on 2026-12-21. The second run also gives the crossing at -40 C.
+output-line pad stayed 2% above match. The drawn core was rebuilt with
+``make layout`` and the sparam testbench was run with ``signoff sim
+signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim
+crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a
+copy of the project, on 2026-12-21. The second run also gives the crossing
+at -40 C.
 
-The figures are given in the following table.
+The figures are given in the following table, with the core extracted
+from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -1516,13 +1527,19 @@ therefore moves the crossing the wrong way.
 ============================================================
 
 From attempts 1 and 2, each percent of offset moves the largest step at
-the crossing at -40 C by +0.03 ps on the input-line pad and by -0.07 ps
-on the output-line pad. The input-line pad was set to its match (series
-arms 26.0 ohm at 0.928 um, shunt arm 35.1 ohm at 1.351 um, drawn as 0.93
-and 1.35 um) and the output-line pad to 6% above match (series arms
-27.5 ohm at 1.000 um, shunt arm 37.3 ohm at 1.448 um). The drawn core was rebuilt with ``make layout`` and the sparam testbench was run with ``signoff sim signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a copy of the project, on 2026-12-21. The second run also gives the crossing at -40 C.
+the crossing at -40 C by +0.03 ps on the input-line pad and by -0.07 ps on
+the output-line pad. The input-line pad was set to its match (series arms
+26.0 ohm at 0.928 um, shunt arm 35.1 ohm at 1.351 um, drawn as 0.93 and
+1.35 um) and the output-line pad to 6% above match (series arms 27.5 ohm
+at 1.000 um, shunt arm 37.3 ohm at 1.448 um). The drawn core was rebuilt
+with ``make layout`` and the sparam testbench was run with ``signoff sim
+signoff/yamuna.toml sparam --samples 0 -j 4`` and ``signoff sim
+crossings/crossings.toml sparam --corner ss_bcs --samples 0 -j 2`` in a
+copy of the project, on 2026-12-21. The second run also gives the crossing
+at -40 C.
 
-The figures are given in the following table.
+The figures are given in the following table, with the core extracted
+from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -1595,9 +1612,9 @@ and at ss_cold and ss_hot to 8.76 and 10.78 ps.
 ==========================
 
 The design keeps the pads of note 30. The figures of the design are given
-in the following table, from the clean-clone CI run of commit ac81374 for
-the locked corners and from ``make crossings`` of 2026-12-21 for the
-crossing.
+in the following table, with the core extracted from its layout, from
+the clean-clone CI run of commit ac81374 for the locked corners and from
+``make crossings`` of 2026-12-21 for the crossing.
 
 .. list-table::
    :header-rows: 1

@@ -50,9 +50,7 @@ proc main {} {
         }
     }
 
-    set channel [open [file join [run::dir] noise.csv] w]
-    puts $channel [join $rows \n]
-    close $channel
+    run::spit [file join [run::dir] noise.csv] [join $rows \n]\n
 
     puts [join $figures \n]
 }

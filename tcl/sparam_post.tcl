@@ -102,9 +102,7 @@ proc main {} {
                 $state [expr {$f * 1e-9}] $s21 $t $s11 $s22]
         }
     }
-    set channel [open [file join [run::dir] sparam.csv] w]
-    puts $channel [join $rows \n]
-    close $channel
+    run::spit [file join [run::dir] sparam.csv] [join $rows \n]\n
 
     puts [join $::figures \n]
 }

@@ -17,16 +17,15 @@ set carrier         22e9
 proc envelope {times signal t period} {
     set count 64
     set span [expr {2.0 * $period}]
-    set pi [expr {acos(-1.0)}]
     set in_phase 0.0
     set quadrature 0.0
     set weights 0.0
     for {set k 0} {$k < $count} {incr k} {
         set fraction [expr {($k + 0.5) / $count}]
         set s [expr {$t + ($fraction - 0.5) * $span}]
-        set weight [expr {1.0 - cos(2.0 * $pi * $fraction)}]
+        set weight [expr {1.0 - cos(2.0 * $cx::pi * $fraction)}]
         set u [expr {$weight * [num::interp $s $times $signal]}]
-        set phase [expr {2.0 * $pi * $s / $period}]
+        set phase [expr {2.0 * $cx::pi * $s / $period}]
         set in_phase [expr {$in_phase + $u * cos($phase)}]
         set quadrature [expr {$quadrature + $u * sin($phase)}]
         set weights [expr {$weights + $weight}]
