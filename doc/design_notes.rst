@@ -1685,3 +1685,170 @@ locked corner holds the crossing, so the crossing step stays open in
 signoff/pending with its best figure of attempt 3 and the figure of the
 design. The layouts of the three attempts were not checked by DRC or
 LVS, because none of them is kept.
+
+58. Gain factors of S21 at 22 GHz
+=================================
+
+The spread goal (s21_22g_spread_db, 4.0 dB) is missed by 0.62 dB, with
+ss_hot at the bottom and ff_hot at the top. To find which kit setting
+sets it, the sparam testbench was run at tt with one corner setting moved
+at a time to each end. The cases are the corners of
+crossings/factors.toml, which leaves every setting it does not name at
+the kit's typical. Every run used the extracted core of ``make layout``
+on commit 061f903, with ``signoff sim crossings/factors.toml sparam
+--corner C --samples 0 -j 1 --at temp=T`` (T the corner's own
+temperature) on 2026-12-21. The cold case is the -40 C run of ``signoff
+sim crossings/factors.toml sparam --corner tt --samples 0`` of the same
+day. I_unit and V_CE are those of a main unit of tap 7 (state 7), read at
+the operating point of a hand run on the deck of each run folder. The
+replica unit carried 0.554 mA in every case at 27 C. The figures are
+given in the following table, with S21 in dB and the shift of the mean
+over the eight states from tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - State 0
+     - State 7
+     - Eight states
+     - Mean shift
+     - I_unit (mA)
+     - V_CE (V)
+   * - tt
+     - -2.94
+     - -2.79
+     - -3.19 to -2.79
+     - 0
+     - 0.527
+     - 0.414
+   * - res bcs
+     - -2.50
+     - -2.22
+     - -2.70 to -2.19
+     - +0.52
+     - 0.582
+     - 0.400
+   * - res wcs
+     - -3.37
+     - -3.34
+     - -3.68 to -3.34
+     - -0.50
+     - 0.481
+     - 0.426
+   * - cap bcs
+     - -2.98
+     - -2.55
+     - -3.45 to -2.55
+     - -0.08
+     - 0.527
+     - 0.414
+   * - cap wcs
+     - -3.00
+     - -3.03
+     - -3.03 to -2.67
+     - +0.04
+     - 0.527
+     - 0.414
+   * - hbt bcs
+     - -1.87
+     - -1.71
+     - -1.99 to -1.66
+     - +1.15
+     - 0.529
+     - 0.414
+   * - hbt wcs
+     - -3.93
+     - -3.82
+     - -4.31 to -3.82
+     - -1.08
+     - 0.525
+     - 0.415
+   * - process ss
+     - -3.14
+     - -3.01
+     - -3.41 to -3.01
+     - -0.23
+     - 0.520
+     - 0.368
+   * - process ff
+     - -2.77
+     - -2.60
+     - -3.00 to -2.60
+     - +0.19
+     - 0.533
+     - 0.464
+   * - vdd 1.14 V
+     - -3.02
+     - -2.86
+     - -3.28 to -2.86
+     - -0.08
+     - 0.526
+     - 0.360
+   * - vdd 1.32 V
+     - -2.83
+     - -2.66
+     - -3.07 to -2.66
+     - +0.13
+     - 0.528
+     - 0.523
+   * - -40 C
+     - -2.83
+     - -2.58
+     - -3.09 to -2.58
+     - +0.17
+     - 0.427
+     - 0.418
+   * - 105 C
+     - -3.47
+     - -3.44
+     - -3.70 to -3.44
+     - -0.60
+     - 0.637
+     - 0.404
+
+Ranked by the swing of the mean between the two ends, the factors are
+the HBT corner (2.23 dB), the rppd corner through R_3 (1.02 dB), the
+temperature (0.77 dB, which moves both extremes alike), the MOS process
+(0.42 dB, through the cascode), the supply (0.21 dB) and the cmim corner
+(0.12 dB in the mean, 0.9 dB across states because the line impedance
+and the far-end echo move with it). The shifts toward ss_hot add up to
+-2.45 dB against the -2.55 dB measured there, so the factors act nearly
+independently.
+
+The HBT corner moves the gain at an unchanged bias current. Hand runs on
+the deck of the tt run, with one VBIC scale factor of the kit's hbt_wcs
+section set at a time, gave the shifts of state 0 in the following
+table. The rest of the 0.99 dB of hbt_wcs in that state is in the
+smaller terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (wcs factor)
+     - Shift of state 0 (dB)
+   * - re (1.27)
+     - -0.55
+   * - cjc and cjcp (1.13, 1.11)
+     - -0.20
+   * - cje (1.17)
+     - -0.08
+   * - is and ibei (0.74, 1.33)
+     - -0.05
+   * - rcx (1.21)
+     - -0.05
+   * - tf (1.11)
+     - -0.05
+   * - rbx (1.12)
+     - -0.02
+
+The emitter resistance is therefore the largest single term. It sits in
+series with V_T/I_unit, so it takes about a quarter of the unit's
+transconductance and carries its own 27% into the gain. The divider d_on
+(cje, tf) takes little, and the collector-side capacitance, which the
+cascode's source has to charge at 22 GHz, takes twice as much as cje.
+The MOS process acts in the same place, through the cascode's
+transconductance, while a lower supply that moves V_CE by the same 55 mV
+costs only 0.08 dB. Note that the main units draw 3 to 7% less than the
+replica, because their V_CE (0.36 to 0.52 V) lies below the replica's
+(V_PTAT, 0.45 to 0.73 V).
