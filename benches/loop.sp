@@ -54,7 +54,7 @@ Vinj3    inj3 0 dc 0 ac 0
 Xwindow  sense iref_lo iref_hi flag vdd 0 window
 Cflag    flag 0 5f
 
-* Tap 7 base path on VB: pass switch, R_B = 2 R_rep / 6, five main units
+* Tap 7 base path on VB: pass switch, R_B = R_rep / 6, five main units
 * and the sense unit. Self-heating is off in these units alone, because
 * Newton fails in it from a zero start. They load VB, the replica loop's output.
 XPASS    base 0 vb vdd sg13_lv_pmos w=4u l=0.13u

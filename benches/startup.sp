@@ -22,7 +22,7 @@ Xslow    vbs ilos ihis vdds 0 ptat_bias
 Xwins    senses ilos ihis flags vdds 0 window
 Cflags   flags 0 5f
 
-* Tap base path: R_B = 2 R_rep / 3, two main units and the sense unit
+* Tap base path: R_B = R_rep / 3, two main units and the sense unit
 XPASSs   bases 0 vbs vdds sg13_lv_pmos w=4u l=0.13u
 XRBs     rbs bases 0 rppd w=0.5u l=18.8u
 XQs1     vdds   rbs 0 0 npn13G2

@@ -24,7 +24,7 @@ Xwindow  sense iref_lo iref_hi flag vdd 0 window
 Cflag    flag 0 5f
 XCSENSE  sense 0 cparasitic c=300f
 
-* Tap 0 on VB (four main units and the sense unit behind R_B = 2 R_rep / 5),
+* Tap 0 on VB (four main units and the sense unit behind R_B = R_rep / 5),
 * its collectors on an ammeter for the real unit current
 XPASS    base 0 vb vdd sg13_lv_pmos w=4u l=0.13u
 XRB      base rb 0 rppd w=0.5u l=11.27u

@@ -7,8 +7,9 @@
 * the macro.
 .subckt ptat_bias VB IREF_LO IREF_HI VDD VSS loop=0
 
-* Tap unit current over I_3 (58 uA), 10 for 0.58 mA a unit
-.param unit_ratio = 10
+* Unit currents over I_3
+.param unit_ratio    = 9     ; tap unit, 0.48 mA, sets the window references
+.param replica_ratio = 7     ; replica unit, 0.39 mA
 
 * ----------------------------------------------------------------------------
 * PTAT core
@@ -76,7 +77,15 @@ XR3   VI    VSS   VSS         rppd         w=1u   l=40.4u       ; V_PTAT / 58 uA
 * two integrators in this loop. A 25 pF Miller capacitor and 4 pF on RC give
 * it 60 degrees at every corner, at the cost of a slew-limited VB that
 * settles 4 to 7 us after the supply.
-XMR   RC    PV    VDD   VDD   sg13_lv_pmos w={2*unit_ratio*8u} l=0.3u ng={2*unit_ratio*8}   ; 2 x I_unit
+*
+* R_rep is twice the value that matches the base-current drop of a tap's
+* R_B, so a tap runs about 1.23 times the replica's unit current at tt, and
+* more where the HBT's base current is high. The base current rises with
+* the kit's slow HBT corner and with temperature, where the emitter
+* resistance and the junction capacitances cost gain, so the tap current
+* makes up part of that loss. The window references follow unit_ratio, the
+* tap's current, not the replica's.
+XMR   RC    PV    VDD   VDD   sg13_lv_pmos w={2*replica_ratio*8u} l=0.3u ng={2*replica_ratio*8}   ; 2 replica units
 
 .if (loop == 1)
 XAMP3 AMP3_INP AMP3_INN VB VDD VSS opamp cc_side=130u
@@ -86,7 +95,7 @@ XAMP3 RC    VI    VB    VDD   VSS   opamp cc_side=130u
 
 XCRC  RC    VSS               cap_cmim     w=52u  l=52u         ; 4 pF
 XMRS  RS    VSS   VB    VDD   sg13_lv_pmos w=4u   l=0.13u       ; same as the tap pass switch, always on
-XRREP RS    RBASE VSS         rppd         w=0.5u l=28.58u      ; 15 kohm, R_B of a tap is 2 R_rep / (N+1)
+XRREP RS    RBASE VSS         rppd         w=0.5u l=57.16u      ; 30 kohm = R_B (N+1), twice the drop-matched value
 XQRa  RC    RBASE VSS   VSS   npn13G2
 XQRb  RC    RBASE VSS   VSS   npn13G2
 

@@ -9,8 +9,8 @@
 * with the small off-state base capacitance, not with all of C_D. The cascode
 * gives the off-tap isolation (about 0.02 fF effective at 22 GHz).
 *
-* R_B = 2*R_rep/(N+1) with R_rep = 15 kohm in ptat_bias, so the base-current
-* drop of N main units plus the sense unit equals that of the 2-unit replica.
+* R_B = R_rep/(N+1) with R_rep = 30 kohm in ptat_bias, so the base-current
+* drop of N main units plus the sense unit is half that of the replica.
 
 * ----------------------------------------------------------------------------
 * Four main units (taps 0 to 3)
@@ -25,7 +25,7 @@ xmni  selb SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; logic only
 * bias pass, clamp and base resistor
 xmpass bias selb VB VDD sg13_lv_pmos w=4u l=0.13u         ; 10 uA base current, under 1 mV drop
 xmclmp bias selb VSS VSS sg13_lv_nmos w=1u l=0.13u        ; DC clamp only, R_B isolates it at RF
-xrb   bias base VSS rppd w=0.5u l=11.27u                  ; 6 kohm = 2*R_rep/5
+xrb   bias base VSS rppd w=0.5u l=11.27u                  ; 6 kohm = R_rep/5
 xcd   IN base cap_cmim w={cd_side} l={cd_side}            ; C_D, trims tap gain between unit steps
 
 * main units, each a separate Nx=1 instance for mismatch
@@ -55,7 +55,7 @@ xmni  selb SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; logic only
 * bias pass, clamp and base resistor
 xmpass bias selb VB VDD sg13_lv_pmos w=4u l=0.13u         ; 10 uA base current, under 1 mV drop
 xmclmp bias selb VSS VSS sg13_lv_nmos w=1u l=0.13u        ; DC clamp only, R_B isolates it at RF
-xrb   bias base VSS rppd w=0.5u l=9.35u                   ; 5 kohm = 2*R_rep/6
+xrb   bias base VSS rppd w=0.5u l=9.35u                   ; 5 kohm = R_rep/6
 xcd   IN base cap_cmim w={cd_side} l={cd_side}            ; C_D, trims tap gain between unit steps
 
 * main units, each a separate Nx=1 instance for mismatch
