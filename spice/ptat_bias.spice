@@ -74,7 +74,7 @@ XR3   VI    VSS   VSS         rppd         w=1u   l=40.4u       ; V_PTAT / 58 uA
 
 * XAMP3 holds the replica collectors (RC) at VI, so XMR copies I_3 at the
 * V_SD of XMV, and drives VB. The op-amp and the high-impedance RC node make
-* two integrators in this loop. A 25 pF Miller capacitor and 4 pF on RC give
+* two integrators in this loop. A 25 pF Miller capacitor and 2 pF on RC give
 * it 60 degrees at every corner, at the cost of a slew-limited VB that
 * settles 4 to 7 us after the supply.
 *
@@ -93,7 +93,7 @@ XAMP3 AMP3_INP AMP3_INN VB VDD VSS opamp cc_side=130u
 XAMP3 RC    VI    VB    VDD   VSS   opamp cc_side=130u
 .endif
 
-XCRC  RC    VSS               cap_cmim     w=52u  l=52u         ; 4 pF
+XCRC  RC    VSS               cap_cmim     w=37u  l=37u         ; 2 pF, 4 pF left the replica loop 54 degrees at ff_hot with R_rep at 30 kohm
 XMRS  RS    VSS   VB    VDD   sg13_lv_pmos w=4u   l=0.13u       ; same as the tap pass switch, always on
 XRREP RS    RBASE VSS         rppd         w=0.5u l=57.16u      ; 30 kohm = R_B (N+1), twice the drop-matched value
 XQRa  RC    RBASE VSS   VSS   npn13G2
