@@ -26,13 +26,13 @@ Cloop    inn 0   1
 
 * Gate load of the V-to-I stage: V-to-I device, replica mirror, references
 XLOADV   ldv out vdd vdd sg13_lv_pmos w=8u   l=0.3u ng=8
-XLOADR   ldr out vdd vdd sg13_lv_pmos w=160u l=0.3u ng=160
-XLOADL   ldl out vdd vdd sg13_lv_pmos w=1u   l=0.3u ng=1
-XLOADH   ldh out vdd vdd sg13_lv_pmos w=3u   l=0.3u ng=3
+XLOADR   ldr out vdd vdd sg13_lv_pmos w=112u l=0.3u ng=112
+XLOADL   ldl out vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=1
+XLOADH   ldh out vdd vdd sg13_lv_pmos w=2.7u l=0.3u ng=3
 Rldv     ldv 0 12k
-Rldr     ldr 0 600
-Rldl     ldl 0 90k
-Rldh     ldh 0 30k
+Rldr     ldr 0 860
+Rldl     ldl 0 100k
+Rldh     ldh 0 33k
 
 .control
 op
