@@ -1852,3 +1852,217 @@ transconductance, while a lower supply that moves V_CE by the same 55 mV
 costs only 0.08 dB. Note that the main units draw 3 to 7% less than the
 replica, because their V_CE (0.36 to 0.52 V) lies below the replica's
 (V_PTAT, 0.45 to 0.73 V).
+
+59. Tap current that follows the HBT base current
+=================================================
+
+Note 58 puts the HBT corner first among the gain factors, and its largest
+term is the emitter resistance. A bias that holds the gain against the
+emitter resistance has to run a replica at a higher current density than
+the taps, which costs either a unit's current against the power row or
+the mismatch of a one-unit replica, and it moves the tap current against
+the window's references. The kit's slow HBT corner also raises the base
+current (is 0.74, ibei 1.33, so 1.77 times the base current at a given
+collector current), and the base current is available at no cost. The
+replica's base resistor R_rep is therefore doubled to 30 kohm, so that it
+drops twice what a tap's R_B drops. A tap then runs about 1.2 times the
+replica's unit current at tt and more where the base current is high,
+which is the slow HBT corner and high temperature. The replica mirror XMR
+is narrowed from 160 to 112 fingers (replica_ratio 7) and the window
+references follow the tap current through unit_ratio 9, so that the main
+units keep their V_CE at ss_hot. Note 60 gives the runs that set these
+values. Only spice/ptat_bias.spice changes, and the core and its layout
+stay as drawn.
+
+On the deck of the tt run of note 58, with the kit's hbt_wcs and hbt_bcs
+scale factors set by hand, state 0 moved by -0.62 and +0.63 dB with R_rep
+at 30 kohm (XMR at 122 fingers) against -0.99 and +1.07 dB before. The figures of the design,
+all on the extracted core, are given in the following table in dB. The
+runs are ``signoff sim signoff/yamuna.toml sparam --corner C --samples 0
+-j 1 --at temp=T`` of 2026-12-21. Before is commit 061f903, with tt
+from note 58 and ss_cold and the mismatch samples from the results in
+section 2 of the project overview. After is commit f45563a, with tt and
+ff_hot on commit 1ccfbf7, whose only difference is 4 pF instead of 2 pF
+on RC, a capacitor that does not enter an operating point that Newton
+finds. I_unit and V_CE are those of a main unit of tap 7, read at the
+operating point of each run's deck (ss_cold before from a hand run on
+the -40 C deck of note 58 with the ss_cold libraries).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - S21 before
+     - S21 after
+     - I_unit before (mA)
+     - I_unit after (mA)
+     - V_CE after (V)
+   * - tt
+     - -3.19 to -2.79
+     - -3.83 to -3.40
+     - 0.527
+     - 0.471
+     - 0.430
+   * - ss_cold
+     - -4.68 to -4.38
+     - -5.45 to -5.10
+     - 0.385
+     - 0.338
+     - 0.347
+   * - ss_hot
+     - -5.72 to -5.24
+     - -5.60 to -5.10
+     - 0.574
+     - 0.591
+     - 0.309
+   * - ff_hot
+     - -1.83 to -1.10
+     - -2.54 to -1.76
+     - 0.718
+     - 0.634
+     - 0.567
+   * - tt, 10 mismatch samples
+     - -4.10 to -2.22
+     - running
+     -
+     -
+     -
+
+The ratio of the ff_hot to the ss_hot unit current falls from 1.25 to
+1.07, so the corners span 3.84 dB instead of 4.62 dB. SPREAD_SENTENCE
+S21 at ss_hot rises by 0.12 dB only, to -5.60 dB, because V_CE at ss_hot
+caps its current (note 60), and the -5 dB aimed for is not reached. The
+gain at tt falls by 0.6 dB and the one at ss_cold by 0.8 dB, because the
+base current is lower there.
+
+The rows that the bias can move are given in the following table, before
+(commit 061f903, in a clone of the project) and after (commit f45563a),
+from ``signoff sim signoff/yamuna.toml B --samples 0 -j 1`` of
+2026-12-21 at the four corners, power at tt alone. The loop margins are
+given for the PTAT, V-to-I and replica loops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - power (mW, tt)
+     - 4.88 to 5.48
+     - 4.14 to 4.67
+   * - tap_main_vce (V)
+     - 0.314 (ss_hot) to 0.581
+     - 0.309 (ss_hot) to 0.601
+   * - tap_on_gain (dB)
+     - -4.11 (ss_cold) to 1.81
+     - -5.35 (ss_cold) to 1.19
+   * - loop phase margin (deg)
+     - 61.0 (replica, ff_hot) and more
+     - 60.2 (replica, ff_hot) and more
+   * - loop gain margin (dB)
+     - 18.9 (replica, ss_cold) and more
+     - 17.8 (replica, ss_cold) and more
+   * - startup (us)
+     - 0.84 to 2.11
+     - 0.83 to 2.10
+   * - startup_vb (us)
+     - 4.14 to 6.76
+     - 4.19 to 6.83
+   * - window_low_trip
+     - 0.494 to 0.532
+     - 0.469 to 0.513
+   * - window_high_trip
+     - 1.498 to 1.619
+     - 1.428 to 1.567
+   * - window_settle (ns)
+     - 1.36 to 2.12
+     - 1.51 to 2.37
+   * - opamp_gain (dB)
+     - 57.8 to 61.2
+     - 57.8 to 61.2
+   * - opamp_phase_margin (deg)
+     - 88.9 to 91.1
+     - 89.1 to 91.3
+
+At tt the sparam run gave steps of 4.73 to 5.39 ps, 1.18 ps of relative
+delay, S11 of -18.7 dB, S22 of -26.0 dB and -46.9 dB all-off, against
+4.74 to 5.39 ps, 1.23 ps, -18.4, -25.9 and -47.0 dB before. The flags
+were right at every corner.
+
+The compensation rests on the kit's corners, which move the emitter
+resistance and the base current together. The kit's statistical models
+draw ibei, is and re independently, and there the base current adds a
+term of its own. By hand from the corner runs above, about 0.12 of its
+14% sigma reaches the tap current, or about 0.08 dB of gain sigma beside
+the 0.18 dB of re and the 0.17 dB of rppd. The window's
+references follow the tap current only at tt, so their trip ratios move
+with the base current by up to 12% at ss_hot (1.428 against the 1.35 of
+window_high_trip).
+
+60. V_CE, replica loop and fallback with the larger R_rep
+=========================================================
+
+A larger R_rep raises the tap current most at ss_hot, where the main
+units have the least V_CE, because the cascode's V_GS grows with the
+current (about 0.28 V/mA there). Hand runs on the decks of the sparam
+runs of note 59 (states 0 and 7, extracted core, 2026-12-21) gave the
+figures of the following table. The ss_cold deck is the -40 C deck of
+note 58 with the ss_cold libraries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_rep, XMR fingers
+     - I_unit at ss_hot (mA)
+     - V_CE at ss_hot (V)
+     - S21 at ss_hot (dB)
+     - S21 at ss_cold (dB)
+     - S21 at ff_hot (dB)
+   * - 15 kohm, 160
+     - 0.574
+     - 0.314
+     - -5.70 to -5.34
+     - -4.61 to -4.51
+     - -1.58 to -1.11
+   * - 45 kohm, 104
+     - 0.719
+     - 0.274
+     - -5.08 to -4.44
+     - -4.73 to -4.64
+     - -1.66 to -1.19
+   * - 30 kohm, 122
+     - 0.647
+     - 0.293
+     - -5.26 to -4.81
+     - not run
+     - -1.75 to -1.27
+   * - 30 kohm, 112
+     - 0.591
+     - 0.309
+     - -5.58 to -5.20
+     - -5.33 to -5.31
+     - -2.27 to -1.78
+
+The first two larger values left tap_main_vce below its 0.30 V, so the
+mirror was narrowed to 112 fingers, which holds ss_hot near its former
+current. At 45 kohm the tap would run 1.22 times further above the
+replica at ss_hot than at tt, which puts the window's upper trip near
+1.33 against the 1.35 of window_high_trip, and ss_cold would become the
+lowest corner once the current is brought back, so 30 kohm was kept.
+
+With R_rep at 30 kohm and 4 pF on RC the replica loop had 53.6 degrees
+at ff_hot and 59.2 at tt (``signoff sim signoff/yamuna.toml loop
+--samples 0 -j 1``, commit 1ccfbf7), with twice the resistance ahead of
+the replica's base. 2 pF on RC gives 60.2 degrees at
+ff_hot and 17.8 dB or more of gain margin at every corner (the same
+command on commit f45563a).
+
+At ss_cold the tap testbench read an on-gain of -4.85 dB with 4 pF on RC
+and -5.35 dB with 2 pF, while V_CE agreed to the microvolt. The
+testbench reads V_CE at one operating point and the gain at the ac's
+own, both through the 3 us transient fallback, while VB settles in
+6.8 us at that corner (startup_vb), so the second fallback ends on a VB
+that has not settled. The figure stays fallback-dependent until the
+operating point converges by Newton. The sparam run at ss_cold is not
+affected in the same way: a hand run on its deck read VB at 0.9119 V in
+states 0 and 7, the settled value of the startup testbench.
