@@ -1929,7 +1929,7 @@ the -40 C deck of note 58 with the ss_cold libraries).
      -
 
 The ratio of the ff_hot to the ss_hot unit current falls from 1.25 to
-1.07, so the corners span 3.84 dB instead of 4.62 dB. SPREAD_SENTENCE
+1.07, so the corners span 3.84 dB instead of 4.62 dB.
 S21 at ss_hot rises by 0.12 dB only, to -5.60 dB, because V_CE at ss_hot
 caps its current (note 60), and the -5 dB aimed for is not reached. The
 gain at tt falls by 0.6 dB and the one at ss_cold by 0.8 dB, because the
