@@ -15,15 +15,12 @@ rpin    vdd_pin vdd 0.1
 vground vss 0 0
 
 * ----------------------------------------------------------------------------
-* Port fixture: 50 ohm sources, 10 pF series coupling
+* Port fixture: 50 ohm ports, 10 pF series coupling
 * ----------------------------------------------------------------------------
 
-.param drive1=1 drive2=0
-vport1 src1 0 dc 0 ac {drive1}
-rport1 src1 p1 50
+vport1 p1 0 dc 0 ac 1 portnum 1 z0 50
 cport1 p1 rf_in 10p
-vport2 src2 0 dc 0 ac {drive2}
-rport2 src2 p2 50
+vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
 cport2 p2 rf_out 10p
 
 * ----------------------------------------------------------------------------
@@ -51,7 +48,10 @@ cflag flag vss 5f
 
 xdut rf_in rf_out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 flag vdd vss yamuna_ttd
 
-.option keepopinfo
+* Operating point
+* Gmin stepping fails at ss_cold and source stepping at the warm corners, so
+* both are tried, with more iterations a step, before the transient fallback.
+.option keepopinfo gminsteps=1 srcsteps=1 itl2=200 gminfactor=100
 
 .control
 set num_threads=1
@@ -62,9 +62,17 @@ let wrong = 0
 let dead = 0
 let analyses = 0
 
-* Each ac keeps its operating point as a plot of its own (keepopinfo), so
-* the flag is read there and no separate op is run.
-foreach state 0 1 2 3 4 5 6 7 off
+* The core configuration sets sparam_states in its start-up file to the
+* eight states alone.
+if $?sparam_states eq 0
+  set sparam_states = ( 0 1 2 3 4 5 6 7 off )
+end
+
+* One sp analysis a state drives both ports from one operating point, which
+* it keeps as a plot of its own (keepopinfo), so the flag is read there. The
+* port voltages that the post script reads are rebuilt from S as if each
+* port were driven in turn by 1 V behind 50 ohm.
+foreach state $sparam_states
   alterparam s0=0
   alterparam s1=0
   alterparam s2=0
@@ -78,14 +86,18 @@ foreach state 0 1 2 3 4 5 6 7 off
     alterparam s$state=1
   end
   set name = ac_$state
-
-  * port 1 driven
-  alterparam drive1=1
-  alterparam drive2=0
   reset
-  ac lin 123 15.9e9 28.1e9
-  write $name$p1 v(p1) v(p2)
+  sp lin 123 15.9e9 28.1e9
   let const.analyses = const.analyses + 1
+
+  * port voltages of each drive
+  let p1 = (1 + S_1_1) / 2
+  let p2 = S_2_1 / 2
+  settype voltage p1 p2
+  write $name$p1 v(p1) v(p2)
+  let p1 = S_1_2 / 2
+  let p2 = (1 + S_2_2) / 2
+  write $name$p2 v(p1) v(p2)
 
   * flag and bias at this state's operating point
   set opplot = op$&const.analyses
@@ -97,14 +109,6 @@ foreach state 0 1 2 3 4 5 6 7 off
     let const.wrong = const.wrong + flag_high
   end
   let const.dead = const.dead + (v(xdut.vb) lt 0.6)
-
-  * port 2 driven
-  alterparam drive1=0
-  alterparam drive2=1
-  reset
-  ac lin 123 15.9e9 28.1e9
-  write $name$p2 v(p1) v(p2)
-  let const.analyses = const.analyses + 1
 end
 
 * A bias core left at zero current counts every state as a wrong flag.
