@@ -49,12 +49,13 @@ proc figure {name value} {
 # Figures
 # ----------------------------------------------------------------------------
 
-proc main {} {
-    global states band_low band_high gain_freq
-
+# Reads the drives of the given states and ports into the array named by
+# sname, and returns the shared sweep
+proc read_drives {states ports sname} {
+    upvar $sname s
     set freqs ""
     foreach state $states {
-        foreach port {1 2} {
+        foreach port $ports {
             set drive [load_drive $state $port]
             if {$freqs eq ""} {
                 set freqs [dict get $drive freq]
@@ -66,6 +67,39 @@ proc main {} {
                 }
             }
         }
+    }
+    return $freqs
+}
+
+# Adjacent-state steps of the band-mean group delay
+proc step_figures {freqs tauname} {
+    global band_low band_high
+    upvar $tauname tau
+    foreach k {0 1 2 3 4 5 6} {
+        set next [expr {$k + 1}]
+        figure step_ps [expr {[band::mean $freqs $tau($next) $band_low $band_high]
+                              - [band::mean $freqs $tau($k) $band_low $band_high]}]
+    }
+}
+
+# The core configuration judges the steps alone, from port 1 of the eight
+# states.
+proc steps_only {} {
+    set on {0 1 2 3 4 5 6 7}
+    set freqs [read_drives $on 1 s]
+    foreach state $on {
+        set tau($state) [ps [delay::group $freqs $s($state,S21)]]
+    }
+    set ::figures {}
+    step_figures $freqs tau
+    puts [join $::figures \n]
+}
+
+proc main {} {
+    global states band_low band_high gain_freq
+
+    set freqs [read_drives $states {1 2} s]
+    foreach state $states {
         set s21_db($state) [sparam::db $s($state,S21)]
         set s11_db($state) [sparam::db $s($state,S11)]
         set s22_db($state) [sparam::db $s($state,S22)]
@@ -73,11 +107,7 @@ proc main {} {
     }
 
     set ::figures {}
-    foreach k {0 1 2 3 4 5 6} {
-        set next [expr {$k + 1}]
-        figure step_ps [expr {[band::mean $freqs $tau($next) $band_low $band_high]
-                              - [band::mean $freqs $tau($k) $band_low $band_high]}]
-    }
+    step_figures $freqs tau
     foreach k {1 2 3 4 5 6 7} {
         set relative [lmap a $tau($k) b $tau(0) {expr {$a - $b}}]
         figure rel_delay_pp_ps [band::pp $freqs $relative $band_low $band_high]
@@ -107,7 +137,15 @@ proc main {} {
     puts [join $::figures \n]
 }
 
-if {[catch main message]} {
+switch -- $argv {
+    ""      { set entry main }
+    "steps" { set entry steps_only }
+    default {
+        puts stderr "Error: unknown mode '$argv', expected none or steps"
+        exit 1
+    }
+}
+if {[catch $entry message]} {
     puts stderr "Error: $message"
     exit 1
 }

@@ -155,7 +155,7 @@ proc write_raw {path format plots} {
 # ----------------------------------------------------------------------------
 
 # Runs tcl/NAME from the project root with SIGNOFF_DIR set: {code stdout stderr}
-proc run_post {name dir} {
+proc run_post {name dir args} {
     set capture [scratch_dir capture]
     set output [file join $capture stdout]
     set errors [file join $capture stderr]
@@ -163,7 +163,7 @@ proc run_post {name dir} {
     cd $::root
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $dir
-    set code [catch {exec [info nameofexecutable] [file join tcl $name] > $output 2> $errors}]
+    set code [catch {exec [info nameofexecutable] [file join tcl $name] {*}$args > $output 2> $errors}]
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
     cd $here

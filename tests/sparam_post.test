@@ -170,4 +170,35 @@ test sparam_post-2.6 {an unset run folder fails} -body {
     list $code $errors
 } -result {1 {Error: SIGNOFF_DIR is not set}}
 
+# ----------------------------------------------------------------------------
+# Steps of the core configuration
+# ----------------------------------------------------------------------------
+
+test sparam_post-3.1 {steps mode prints the seven steps alone, later minus earlier} -body {
+    lassign [run_post sparam_post.tcl [run_dir] steps] code output errors
+    set names [lsort -unique [lmap line [split $output \n] {lindex $line 0}]]
+    list $code $errors $names [misses [figures $output step_ps] {5.1 5.3 5.5 5.7 5.9 6.1 6.3} 2e-4]
+} -result {0 {} step_ps {}}
+
+test sparam_post-3.2 {steps mode reads port 1 of the eight states only} -body {
+    set dir [run_dir]
+    foreach path [glob -directory $dir ac_*_2.raw ac_off_*.raw] {
+        file delete $path
+    }
+    lassign [run_post sparam_post.tcl $dir steps] code output errors
+    list $code $errors [llength [figures $output step_ps]]
+} -result {0 {} 7}
+
+test sparam_post-3.3 {steps mode fails on a missing state} -body {
+    set dir [run_dir]
+    file delete [file join $dir ac_7_1.raw]
+    lassign [run_post sparam_post.tcl $dir steps] code output errors
+    list $code $output $errors
+} -match glob -result {1 {} {Error: raw file */ac_7_1.raw does not exist}}
+
+test sparam_post-3.4 {an unknown mode fails and prints no figure} -body {
+    lassign [run_post sparam_post.tcl [run_dir] step] code output errors
+    list $code $output $errors
+} -result {1 {} {Error: unknown mode 'step', expected none or steps}}
+
 cleanupTests
