@@ -35,10 +35,15 @@ cflag flag vss 5f
 
 xdut rf_in rf_out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 flag vdd vss yamuna_ttd
 
+* Levels
+* The small-signal gain comes from -30 dBm and the 1 dB point is
+* interpolated between -12 and -9 dBm, where the compression runs at tt.
+* Levels above -9 dBm took the longest runs and are left out. If the
+* compression moves past -9 dBm, the post script finds no crossing and fails.
 .control
 set num_threads=1
 let index = 0
-foreach level -30 -27 -24 -21 -18 -15 -12 -9 -6 -3 0
+foreach level -30 -21 -15 -12 -9
   alterparam level_dbm=$level
   reset
   tran 1p 4n 0 1p
