@@ -47,7 +47,10 @@ cflag flag vss 5f
 
 xdut rf_in rf_out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 flag vdd vss yamuna_ttd
 
-.option keepopinfo
+* Operating point
+* Gmin stepping fails at ss_cold and source stepping at the warm corners, so
+* both are tried, with more iterations a step, before the transient fallback.
+.option keepopinfo gminsteps=1 srcsteps=1 itl2=200 gminfactor=100
 
 .control
 set num_threads=1
