@@ -1685,3 +1685,113 @@ locked corner holds the crossing, so the crossing step stays open in
 signoff/pending with its best figure of attempt 3 and the figure of the
 design. The layouts of the three attempts were not checked by DRC or
 LVS, because none of them is kept.
+
+49. Operating point of the S-parameter testbench
+================================================
+
+In the clean-clone run ``bash .ci/run`` of commit 6f3f33d (2026-12-21,
+extracted core), the sparam testbench logged 18 transient fallbacks
+("Note: Transient op started") at ss_cold, 2 at ss_hot and none at tt and
+ff_hot. The ten mismatch samples at tt logged 0 to 18 each, 130 in all,
+and the core testbench repeated the counts of the nominal corners. Each
+fallback took about 40 s at ss_cold, so the testbench ran 22.6 minutes
+there against 4.3 minutes at tt.
+
+Plain Newton fails from the zero start at every corner. In hand runs at
+ss_cold in state 3 (2026-12-21, extracted core, working decks not kept)
+the iterate turned to NaN within 101 iterations, with or without the bias
+seeds. With the self-heating of the selected tap's units switched off for
+the test, the NaN went away but the selected tap's base node kept
+swinging by 47 uV between iterations around the VB seed, so Newton still
+did not converge. With self-heating off in every unit it failed in the
+same way, and seeding all 64 thermal nodes at 0 V or giving the bias the
+exact ss_cold voltages changed nothing. Self-heating stays on in the
+design. Dynamic gmin stepping fails at every corner, the true gmin
+stepping that follows it converges at tt, ss_hot and ff_hot, and source
+stepping converges at ss_cold but not at the warm corners. Source
+stepping was never tried, because the third field of the start-up line
+``optran 1 1 0 ...`` switches it off. A ``reset`` reloads the circuit
+without the stepping fields of that line, so the steps are set in the
+deck as options.
+
+The trials are given in the following table. Each found the operating
+point of the nine states in turn (op only) on the extracted core, one run
+at a time beside other work on the machine.
+
+==========================================================  ============================  ======================
+Options                                                     ss_cold                       tt
+==========================================================  ============================  ======================
+as in CI (gmin stepping, no source stepping)                307 s, 9 fallbacks            64 s, 0 fallbacks
+gminsteps=0 srcsteps=1                                      31 s, 1 fallback              not run
+gminsteps=0 srcsteps=1 itl2=200                             38 s, 0 fallbacks             85 s, 9 fallbacks
+gminsteps=1 srcsteps=1 itl2=200                             229 s, 0 fallbacks            93 s, 0 fallbacks
+gminsteps=1 srcsteps=1 gminfactor=100                       144 s, 1 fallback             66 s, 0 fallbacks
+gminsteps=1 srcsteps=1 itl2=200 gminfactor=100              116 s, 0 fallbacks            86 s, 0 fallbacks
+gminsteps=10 srcsteps=1 itl2=200                            50 s, 0 fallbacks             87 s, 9 fallbacks
+==========================================================  ============================  ======================
+
+The sparam and model AC decks now set ``gminsteps=1 srcsteps=1 itl2=200
+gminfactor=100``, the last row, and keep the transient as the last
+resort. The sparam testbench also drives both ports of a state from one
+operating point: one ngspice ``sp`` analysis a state replaces the two
+``ac`` runs, and the deck writes the port voltages of each drive, rebuilt
+from S, into the same files as before. At tt in state 0 the rebuilt S11,
+S21, S12 and S22 differ from the two-drive ``ac`` results by at most
+1.7e-10.
+
+A fallback keeps the transient's end state, so the state it leaves was
+checked at ss_cold in state 0 (hand runs, 2026-12-21, extracted core).
+The results are given in the following table.
+
+============================================  ==============  ==========================
+Operating point                               VB (V)          Unit collector current
+============================================  ==============  ==========================
+3 us transient fallback, as in CI             0.91904693      388.796 uA
+20 us transient                               0.91904718      388.798 uA
+source stepping, new options                  0.91904718      388.798 uA
+============================================  ==============  ==========================
+
+VB and the selected tap's current had settled within the 3 us fallback,
+but the fallback's linearization had not. In state 1 at ss_hot, the only
+state that fell back there in CI, a 20 us fallback and the true gmin
+stepping of the new options reach the same node voltages to within 0.2%
+(VB 0.8897321 V in both), yet S21 differs by 0.027 in magnitude. The
+selected unit's small-signal parameters (ngspice ``show`` at the
+operating point) differ between the two: g_pi is 148 uS after the
+fallback against 65 uS after Newton, and g_mu 8.5 uS against 0.004 uS.
+With I_B = 2.28 uA at 105 C, I_B / (n V_T) is about 70 uS, so the Newton
+values are the consistent ones and the fallback leaves extra junction
+conductance in the linearization. The off taps' collector nodes, which
+carry only leakage, also differ (0.873 V after a 20 us fallback against
+0.911 V converged, state 6 at ss_cold). The fallback figures therefore
+move when the same state converges by Newton. At ss_hot state 1 moved by
+up to 0.20 dB in S21 and 0.24 ps in the two steps next to it. At ss_cold,
+where every state fell back, S11 moved by up to 0.022 dB, S21 by up to
+0.014 dB and the relative delay by up to 0.007 ps. Every state that
+converged by Newton in CI gives the same figures to four decimals.
+
+50. Core configuration and P1dB sweep
+=====================================
+
+The core configuration's only row, core.step_ps, needs S21 of the eight
+states, yet its testbench ran the whole macro sparam deck with all-off
+and both ports, 22.8 minutes at ss_cold in the CI run of note 49. The
+core configuration now sets ``sparam_states`` to the eight states in its
+start-up lines, and the shared sparam deck runs the states that this
+list names (all nine when it is unset). The shared post script takes the
+argument ``steps`` and then reads port 1 of the eight states and prints
+the seven steps alone. ``signoff sim signoff/ttd_core.toml core --corner
+ss_cold --samples 0`` (2026-12-21, extracted core) took 1.9 minutes with
+no fallback and gave steps of 4.7231 to 5.2380 ps, the steps of the
+sparam testbench at that corner.
+
+P1dB at tt swept eleven levels from -30 to 0 dBm in 3 dB steps, one 4 ns
+transient each, and took 16.9 minutes in the CI run. The gain falls 1 dB
+below its -30 dBm value between -12 and -9 dBm, and the levels above
+that point ran longest. The sweep now holds -30, -21, -15, -12 and
+-9 dBm, so the interpolation uses the same two levels and the same
+small-signal reference. ``signoff sim signoff/yamuna.toml p1db --corner tt
+--samples 0`` (2026-12-21, extracted core) took 4.2 minutes and gave
+-11.1345 dBm, the CI figure, with the gains at the kept levels equal to
+four decimals. If the compression moves past -9 dBm, the post script
+finds no crossing and fails.
