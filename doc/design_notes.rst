@@ -1795,3 +1795,69 @@ small-signal reference. ``signoff sim signoff/yamuna.toml p1db --corner tt
 -11.1345 dBm, the CI figure, with the gains at the kept levels equal to
 four decimals. If the compression moves past -9 dBm, the post script
 finds no crossing and fails.
+
+51. Run times of the sign-off testbenches
+=========================================
+
+The clean-clone run ``bash .ci/run`` of commit 6f3f33d (2026-12-21,
+extracted core, under ``/usr/bin/time -v``) passed in 33.4 minutes of
+wall time on 8 cores and used 149.0 CPU-minutes (8878.6 s user and
+62.8 s system). Its run times are given in the following table, each
+taken from a run folder as the time from its deck to the end of its
+ngspice log (the folder's span for the model testbench). Up to about a
+dozen runs shared the 8 cores, so the times are longer than those of a
+single run.
+
+=================  ======  =======  ======  ======  ============================
+Testbench          tt      ss_cold  ss_hot  ff_hot  Fallbacks (tt, cold, hot, ff)
+=================  ======  =======  ======  ======  ============================
+sparam             4.3     22.6     5.2     5.1     0, 18, 2, 0
+sparam, -40 C      --      --       --      3.5     0 at ff_hot
+sparam, samples    3.9 to 9.7, 75.5 in all          0 to 18 a sample, 130 in all
+core               3.9     22.8     5.3     5.6     0, 18, 2, 0
+tran               3.9     11.8     5.4     4.6     0, 1, 0, 0
+model              2.5     10.6     5.5     5.3     0, 10, 2, 0
+tap                0.1     1.7      0.5     0.4     0, 4, 0, 0
+p1db               16.9    --       --      --      0
+power              3.3     --       --      --      0
+flow               4.5     --       --      --      none
+=================  ======  =======  ======  ======  ============================
+
+Times are in minutes. The loop, start-up, window and op-amp testbenches
+took 0.5 minutes or less a corner with no fallback. Of the planted
+faults, tap6_sense_open reran the model testbench at every corner in
+6.6 minutes and cascode_gate_on_vb took 0.7 minutes.
+
+After the changes of notes 49 and 50, each changed testbench was run
+alone with ``signoff sim CONFIG BENCH --corner CORNER --samples 0``
+(``--samples 2`` for the mismatch sample) on 2026-12-21, on the
+extracted core, with at most two runs of this work side by side on a
+machine that other work kept loaded. The results are given in the
+following table.
+
+=====================================  ==========  =========
+Run                                    Minutes     Fallbacks
+=====================================  ==========  =========
+sparam at tt                           1.7         0
+sparam at ss_cold                      2.2         0
+sparam at ss_hot                       2.3         0
+sparam at ff_hot                       2.6         0
+sparam at ff_hot and -40 C             2.4         0
+sparam, mismatch sample 1 at tt        4.1         8
+core at ss_cold                        1.9         0
+model at ss_cold                       2.4         0
+p1db at tt                             4.2         0
+=====================================  ==========  =========
+
+Every sparam run at a corner now has no fallback, so the row of at most
+one is met there. The mismatch samples at tt still fall back in most
+states, because the mismatch defeats true gmin stepping at tt and source
+stepping fails at the warm corners, and sample 1 had 8 fallbacks in 9
+states against 16 in 18 before. Its figures moved by 0.0012 dB at most,
+because both runs took the same fallback. The sparam run at ss_cold took
+1.3 times the run at tt, against an aim of 1.2. The two runs were not
+side by side with each other, and the extra time at ss_cold is the
+gmin stepping that fails before source stepping converges. The whole CI
+run was not repeated here, so its wall time and CPU-minutes after the
+changes are not known. The tran testbench is unchanged and its single
+fallback at ss_cold costs under a minute of its 11.8.
