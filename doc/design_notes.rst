@@ -1813,7 +1813,6 @@ Testbench          tt      ss_cold  ss_hot  ff_hot  Fallbacks (tt, cold, hot, ff
 =================  ======  =======  ======  ======  ============================
 sparam             4.3     22.6     5.2     5.1     0, 18, 2, 0
 sparam, -40 C      --      --       --      3.5     0 at ff_hot
-sparam, samples    3.9 to 9.7, 75.5 in all          0 to 18 a sample, 130 in all
 core               3.9     22.8     5.3     5.6     0, 18, 2, 0
 tran               3.9     11.8     5.4     4.6     0, 1, 0, 0
 model              2.5     10.6     5.5     5.3     0, 10, 2, 0
@@ -1823,7 +1822,9 @@ power              3.3     --       --      --      0
 flow               4.5     --       --      --      none
 =================  ======  =======  ======  ======  ============================
 
-Times are in minutes. The loop, start-up, window and op-amp testbenches
+Times are in minutes. The ten mismatch samples of the sparam testbench
+at tt took 3.9 to 9.7 minutes each (75.5 in all) with 0 to 18 fallbacks
+each (130 in all). The loop, start-up, window and op-amp testbenches
 took 0.5 minutes or less a corner with no fallback. Of the planted
 faults, tap6_sense_open reran the model testbench at every corner in
 6.6 minutes and cascode_gate_on_vb took 0.7 minutes.
