@@ -1845,6 +1845,7 @@ sparam at ss_hot                       2.3         0
 sparam at ff_hot                       2.6         0
 sparam at ff_hot and -40 C             2.4         0
 sparam, mismatch sample 1 at tt        4.1         8
+sparam, mismatch sample 2 at tt        4.2         9
 core at ss_cold                        1.9         0
 model at ss_cold                       2.4         0
 p1db at tt                             4.2         0
@@ -1853,9 +1854,9 @@ p1db at tt                             4.2         0
 Every sparam run at a corner now has no fallback, so the row of at most
 one is met there. The mismatch samples at tt still fall back in most
 states, because the mismatch defeats true gmin stepping at tt and source
-stepping fails at the warm corners, and sample 1 had 8 fallbacks in 9
-states against 16 in 18 before. Its figures moved by 0.0012 dB at most,
-because both runs took the same fallback. The sparam run at ss_cold took
+stepping fails at the warm corners. Samples 1 and 2 had 8 and 9
+fallbacks in 9 states, against 16 and 18 in 18 before, and their figures
+moved by 0.0023 dB at most, because both runs took the same fallback. The sparam run at ss_cold took
 1.3 times the run at tt, against an aim of 1.2. The two runs were not
 side by side with each other, and the extra time at ss_cold is the
 gmin stepping that fails before source stepping converges. The whole CI
