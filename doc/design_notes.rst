@@ -2059,12 +2059,14 @@ all on the extracted core, are given in the following table in dB. The
 runs are ``signoff sim signoff/yamuna.toml sparam --corner C --samples 0
 -j 1 --at temp=T`` of 2026-12-21. Before is commit 061f903, with tt
 from note 58 and ss_cold and the mismatch samples from the results in
-section 2 of the project overview. After is commit f45563a, with tt and
-ff_hot on commit 1ccfbf7, whose only difference is 4 pF instead of 2 pF
-on RC, a capacitor that does not enter an operating point that Newton
-finds. I_unit and V_CE are those of a main unit of tap 7, read at the
-operating point of each run's deck (ss_cold before from a hand run on
-the -40 C deck of note 58 with the ss_cold libraries).
+section 2 of the project overview. After is commit d0e33b9, which holds
+the design of commit f45563a and the S-parameter testbench of note 49
+(``--samples 10 -j 2`` for the mismatch samples). The same runs with the
+former testbench on commits 1ccfbf7 and f45563a gave the same figures
+within 0.01 dB.
+I_unit and V_CE are those of a main unit of tap 7, read at the operating
+point of hand runs on the decks of the former testbench (ss_cold before
+on the -40 C deck of note 58 with the ss_cold libraries).
 
 .. list-table::
    :header-rows: 1
@@ -2083,7 +2085,7 @@ the -40 C deck of note 58 with the ss_cold libraries).
      - 0.430
    * - ss_cold
      - -4.68 to -4.38
-     - -5.45 to -5.10
+     - -5.44 to -5.09
      - 0.385
      - 0.338
      - 0.347
