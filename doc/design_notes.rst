@@ -2103,14 +2103,17 @@ on the -40 C deck of note 58 with the ss_cold libraries).
      - 0.567
    * - tt, 10 mismatch samples
      - -4.10 to -2.22
-     - running
+     - -4.80 to -2.78
      -
      -
      -
 
 The ratio of the ff_hot to the ss_hot unit current falls from 1.25 to
-1.07, so the corners span 3.84 dB instead of 4.62 dB.
-S21 at ss_hot rises by 0.12 dB only, to -5.60 dB, because V_CE at ss_hot
+1.07, so the corners span 3.84 dB instead of 4.62 dB. The mismatch
+samples stay inside the corners, so s21_22g_spread_db is -1.76 dB
+(ff_hot, state 6) less -5.60 dB (ss_hot, state 5), or 3.84 dB, which
+meets the 4.0 dB goal and misses the 3.5 dB target. The flags were right
+in every sample. S21 at ss_hot rises by 0.12 dB only, to -5.60 dB, because V_CE at ss_hot
 caps its current (note 60), and the -5 dB aimed for is not reached. The
 gain at tt falls by 0.6 dB and the one at ss_cold by 0.8 dB, because the
 base current is lower there.
@@ -2243,6 +2246,9 @@ testbench reads V_CE at one operating point and the gain at the ac's
 own, both through the 3 us transient fallback, while VB settles in
 6.8 us at that corner (startup_vb), so the second fallback ends on a VB
 that has not settled. The figure stays fallback-dependent until the
-operating point converges by Newton. The sparam run at ss_cold is not
+operating point converges by Newton. The mismatch samples of note 59
+still took 0 to 9 fallbacks each, and state 0 of sample 1 read -3.31 dB
+with the former S-parameter testbench and -3.78 dB with that of note 49,
+so single mismatch figures carry the same doubt. The sparam run at ss_cold is not
 affected in the same way: a hand run on its deck read VB at 0.9119 V in
 states 0 and 7, the settled value of the startup testbench.
