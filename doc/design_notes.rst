@@ -2247,8 +2247,14 @@ own, both through the 3 us transient fallback, while VB settles in
 6.8 us at that corner (startup_vb), so the second fallback ends on a VB
 that has not settled. The figure stays fallback-dependent until the
 operating point converges by Newton. The mismatch samples of note 59
-still took 0 to 9 fallbacks each, and state 0 of sample 1 read -3.31 dB
-with the former S-parameter testbench and -3.78 dB with that of note 49,
-so single mismatch figures carry the same doubt. The sparam run at ss_cold is not
+still took 0 to 9 fallbacks each. State 0 of sample 1 read -3.31 dB
+with the former S-parameter testbench and 4 pF on RC, and -3.78 dB with
+that of note 49 and 2 pF. A hand run on the former deck of that sample
+with a 20 us fallback read -3.31 dB again, and a plain op on the new
+deck found the same unit current (0.4275 mA) and VB (0.8699 V), so the
+difference lies in the operating point that the new testbench's sp
+analysis takes for that state, which was not traced further. The spread
+figure does not depend on it, because every mismatch figure lies more
+than 0.8 dB inside the corners. The sparam run at ss_cold is not
 affected in the same way: a hand run on its deck read VB at 0.9119 V in
 states 0 and 7, the settled value of the startup testbench.
