@@ -2254,7 +2254,7 @@ with a 20 us fallback read -3.31 dB again, and a plain op on the new
 deck found the same unit current (0.4275 mA) and VB (0.8699 V), so the
 difference lies in the operating point that the new testbench's sp
 analysis takes for that state, which was not traced further. The spread
-figure does not depend on it, because every mismatch figure lies more
+figure does not depend on it, because every mismatch figure lies at
 than 0.8 dB inside the corners. The sparam run at ss_cold is not
 affected in the same way: a hand run on its deck read VB at 0.9119 V in
 states 0 and 7, the settled value of the startup testbench.

@@ -79,7 +79,7 @@ XR3   VI    VSS   VSS         rppd         w=1u   l=40.4u       ; V_PTAT / 58 uA
 * settles 4 to 7 us after the supply.
 *
 * R_rep is twice the value that matches the base-current drop of a tap's
-* R_B, so a tap runs about 1.23 times the replica's unit current at tt, and
+* R_B, so a tap runs about 1.2 times the replica's unit current at tt, and
 * more where the HBT's base current is high. The base current rises with
 * the kit's slow HBT corner and with temperature, where the emitter
 * resistance and the junction capacitances cost gain, so the tap current
