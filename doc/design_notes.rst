@@ -2119,7 +2119,8 @@ gain at tt falls by 0.6 dB and the one at ss_cold by 0.8 dB, because the
 base current is lower there.
 
 The rows that the bias can move are given in the following table, before
-(commit 061f903, in a clone of the project) and after (commit f45563a),
+(commit 061f903, in a clone of the project) and after (commit f45563a,
+the op-amp testbench with its new gate load on commit f10999f),
 from ``signoff sim signoff/yamuna.toml B --samples 0 -j 1`` of
 2026-12-21 at the four corners, power at tt alone. The loop margins are
 given for the PTAT, V-to-I and replica loops.
