@@ -2259,3 +2259,31 @@ figure does not depend on it, because every mismatch figure lies at
 than 0.8 dB inside the corners. The sparam run at ss_cold is not
 affected in the same way: a hand run on its deck read VB at 0.9119 V in
 states 0 and 7, the settled value of the startup testbench.
+
+61. Operating point of the mismatch samples
+===========================================
+
+The mismatch samples of the sparam testbench still fall back to the
+transient in 8 or 9 of their 9 states (note 51), so their figures carry
+the fallback's linearization error of note 49. Hand runs on the deck of
+sample 1 at tt, state 0 (``signoff sim signoff/yamuna.toml sparam
+--corner tt --samples 2 --at temp=27``, deck run again with ``op``
+alone, 2026-12-21, extracted core) showed the following:
+
+- Dynamic and true gmin stepping and source stepping all fail with the
+  deck's options, and also with gminfactor 3 or 10, with 20 to 100
+  source steps, with ``rshunt=1e12``, with reltol 1e-3, and with node
+  seeds on every tap's collector, base and bias node.
+- With the mismatch of the MOS devices alone, or of the HBT, resistors
+  and capacitors alone, plain Newton converges in under 2 s.
+- With seeds on the 22 bias and window nodes at the voltages of the
+  fallback's solution (VB 0.87831 V), true gmin stepping converges in
+  11 s and gives the same VB to 1e-7. The same seeds rounded to 10 mV
+  fail again.
+
+Newton therefore converges from a start close to the sample's own bias
+point, which fixed seeds cannot give, because that point moves with
+each sample and corner. A two-pass operating point (the transient
+fallback, then Newton seeded from its solution) would remove the error,
+but ngspice sets seeds only when it reads the deck, and no such pass was
+built. The mismatch figures stay those of the fallback.
