@@ -10,8 +10,8 @@ set tap_units   {4 4 4 4 5 5 5 5}
 set cd_side     {10.53 11.04 12.01 13.05 10.87 11.38 12.16 12.77}
 set rb_length   {11.27 11.27 11.27 11.27 9.35 9.35 9.35 9.35}
 set rb_width    0.5
-set cpi_side    {3.96 3.89 3.84 3.77 3.70 3.56 3.52 3.44 3.38 3.41}
-set cpo_side    {3.96 3.30 3.30 3.30 3.30 3.30 3.30 3.30 3.30 5.65 5.65 5.65 5.65 3.30}
+set cpi_side    {3.96 3.89 3.84 3.77 3.70 3.56 3.52 3.44 3.38 5.65}
+set cpo_side    {3.96 3.30 3.30 3.30 3.30 3.30 3.30 3.30 3.30 5.65 5.65 5.65 5.65 5.65}
 set cas_finger  2.0
 set cas_fingers 20
 set cas_contact 0.5         ;# length of each contact stripe, two cuts
@@ -29,6 +29,13 @@ set arm_length  0.953       ;# drawn as 0.95 on the 5 nm grid
 set leg_length  1.385       ;# drawn as 1.39
 set dec_side    29.0
 set dec_count   5
+
+# lossy stretch, the same on both lines: series arm widths, shunt arm
+# width and length, node shunt sides
+set series_width  {100 66.66 50 40 33.33 28.57 25 22.22 20 18.18}
+set series_length 0.5
+set shunt_arm     {{0.5 1.27} {1 2.06} {1 1.605} {1 1.3} {1 1.08} {2 2.095} {2 1.84} {2 1.63} {2 1.46} {1 1.32}}
+set stretch_side  {4.95 5.21 5.34 5.41 5.46 5.48 5.51 5.53 5.54 3.82}
 
 # ---------------------------------------------------------------------------
 # Floor plan (um)
@@ -428,6 +435,78 @@ proc termination {suffix x1 y0} {
 }
 
 # ---------------------------------------------------------------------------
+# Lossy stretch
+# ---------------------------------------------------------------------------
+
+# One row of sections outside a rail, the taper starting at the left and the
+# last node's stack at x_last. Each series arm lies along the row, its node
+# shunt sits between it and the rail, and its shunt arm stands to its right,
+# down to the VDDT bus along the row's far side. side is -1 below the bottom
+# rail and +1 above the top rail. Returns the row's left edge.
+proc stretch {name first x_last y_edge side} {
+    global series_width series_length shunt_arm stretch_side
+
+    set head_offset [expr {($series_length + 0.56) / 2.0}]
+    set y_arm  [expr {$y_edge + $side * 10.0}]
+    set y_node [expr {$y_arm - $side * $head_offset}]
+    set y_line [expr {$y_arm + $side * $head_offset}]
+    set y_bus  [expr {$y_edge + $side * 15.0}]
+
+    # left edges, placed from the last section back
+    set count [llength $series_width]
+    set x [expr {$x_last + 3.5 - [lindex $series_width end]}]
+    set edges [list $x]
+    for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
+        set shunt_w [lindex $shunt_arm $k 0]
+        set x [expr {$x - 4.0 - $shunt_w - [lindex $series_width $k]}]
+        set edges [linsert $edges 0 $x]
+    }
+
+    for {set k 0} {$k < $count} {incr k} {
+        set n     [expr {$first + $k}]
+        set x0    [lindex $edges $k]
+        set w     [lindex $series_width $k]
+        lassign [lindex $shunt_arm $k] shunt_w shunt_l
+        set cap   [lindex $stretch_side $k]
+        set x_cap [expr {$x0 + $w - 3.5}]
+        set x_in  [expr {$x0 + 1.5}]
+        set x_sh  [expr {$x0 + $w + 2.0 + $shunt_w / 2.0}]
+
+        # series arm, node head toward the rail
+        device rppd ${name}s$n [expr {$x0 + $w / 2.0}] $y_arm \
+            w $w l $series_length guard 0 bar 0 vias 0
+        head [expr {$x0 + $w / 2.0}] $y_node $w
+        head [expr {$x0 + $w / 2.0}] $y_line $w
+
+        # node shunt, bottom plate to the rail
+        set yc [expr {$y_edge + $side * (1.8 + $cap / 2.0)}]
+        cmim ${name}cp$n $x_cap $yc $cap
+        rect metal5 [expr {$x_cap - 0.5}] $yc [expr {$x_cap + 0.5}] [expr {$y_edge - $side * 0.6}]
+        stack 1 6 $x_cap $y_node
+        rect metal6 [expr {$x_cap - 1.0}] $y_node [expr {$x_cap + 1.0}] $yc
+        stack 1 6 $x_in $y_line
+
+        # shunt arm from the node head out to the bus
+        set y_far [expr {$y_node + $side * ($shunt_l + 0.56)}]
+        device rppd ${name}g$n $x_sh [expr {($y_node + $y_far) / 2.0}] \
+            w $shunt_w l $shunt_l guard 0 bar 0 vias 0
+        head $x_sh $y_node $shunt_w
+        head $x_sh $y_far $shunt_w
+        rect metal1 [expr {$x0 + $w - 0.5}] [expr {$y_node - 0.18}] \
+            [expr {$x_sh + $shunt_w / 2.0}] [expr {$y_node + 0.18}]
+        rect metal1 [expr {$x_sh - 0.25}] $y_far [expr {$x_sh + 0.25}] $y_bus
+        stack 1 6 $x_sh $y_bus
+
+        pin [string toupper $name]L$n metal6 $x_in $y_line
+        pin [string toupper $name]$n  metal6 $x_cap $y_node
+    }
+
+    # VDDT bus
+    rect metal6 [lindex $edges 0] [expr {$y_bus - 1.0}] [expr {$x_last + 8.0}] [expr {$y_bus + 1.0}]
+    return [lindex $edges 0]
+}
+
+# ---------------------------------------------------------------------------
 # Supply, bias and sense lanes
 # ---------------------------------------------------------------------------
 
@@ -495,28 +574,37 @@ if {$top eq "ttd_tap4"} {
         pin OUT$k metal6 $x $yc
     }
 
+    # lossy stretch, a row outside each rail, each row ending at its pad
+    set x_dec2  [expr {8 * $pitch + 33.0}]
+    set x_dec2_end [expr {$x_dec2 + $dec_count * ($dec_side + 2.2) - 2.2}]
+    set x_t1    [expr {8 * $pitch + $x_cd}]
+    set x_t2    [expr {$x_dec2 - 21.5}]
+    set y_t1    [expr {$y_cpi_top + 2.0}]
+    set y_t2    [expr {$y_rail_top + $rail_width + 1.2}]
+    set x_feed1 [expr {$x_t1 + 5.39}]
+    set x_feed2 [expr {$x_t2 - 15.5}]
+    set x_row1  [stretch in 10 $x_feed1 $y_rail_bot -1]
+    set x_row2  [stretch out 14 $x_feed2 [expr {$y_rail_top + $rail_width}] 1]
+
     # lanes and rails along the row
     set x_left  [expr {-$pitch + 4.0}]
+    set x_rail  [expr {min($x_left, $x_row1, $x_row2) - 2.0}]
     set x_right [expr {7 * $pitch + $x_vdd_strap + 1.6}]
     set x_dec1  [expr {8 * $pitch + $x_cd + 1.5 * $pad_width + 4.0}]
     set x_end   [expr {$x_dec1 + $dec_count * ($dec_side + 2.2)}]
     lanes $x_left $x_right
-    rect metal5 $x_left $y_rail_bot $x_end [expr {$y_rail_bot + $rail_width}]
-    rect metal5 $x_left $y_rail_top [expr {12 * $pitch + $x_cascode + 3.0}] [expr {$y_rail_top + $rail_width}]
+    rect metal5 $x_rail $y_rail_bot $x_end [expr {$y_rail_bot + $rail_width}]
+    rect metal5 $x_rail $y_rail_top [expr {12 * $pitch + $x_cascode + 3.0}] [expr {$y_rail_top + $rail_width}]
 
-    # terminations, pad and rsil above each far-end node
-    set x_dec2 [expr {8 * $pitch + 33.0}]
-    set x_dec2_end [expr {$x_dec2 + $dec_count * ($dec_side + 2.2) - 2.2}]
-    set x_t1 [expr {8 * $pitch + $x_cd}]
-    set x_t2 [expr {$x_dec2_end + $pad_width / 2.0 + 2.5}]
-    set y_t1 [expr {$y_cpi_top - [lindex $cpi_side 9] / 2.0 + 3.7}]
-    set y_t2 [expr {$y_rail_top + $rail_width + 1.2}]
+    # terminations, the input pad above its rail, the output pad left of
+    # its decaps, each fed from the last node of its stretch
     lassign [termination 1 $x_t1 $y_t1] x_r1 y_ps1 y_rd1
     lassign [termination 2 $x_t2 $y_t2] x_r2 y_ps2 y_rd2
-    rect metal6 [expr {$x_t1 - 1.0}] $y_in(9) [expr {$x_t1 + 1.0}] $y_t1
-    set x_out13 [expr {12 * $pitch + $x_cascode}]
-    rect metal6 [expr {$x_out13 - 1.0}] $y_out(13) [expr {$x_out13 + 1.0}] $y_t2
-    rect metal6 [expr {$x_out13 - 1.0}] [expr {$y_t2 - 0.86}] $x_t2 [expr {$y_t2 + 0.86}]
+    set y_node1 [expr {$y_rail_bot - 9.47}]
+    set y_node2 [expr {$y_rail_top + $rail_width + 9.47}]
+    rect metal6 [expr {$x_feed1 - 0.86}] $y_node1 [expr {$x_feed1 + 0.86}] $y_t1
+    rect metal6 [expr {$x_feed2 - 0.86}] $y_t2 [expr {$x_feed2 + 0.86}] $y_node2
+    rect metal6 [expr {$x_feed2 - 0.86}] [expr {$y_t2 - 0.86}] [expr {$x_t2 - 5.0}] [expr {$y_t2 + 0.86}]
 
     # decaps, each split into plates the generator can draw
     set y_dec1 [expr {$y_rail_bot + $rail_width + 0.5 + $dec_side / 2.0 + 0.6}]
@@ -530,11 +618,17 @@ if {$top eq "ttd_tap4"} {
     rect metal5 $x_dec1 $y_rail_bot $x_dec1_end [expr {$y_dec1 - $dec_side / 2.0}]
     rect metal5 $x_dec2 $y_rail_top $x_dec2_end [expr {$y_dec2 - $dec_side / 2.0}]
 
-    # termination straps across the decap plates
+    # termination straps across the decap plates, and the stretch buses
     rect metal6 [expr {$x_r1 - 1.0}] $y_ps1 [expr {$x_r1 + 1.0}] $y_rd1
     rect metal6 [expr {$x_r1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec1_end - 1.0}] [expr {$y_dec1 + 1.0}]
+    set y_bus1 [expr {$y_rail_bot - 15.0}]
+    set y_bus2 [expr {$y_rail_top + $rail_width + 15.0}]
+    set x_riser [expr {$x_dec1 + 15.0}]
+    rect metal6 $x_feed1 [expr {$y_bus1 - 1.0}] [expr {$x_riser + 1.0}] [expr {$y_bus1 + 1.0}]
+    rect metal6 [expr {$x_riser - 1.0}] $y_bus1 [expr {$x_riser + 1.0}] $y_dec1
+    rect metal6 $x_feed2 [expr {$y_bus2 - 1.0}] [expr {$x_dec2 + 10.0}] [expr {$y_bus2 + 1.0}]
     rect metal6 [expr {$x_r2 - 1.0}] $y_ps2 [expr {$x_r2 + 1.0}] $y_rd2
-    rect metal6 [expr {$x_dec2 + 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_r2 + 1.0}] [expr {$y_dec2 + 1.0}]
+    rect metal6 [expr {$x_r2 - 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_dec2_end - 1.0}] [expr {$y_dec2 + 1.0}]
     pin VDDT1 metal6 $x_r1 $y_dec1
     pin VDDT2 metal6 $x_r2 $y_dec2
 
