@@ -32,10 +32,10 @@ set dec_count   5
 
 # lossy stretch, the same on both lines: series arm widths, shunt arm
 # width and length, node shunt sides
-set series_width  {100 80 66.66 57.14 50 44.44 40 36.36 33.33 30.77 28.57 26.66 25 23.53 22.22 21.05}
+set series_width  {100 66.66 50 40 33.33 28.57 25 22.22 20 18.18}
 set series_length 0.5
-set shunt_arm     {{0.5 1.27} {0.5 1.06} {1 2.06} {1 1.81} {1 1.605} {1 1.44} {1 1.3} {1 1.185} {1 1.08} {2 2.25} {2 2.095} {2 1.96} {2 1.84} {2 1.73} {2 1.63} {1 1.545}}
-set stretch_side  {4.95 5.11 5.21 5.28 5.34 5.38 5.41 5.44 5.46 5.46 5.48 5.5 5.51 5.52 5.53 3.79}
+set shunt_arm     {{0.5 1.27} {1 2.06} {1 1.605} {1 1.3} {1 1.08} {2 2.095} {2 1.84} {2 1.63} {2 1.46} {1 1.32}}
+set stretch_side  {2.59 3.82 4.32 4.59 4.76 4.86 4.95 5.01 5.07 2.24}
 
 # ---------------------------------------------------------------------------
 # Floor plan (um)
@@ -603,7 +603,7 @@ if {$top eq "ttd_tap4"} {
     set y_node1 [expr {$y_rail_bot - 9.47}]
     set y_node2 [expr {$y_rail_top + $rail_width + 9.47}]
     rect metal6 [expr {$x_feed1 - 0.86}] $y_node1 [expr {$x_feed1 + 0.86}] $y_t1
-    rect metal6 [expr {$x_feed2 - 0.86}] $y_t2 [expr {$x_feed2 + 0.86}] $y_node2
+    rect metal6 [expr {$x_feed2 - 1.0}] $y_t2 [expr {$x_feed2 + 1.0}] $y_node2
     rect metal6 [expr {$x_feed2 - 0.86}] [expr {$y_t2 - 0.86}] [expr {$x_t2 - 5.0}] [expr {$y_t2 + 0.86}]
 
     # decaps, each split into plates the generator can draw
