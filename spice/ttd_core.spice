@@ -11,12 +11,10 @@
 
 .subckt ttd_core IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 INL10 IN10 INL11
 + IN11 INL12 IN12 INL13 IN13 INL14 IN14 INL15 IN15 INL16 IN16 INL17 IN17
-+ INL18 IN18 INL19 IN19 INL20 IN20 INL21 IN21 INL22 IN22 INL23 IN23 INL24
-+ IN24 INL25 IN25
++ INL18 IN18 INL19 IN19
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13
 + OUTL14 OUT14 OUTL15 OUT15 OUTL16 OUT16 OUTL17 OUT17 OUTL18 OUT18 OUTL19
-+ OUT19 OUTL20 OUT20 OUTL21 OUT21 OUTL22 OUT22 OUTL23 OUT23 OUTL24 OUT24
-+ OUTL25 OUT25 OUTL26 OUT26 OUTL27 OUT27 OUTL28 OUT28 OUTL29 OUT29
++ OUT19 OUTL20 OUT20 OUTL21 OUT21 OUTL22 OUT22 OUTL23 OUT23
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VB SENSE VDD VDDT1 VDDT2 VSS
 
 * ----------------------------------------------------------------------------
@@ -88,104 +86,68 @@ xcpo13 OUT13 VSS cap_cmim w=5.65u l=5.65u
 * last node of each line is a half section.
 
 * input line, beyond IN9
-xsi10  INL10 IN10  VSS rppd w=100u l=0.5u       ; 2.00 ohm on the taper
-xgi10  IN10  VDDT1 VSS rppd w=0.5u l=1.27u      ; 793 ohm, Z0^2/(R + 1.15)
-xcpi10 IN10  VSS       cap_cmim w=2.59u l=2.59u ; 10.5 fF, 50 fF less the arm's ends
-xsi11  INL11 IN11  VSS rppd w=93.45u l=0.5u     ; 2.14 ohm on the taper
-xgi11  IN11  VDDT1 VSS rppd w=0.5u l=1.205u     ; 759 ohm, Z0^2/(R + 1.15)
-xcpi11 IN11  VSS       cap_cmim w=2.88u l=2.88u ; 12.9 fF, 50 fF less the arm's ends
-xsi12  INL12 IN12  VSS rppd w=83.68u l=0.5u     ; 2.39 ohm on the taper
-xgi12  IN12  VDDT1 VSS rppd w=0.5u l=1.1u       ; 705 ohm, Z0^2/(R + 1.15)
-xcpi12 IN12  VSS       cap_cmim w=3.26u l=3.26u ; 16.5 fF, 50 fF less the arm's ends
-xsi13  INL13 IN13  VSS rppd w=73.53u l=0.5u     ; 2.72 ohm on the taper
-xgi13  IN13  VDDT1 VSS rppd w=1u l=2.23u        ; 646 ohm, Z0^2/(R + 1.15)
-xcpi13 IN13  VSS       cap_cmim w=3.6u l=3.6u   ; 20.0 fF, 50 fF less the arm's ends
-xsi14  INL14 IN14  VSS rppd w=64.51u l=0.5u     ; 3.10 ohm on the taper
-xgi14  IN14  VDDT1 VSS rppd w=1u l=2.005u       ; 588 ohm, Z0^2/(R + 1.15)
-xcpi14 IN14  VSS       cap_cmim w=3.89u l=3.89u ; 23.3 fF, 50 fF less the arm's ends
-xsi15  INL15 IN15  VSS rppd w=56.49u l=0.5u     ; 3.54 ohm on the taper
-xgi15  IN15  VDDT1 VSS rppd w=1u l=1.79u        ; 533 ohm, Z0^2/(R + 1.15)
-xcpi15 IN15  VSS       cap_cmim w=4.13u l=4.13u ; 26.3 fF, 50 fF less the arm's ends
-xsi16  INL16 IN16  VSS rppd w=49.75u l=0.5u     ; 4.02 ohm on the taper
-xgi16  IN16  VDDT1 VSS rppd w=1u l=1.6u         ; 484 ohm, Z0^2/(R + 1.15)
-xcpi16 IN16  VSS       cap_cmim w=4.33u l=4.33u ; 28.8 fF, 50 fF less the arm's ends
-xsi17  INL17 IN17  VSS rppd w=43.95u l=0.5u     ; 4.55 ohm on the taper
-xgi17  IN17  VDDT1 VSS rppd w=1u l=1.425u       ; 438 ohm, Z0^2/(R + 1.15)
-xcpi17 IN17  VSS       cap_cmim w=4.49u l=4.49u ; 31.0 fF, 50 fF less the arm's ends
-xsi18  INL18 IN18  VSS rppd w=39.06u l=0.5u     ; 5.12 ohm on the taper
-xgi18  IN18  VDDT1 VSS rppd w=1u l=1.27u        ; 398 ohm, Z0^2/(R + 1.15)
-xcpi18 IN18  VSS       cap_cmim w=4.62u l=4.62u ; 32.8 fF, 50 fF less the arm's ends
-xsi19  INL19 IN19  VSS rppd w=34.96u l=0.5u     ; 5.72 ohm on the taper
-xgi19  IN19  VDDT1 VSS rppd w=1u l=1.135u       ; 363 ohm, Z0^2/(R + 1.15)
-xcpi19 IN19  VSS       cap_cmim w=4.72u l=4.72u ; 34.2 fF, 50 fF less the arm's ends
-xsi20  INL20 IN20  VSS rppd w=31.49u l=0.5u     ; 6.35 ohm on the taper
-xgi20  IN20  VDDT1 VSS rppd w=1u l=1.02u        ; 334 ohm, Z0^2/(R + 1.15)
-xcpi20 IN20  VSS       cap_cmim w=4.81u l=4.81u ; 35.5 fF, 50 fF less the arm's ends
-xsi21  INL21 IN21  VSS rppd w=28.49u l=0.5u     ; 7.02 ohm on the taper
-xgi21  IN21  VDDT1 VSS rppd w=2u l=2.09u        ; 306 ohm, Z0^2/(R + 1.15)
-xcpi21 IN21  VSS       cap_cmim w=4.86u l=4.86u ; 36.2 fF, 50 fF less the arm's ends
-xsi22  INL22 IN22  VSS rppd w=25.9u l=0.5u      ; 7.72 ohm on the taper
-xgi22  IN22  VDDT1 VSS rppd w=2u l=1.905u       ; 282 ohm, Z0^2/(R + 1.15)
-xcpi22 IN22  VSS       cap_cmim w=4.93u l=4.93u ; 37.3 fF, 50 fF less the arm's ends
-xsi23  INL23 IN23  VSS rppd w=23.66u l=0.5u     ; 8.45 ohm on the taper
-xgi23  IN23  VDDT1 VSS rppd w=2u l=1.74u        ; 261 ohm, Z0^2/(R + 1.15)
-xcpi23 IN23  VSS       cap_cmim w=4.98u l=4.98u ; 38.0 fF, 50 fF less the arm's ends
-xsi24  INL24 IN24  VSS rppd w=21.71u l=0.5u     ; 9.21 ohm on the taper
-xgi24  IN24  VDDT1 VSS rppd w=2u l=1.59u        ; 241 ohm, Z0^2/(R + 1.15)
-xcpi24 IN24  VSS       cap_cmim w=5.03u l=5.03u ; 38.8 fF, 50 fF less the arm's ends
-xsi25  INL25 IN25  VSS rppd w=20u l=0.5u        ; 10.00 ohm on the taper
-xgi25  IN25  VDDT1 VSS rppd w=1u l=1.465u       ; 449 ohm, twice Z0^2/(R + 1.15), half section
-xcpi25 IN25  VSS       cap_cmim w=2.14u l=2.14u ; 7.2 fF, half section less the arm's ends
+xsi10  INL10 IN10  VSS rppd w=86.95u l=0.5u     ; 2.30 ohm on the taper
+xgi10  IN10  VDDT1 VSS rppd w=0.5u l=1.135u     ; 723 ohm, Z0^2/(R + 1.15)
+xcpi10 IN10  VSS       cap_cmim w=2.46u l=2.46u ; 9.5 fF, 50 fF less the arm's ends
+xsi11  INL11 IN11  VSS rppd w=66.66u l=0.5u     ; 3.00 ohm on the taper
+xgi11  IN11  VDDT1 VSS rppd w=1u l=2.06u        ; 602 ohm, Z0^2/(R + 1.15)
+xcpi11 IN11  VSS       cap_cmim w=3.4u l=3.4u   ; 17.9 fF, 50 fF less the arm's ends
+xsi12  INL12 IN12  VSS rppd w=50u l=0.5u        ; 4.00 ohm on the taper
+xgi12  IN12  VDDT1 VSS rppd w=1u l=1.605u       ; 485 ohm, Z0^2/(R + 1.15)
+xcpi12 IN12  VSS       cap_cmim w=4.05u l=4.05u ; 25.3 fF, 50 fF less the arm's ends
+xsi13  INL13 IN13  VSS rppd w=40u l=0.5u        ; 5.00 ohm on the taper
+xgi13  IN13  VDDT1 VSS rppd w=1u l=1.3u         ; 406 ohm, Z0^2/(R + 1.15)
+xcpi13 IN13  VSS       cap_cmim w=4.39u l=4.39u ; 29.6 fF, 50 fF less the arm's ends
+xsi14  INL14 IN14  VSS rppd w=33.33u l=0.5u     ; 6.00 ohm on the taper
+xgi14  IN14  VDDT1 VSS rppd w=1u l=1.08u        ; 349 ohm, Z0^2/(R + 1.15)
+xcpi14 IN14  VSS       cap_cmim w=4.6u l=4.6u   ; 32.5 fF, 50 fF less the arm's ends
+xsi15  INL15 IN15  VSS rppd w=28.57u l=0.5u     ; 7.00 ohm on the taper
+xgi15  IN15  VDDT1 VSS rppd w=2u l=2.095u       ; 307 ohm, Z0^2/(R + 1.15)
+xcpi15 IN15  VSS       cap_cmim w=4.72u l=4.72u ; 34.2 fF, 50 fF less the arm's ends
+xsi16  INL16 IN16  VSS rppd w=25u l=0.5u        ; 8.00 ohm on the taper
+xgi16  IN16  VDDT1 VSS rppd w=2u l=1.84u        ; 273 ohm, Z0^2/(R + 1.15)
+xcpi16 IN16  VSS       cap_cmim w=4.83u l=4.83u ; 35.8 fF, 50 fF less the arm's ends
+xsi17  INL17 IN17  VSS rppd w=22.22u l=0.5u     ; 9.00 ohm on the taper
+xgi17  IN17  VDDT1 VSS rppd w=2u l=1.63u        ; 246 ohm, Z0^2/(R + 1.15)
+xcpi17 IN17  VSS       cap_cmim w=4.92u l=4.92u ; 37.1 fF, 50 fF less the arm's ends
+xsi18  INL18 IN18  VSS rppd w=20u l=0.5u        ; 10.00 ohm on the taper
+xgi18  IN18  VDDT1 VSS rppd w=2u l=1.46u        ; 224 ohm, Z0^2/(R + 1.15)
+xcpi18 IN18  VSS       cap_cmim w=4.98u l=4.98u ; 38.0 fF, 50 fF less the arm's ends
+xsi19  INL19 IN19  VSS rppd w=18.18u l=0.5u     ; 11.00 ohm on the taper
+xgi19  IN19  VDDT1 VSS rppd w=1u l=1.32u        ; 411 ohm, twice Z0^2/(R + 1.15), half section
+xcpi19 IN19  VSS       cap_cmim w=2.05u l=2.05u ; 6.6 fF, half section less the arm's ends
 
 * output line, beyond OUT13
-xso14  OUTL14 OUT14 VSS rppd w=100u l=0.5u       ; 2.00 ohm on the taper
-xgo14  OUT14  VDDT2 VSS rppd w=0.5u l=1.27u      ; 793 ohm, Z0^2/(R + 1.15)
-xcpo14 OUT14  VSS       cap_cmim w=2.59u l=2.59u ; 10.5 fF, 50 fF less the arm's ends
-xso15  OUTL15 OUT15 VSS rppd w=93.45u l=0.5u     ; 2.14 ohm on the taper
-xgo15  OUT15  VDDT2 VSS rppd w=0.5u l=1.205u     ; 759 ohm, Z0^2/(R + 1.15)
-xcpo15 OUT15  VSS       cap_cmim w=2.88u l=2.88u ; 12.9 fF, 50 fF less the arm's ends
-xso16  OUTL16 OUT16 VSS rppd w=83.68u l=0.5u     ; 2.39 ohm on the taper
-xgo16  OUT16  VDDT2 VSS rppd w=0.5u l=1.1u       ; 705 ohm, Z0^2/(R + 1.15)
-xcpo16 OUT16  VSS       cap_cmim w=3.26u l=3.26u ; 16.5 fF, 50 fF less the arm's ends
-xso17  OUTL17 OUT17 VSS rppd w=73.53u l=0.5u     ; 2.72 ohm on the taper
-xgo17  OUT17  VDDT2 VSS rppd w=1u l=2.23u        ; 646 ohm, Z0^2/(R + 1.15)
-xcpo17 OUT17  VSS       cap_cmim w=3.6u l=3.6u   ; 20.0 fF, 50 fF less the arm's ends
-xso18  OUTL18 OUT18 VSS rppd w=64.51u l=0.5u     ; 3.10 ohm on the taper
-xgo18  OUT18  VDDT2 VSS rppd w=1u l=2.005u       ; 588 ohm, Z0^2/(R + 1.15)
-xcpo18 OUT18  VSS       cap_cmim w=3.89u l=3.89u ; 23.3 fF, 50 fF less the arm's ends
-xso19  OUTL19 OUT19 VSS rppd w=56.49u l=0.5u     ; 3.54 ohm on the taper
-xgo19  OUT19  VDDT2 VSS rppd w=1u l=1.79u        ; 533 ohm, Z0^2/(R + 1.15)
-xcpo19 OUT19  VSS       cap_cmim w=4.13u l=4.13u ; 26.3 fF, 50 fF less the arm's ends
-xso20  OUTL20 OUT20 VSS rppd w=49.75u l=0.5u     ; 4.02 ohm on the taper
-xgo20  OUT20  VDDT2 VSS rppd w=1u l=1.6u         ; 484 ohm, Z0^2/(R + 1.15)
-xcpo20 OUT20  VSS       cap_cmim w=4.33u l=4.33u ; 28.8 fF, 50 fF less the arm's ends
-xso21  OUTL21 OUT21 VSS rppd w=43.95u l=0.5u     ; 4.55 ohm on the taper
-xgo21  OUT21  VDDT2 VSS rppd w=1u l=1.425u       ; 438 ohm, Z0^2/(R + 1.15)
-xcpo21 OUT21  VSS       cap_cmim w=4.49u l=4.49u ; 31.0 fF, 50 fF less the arm's ends
-xso22  OUTL22 OUT22 VSS rppd w=39.06u l=0.5u     ; 5.12 ohm on the taper
-xgo22  OUT22  VDDT2 VSS rppd w=1u l=1.27u        ; 398 ohm, Z0^2/(R + 1.15)
-xcpo22 OUT22  VSS       cap_cmim w=4.62u l=4.62u ; 32.8 fF, 50 fF less the arm's ends
-xso23  OUTL23 OUT23 VSS rppd w=34.96u l=0.5u     ; 5.72 ohm on the taper
-xgo23  OUT23  VDDT2 VSS rppd w=1u l=1.135u       ; 363 ohm, Z0^2/(R + 1.15)
-xcpo23 OUT23  VSS       cap_cmim w=4.72u l=4.72u ; 34.2 fF, 50 fF less the arm's ends
-xso24  OUTL24 OUT24 VSS rppd w=31.49u l=0.5u     ; 6.35 ohm on the taper
-xgo24  OUT24  VDDT2 VSS rppd w=1u l=1.02u        ; 334 ohm, Z0^2/(R + 1.15)
-xcpo24 OUT24  VSS       cap_cmim w=4.81u l=4.81u ; 35.5 fF, 50 fF less the arm's ends
-xso25  OUTL25 OUT25 VSS rppd w=28.49u l=0.5u     ; 7.02 ohm on the taper
-xgo25  OUT25  VDDT2 VSS rppd w=2u l=2.09u        ; 306 ohm, Z0^2/(R + 1.15)
-xcpo25 OUT25  VSS       cap_cmim w=4.86u l=4.86u ; 36.2 fF, 50 fF less the arm's ends
-xso26  OUTL26 OUT26 VSS rppd w=25.9u l=0.5u      ; 7.72 ohm on the taper
-xgo26  OUT26  VDDT2 VSS rppd w=2u l=1.905u       ; 282 ohm, Z0^2/(R + 1.15)
-xcpo26 OUT26  VSS       cap_cmim w=4.93u l=4.93u ; 37.3 fF, 50 fF less the arm's ends
-xso27  OUTL27 OUT27 VSS rppd w=23.66u l=0.5u     ; 8.45 ohm on the taper
-xgo27  OUT27  VDDT2 VSS rppd w=2u l=1.74u        ; 261 ohm, Z0^2/(R + 1.15)
-xcpo27 OUT27  VSS       cap_cmim w=4.98u l=4.98u ; 38.0 fF, 50 fF less the arm's ends
-xso28  OUTL28 OUT28 VSS rppd w=21.71u l=0.5u     ; 9.21 ohm on the taper
-xgo28  OUT28  VDDT2 VSS rppd w=2u l=1.59u        ; 241 ohm, Z0^2/(R + 1.15)
-xcpo28 OUT28  VSS       cap_cmim w=5.03u l=5.03u ; 38.8 fF, 50 fF less the arm's ends
-xso29  OUTL29 OUT29 VSS rppd w=20u l=0.5u        ; 10.00 ohm on the taper
-xgo29  OUT29  VDDT2 VSS rppd w=1u l=1.465u       ; 449 ohm, twice Z0^2/(R + 1.15), half section
-xcpo29 OUT29  VSS       cap_cmim w=2.14u l=2.14u ; 7.2 fF, half section less the arm's ends
+xso14  OUTL14 OUT14 VSS rppd w=86.95u l=0.5u     ; 2.30 ohm on the taper
+xgo14  OUT14  VDDT2 VSS rppd w=0.5u l=1.135u     ; 723 ohm, Z0^2/(R + 1.15)
+xcpo14 OUT14  VSS       cap_cmim w=2.46u l=2.46u ; 9.5 fF, 50 fF less the arm's ends
+xso15  OUTL15 OUT15 VSS rppd w=66.66u l=0.5u     ; 3.00 ohm on the taper
+xgo15  OUT15  VDDT2 VSS rppd w=1u l=2.06u        ; 602 ohm, Z0^2/(R + 1.15)
+xcpo15 OUT15  VSS       cap_cmim w=3.4u l=3.4u   ; 17.9 fF, 50 fF less the arm's ends
+xso16  OUTL16 OUT16 VSS rppd w=50u l=0.5u        ; 4.00 ohm on the taper
+xgo16  OUT16  VDDT2 VSS rppd w=1u l=1.605u       ; 485 ohm, Z0^2/(R + 1.15)
+xcpo16 OUT16  VSS       cap_cmim w=4.05u l=4.05u ; 25.3 fF, 50 fF less the arm's ends
+xso17  OUTL17 OUT17 VSS rppd w=40u l=0.5u        ; 5.00 ohm on the taper
+xgo17  OUT17  VDDT2 VSS rppd w=1u l=1.3u         ; 406 ohm, Z0^2/(R + 1.15)
+xcpo17 OUT17  VSS       cap_cmim w=4.39u l=4.39u ; 29.6 fF, 50 fF less the arm's ends
+xso18  OUTL18 OUT18 VSS rppd w=33.33u l=0.5u     ; 6.00 ohm on the taper
+xgo18  OUT18  VDDT2 VSS rppd w=1u l=1.08u        ; 349 ohm, Z0^2/(R + 1.15)
+xcpo18 OUT18  VSS       cap_cmim w=4.6u l=4.6u   ; 32.5 fF, 50 fF less the arm's ends
+xso19  OUTL19 OUT19 VSS rppd w=28.57u l=0.5u     ; 7.00 ohm on the taper
+xgo19  OUT19  VDDT2 VSS rppd w=2u l=2.095u       ; 307 ohm, Z0^2/(R + 1.15)
+xcpo19 OUT19  VSS       cap_cmim w=4.72u l=4.72u ; 34.2 fF, 50 fF less the arm's ends
+xso20  OUTL20 OUT20 VSS rppd w=25u l=0.5u        ; 8.00 ohm on the taper
+xgo20  OUT20  VDDT2 VSS rppd w=2u l=1.84u        ; 273 ohm, Z0^2/(R + 1.15)
+xcpo20 OUT20  VSS       cap_cmim w=4.83u l=4.83u ; 35.8 fF, 50 fF less the arm's ends
+xso21  OUTL21 OUT21 VSS rppd w=22.22u l=0.5u     ; 9.00 ohm on the taper
+xgo21  OUT21  VDDT2 VSS rppd w=2u l=1.63u        ; 246 ohm, Z0^2/(R + 1.15)
+xcpo21 OUT21  VSS       cap_cmim w=4.92u l=4.92u ; 37.1 fF, 50 fF less the arm's ends
+xso22  OUTL22 OUT22 VSS rppd w=20u l=0.5u        ; 10.00 ohm on the taper
+xgo22  OUT22  VDDT2 VSS rppd w=2u l=1.46u        ; 224 ohm, Z0^2/(R + 1.15)
+xcpo22 OUT22  VSS       cap_cmim w=4.98u l=4.98u ; 38.0 fF, 50 fF less the arm's ends
+xso23  OUTL23 OUT23 VSS rppd w=18.18u l=0.5u     ; 11.00 ohm on the taper
+xgo23  OUT23  VDDT2 VSS rppd w=1u l=1.32u        ; 411 ohm, twice Z0^2/(R + 1.15), half section
+xcpo23 OUT23  VSS       cap_cmim w=2.05u l=2.05u ; 6.6 fF, half section less the arm's ends
 
 * ----------------------------------------------------------------------------
 * Terminations and decaps
@@ -197,12 +159,12 @@ xcpo29 OUT29  VSS       cap_cmim w=2.14u l=2.14u ; 7.2 fF, half section less the
 * about 11 mA of DC a line, and the DC path stays near 51 ohm. The pad sits
 * 2% above its match, which balances the steps with bcs passives at -40 C
 * against the relative delay at tt.
-xpa1  IN25  pad1  VSS rppd w=12u l=0.953u         ; series arm, 26.5 ohm
+xpa1  IN19  pad1  VSS rppd w=12u l=0.953u         ; series arm, 26.5 ohm
 xpb1  pad1  end1  VSS rppd w=12u l=0.953u
 xps1  pad1  VDDT1 VSS rppd w=12u l=1.385u         ; shunt arm, 35.8 ohm
 xrd1  end1  VDDT1 VSS rsil w=4u l=27.5u           ; R_d1, 50.1 ohm
 
-xpa2  OUT29 pad2  VSS rppd w=12u l=0.953u
+xpa2  OUT23 pad2  VSS rppd w=12u l=0.953u
 xpb2  pad2  end2  VSS rppd w=12u l=0.953u
 xps2  pad2  VDDT2 VSS rppd w=12u l=1.385u
 xrd2  end2  VDDT2 VSS rsil w=4u l=27.5u           ; R_d2, 50.1 ohm

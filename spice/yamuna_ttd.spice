@@ -37,12 +37,6 @@ xli16 in15  inl16 line_inductor
 xli17 in16  inl17 line_inductor
 xli18 in17  inl18 line_inductor
 xli19 in18  inl19 line_inductor
-xli20 in19  inl20 line_inductor
-xli21 in20  inl21 line_inductor
-xli22 in21  inl22 line_inductor
-xli23 in22  inl23 line_inductor
-xli24 in23  inl24 line_inductor
-xli25 in24  inl25 line_inductor
 
 * ----------------------------------------------------------------------------
 * Output line, back to the ports, four offset sections at its far end
@@ -73,12 +67,6 @@ xlo20 out19  outl20 line_inductor
 xlo21 out20  outl21 line_inductor
 xlo22 out21  outl22 line_inductor
 xlo23 out22  outl23 line_inductor
-xlo24 out23  outl24 line_inductor
-xlo25 out24  outl25 line_inductor
-xlo26 out25  outl26 line_inductor
-xlo27 out26  outl27 line_inductor
-xlo28 out27  outl28 line_inductor
-xlo29 out28  outl29 line_inductor
 
 * ----------------------------------------------------------------------------
 * Core and its estimated wiring
@@ -86,12 +74,10 @@ xlo29 out28  outl29 line_inductor
 
 xcore RF_IN in1 in2 in3 in4 in5 in6 in7 in8 in9 inl10 in10 inl11 in11 inl12
 + in12 inl13 in13 inl14 in14 inl15 in15 inl16 in16 inl17 in17 inl18 in18
-+ inl19 in19 inl20 in20 inl21 in21 inl22 in22 inl23 in23 inl24 in24 inl25
-+ in25
++ inl19 in19
 + RF_OUT out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
 + outl14 out14 outl15 out15 outl16 out16 outl17 out17 outl18 out18 outl19
-+ out19 outl20 out20 outl21 out21 outl22 out22 outl23 out23 outl24 out24
-+ outl25 out25 outl26 out26 outl27 out27 outl28 out28 outl29 out29
++ out19 outl20 out20 outl21 out21 outl22 out22 outl23 out23
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 vb sense VDD vddt1 vddt2 VSS ttd_core
 
 xwires in1 in2 in3 in4 in5 in6 in7 in8 in9
