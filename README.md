@@ -26,11 +26,11 @@ line for timed array antennas", IEICE Electronics Express, sections 2.1 to
      | SEL[7:0]                                           | FLAG
   +--v----------------------------------------------------+--+
   | yamuna_ttd (spice/yamuna_ttd.spice)                      |
-  |  RF_IN -L-in1-L- ... -L-in8-L-in9--pad--R_d1--VDDT1      |
+  |  RF_IN -L-in1-L- ... -L-in9-(stretch)-pad--R_d1--VDDT1   |
   |             |          |                                 |
   |           tap0  ...  tap7             ttd_core (drawn)   |
   |             |          |                                 |
-  |  RF_OUT-L-out1-L- ... -L-out8-(4 more)--pad--R_d2--VDDT2 |
+  |  RF_OUT-L-out1- ... -out8-(4 more)-(stretch)-pad-R_d2    |
   |                                                          |
   |  ptat_bias: PTAT core, three op-amps, start-up, V-to-I,  |
   |             2-unit replica loop -> VB, window references |
@@ -43,7 +43,7 @@ The blocks are listed in the following table.
 | Block | File | Contents |
 |---|---|---|
 | ttd_tap4, ttd_tap5 | spice/ttd_tap.spice | Tap of four or five npn13G2 units and a sense unit, C_D, R_B, pass switch, DC clamp, 40 um NMOS cascode |
-| ttd_core | spice/ttd_core.spice, layout/ttd_core.tcl | Eight taps, line shunts, and at each far end a 10 dB rppd pad, a 50 ohm rsil and a 6.3 pF decap; drawn in Magic |
+| ttd_core | spice/ttd_core.spice, layout/ttd_core.tcl | Eight taps, line shunts, and at each far end a ten-section lossy rppd stretch, a 10 dB rppd pad, a 50 ohm rsil and a 6.3 pF decap; drawn in Magic |
 | core_wires | spice/core_wires.spice | Termination straps and estimated wiring outside the drawn core |
 | line_inductor | models/line_inductor.lib | 125 pH with Q = 15 at 22 GHz |
 | opamp | spice/opamp.spice | Two-stage Miller op-amp, NMOS input pair |
@@ -54,9 +54,12 @@ The blocks are listed in the following table.
 
 Each far end of the lines is a 10 dB rppd T pad ahead of the rsil, with
 its shunt arm returned to the decap node, so the end follows the rppd
-spread instead of the rsil temperature coefficient. The replica
-collectors are held at the V-to-I drain voltage by a third op-amp, which
-drives VB, so the replica mirror keeps its headroom at 1.14 V and -40 C.
+spread instead of the rsil temperature coefficient. Ahead of each pad,
+ten matched lossy sections (rppd in series with the line inductor, and
+rppd from the node to the decap node, with R/L = G/C) return the pad's
+echo about 26 dB further down. The replica collectors are held at the
+V-to-I drain voltage by a third op-amp, which drives VB, so the replica
+mirror keeps its headroom at 1.14 V and -40 C.
 
 ## 2 Results
 
@@ -126,14 +129,23 @@ in the following table, from the same run.
 | Worst setup slack, slow and fast corners, 5% derate (ns) | 0 min | 58.3 |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | 0 min | 0.035 |
 
+The lossy stretch of each line was added to the core after this run.
+Its figures on the extracted core are in the Yamuna-Delay design notes,
+notes 52 to 55. With it, the relative delay is 1.44 ps at tt and 1.96 to
+2.30 ps at the other corners (3.71 to 3.78 ps at the crossing of ss
+transistors with bcs passives), every step lies within 4.39 to 5.65 ps,
+and the transient step within 4.46 to 5.75 ps.
+
 The drawn core is shown below (doc/plots/ttd_core_layout.png, drawn by
 `make layout-plot` from the GDS of `make layout`). It holds the eight
-taps in a row at the line pitch, the line shunts, the two pads and
-terminations and the two decaps of five 29 um plates each. The core
-passes the kit's DRC with no error and matches its schematic in LVS. Its
-area is 50,082 um2, and its extracted wiring totals 633 fF, of which
-each line node carries 0.8 to 3.8 fF except the two end nodes (8.4 and
-9.6 fF, next to the pads).
+taps in a row at the line pitch, the line shunts, a row of stretch
+sections outside each rail, the two pads and terminations and the two
+decaps of five 29 um plates each. The core passes the kit's DRC with no
+error, matches its schematic in LVS and meets its own step row at every
+corner (`signoff run signoff/ttd_core.toml`, 2026-12-21, SIGNOFF PASS).
+Its area is 62,647 um2. Each stretch section is sized to 52.5 fF as
+measured on the extracted core, and the plain line nodes carry 0.8 to
+3.8 fF of extracted wiring.
 
 ![Layout of the drawn core](doc/plots/ttd_core_layout.png)
 
