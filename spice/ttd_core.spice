@@ -87,8 +87,9 @@ xcpo13 OUT13 VSS cap_cmim w=5.65u l=5.65u
 * already give 35% of its value. Its drawn width loads the section with
 * about 0.45 fF/um, so the first arm starts at 2.3 ohm, where the section
 * still holds a cmim. Each C_P brings its section to 52.5 fF, as measured on
-* the extracted core. That is 5% above a plain node, because it gave the
-* least relative delay at tt. The last node of each line is a half section.
+* the extracted core. That is 5% above a plain node and above R/L = G/C,
+* because it gave the least relative delay at tt. The last node of each
+* line is a half section.
 
 * input line, beyond IN9
 xsi10  INL10 IN10  VSS rppd w=86.95u l=0.5u     ; 2.30 ohm on the taper
