@@ -1863,3 +1863,597 @@ gmin stepping that fails before source stepping converges. The whole CI
 run was not repeated here, so its wall time and CPU-minutes after the
 changes are not known. The tran testbench is unchanged and its single
 fallback at ss_cold costs under a minute of its 11.8.
+
+52. Far-end stretch, attempt 1: ten sections of 2 to 11 ohm
+===========================================================
+
+The far ends keep the 10 dB pads of note 30, and a matched lossy stretch
+now sits ahead of each pad on both lines. On the input line it follows
+IN9, and on the output line it follows the offset sections after OUT13,
+so the main path of every state ends before it. Each stretch section has
+an rppd R_k in series with its line inductor and an rppd shunt of
+Z0^2/(R_k + 1.15 ohm) beside its C_P. The 1.15 ohm is the inductor's own
+loss, so R/L = G/C holds for the whole series arm and the stretch stays
+at Z0 while it attenuates. The shunt arms return to VDDT, the pad's decap
+node, so no DC flows to VSS. IN9 and OUT13 are now full nodes of
+48.8 fF, and the last node of each stretch is a half section ahead of its
+pad. The inductors stay in yamuna_ttd on the line_inductor model, and
+each section brings two core ports on either side of its series arm
+(IN_k and INL_k on the input line, OUT_k and OUTL_k on the output line).
+The pads, the four offset sections and the decaps were kept, because the
+pad's echo now returns about 26 dB further down.
+
+In this attempt each line carries ten sections with R_k rising linearly
+from 2 to 11 ohm. Every series arm is 0.5 um long, the generator's
+minimum, because the kit's rppd model adds 35 ohm um of contact
+resistance at each end, so a 2 ohm arm is 100 um wide. On an ideal-tap
+linear model of the lines, with both ends at rho plus or minus 0.09 and
+rppd plus or minus 10%, this stretch gives 22 GHz steps of 4.85 to
+5.33 ps and a relative delay of at most 4.0 ps, against 4.22 to 6.39 ps
+and 8.1 ps with no stretch.
+
+The stretch is drawn in the core as one row of sections outside each
+rail, the input line's below the lower VSS rail and the output line's
+above the upper one. Each series arm lies along its row, with the node
+shunt between the arm and the rail and the shunt arm at its right end,
+down to a TopMetal1 VDDT bus along the row's far side that joins the
+decap plates. The output pad moved to the left of its decaps, so that
+the output row ends at it. The node shunts were sized from the extracted
+wiring of each section (``signoff run signoff/ttd_core.toml --only
+drawn``, 2026-12-21). With the kit model's own capacitance of each arm,
+that wiring puts 39.5 fF on the first section of each line, most of it
+on the two heads of the 100 um arm.
+
+The first drawings failed DRC or LVS three times. After the output pad
+moved, the VDDT2 strap no longer crossed four of the decap plates, which
+LVS found unconnected. The feed from the last input node stood 0.37 um
+beyond the pad head's TopMetal1 edge (TM1.a). A 2.24 um last output node
+shunt left a 0.08 um notch against the output feed (TM1.b). The strap now
+runs from the pad's rsil across all plates, the feed is aligned with the
+head's edge, and the output feed is as wide as the node strap.
+
+The schematic core was tried first, at tt (``signoff sim
+signoff/yamuna.toml sparam --corner tt --samples 0 --schematic``,
+2026-12-21). It gave steps of 3.50 to 5.48 ps and a relative delay of
+6.19 ps without the stretch, and 3.64 to 5.79 ps and 6.27 ps with it. The
+schematic output nodes lack the drawn cascode drain (note 34), so their
+own mismatch sets those figures, and every attempt was run on the core
+extracted from its layout instead.
+
+The reference is the design of note 48 without the stretch, from the
+clean-clone CI run of commit ac81374 for the locked corners, from ``make
+crossings`` of 2026-12-21 for the crossing of ss transistors with bcs
+passives, and from the run ``signoff run signoff/yamuna.toml`` of
+2026-12-21 on commit 616f02b for the transient step. A rerun of its
+ss_cold case here (``signoff sim signoff/yamuna.toml sparam --corner
+ss_cold --samples 0``, 2026-12-21) gave the same figures. In this note
+and those below, the steps are the range over the seven adjacent-state
+steps, the relative delay is the worst of states 1 to 7, S21 at 22 GHz
+is the range over the states, S11 and S22 are the highest over all
+states, and the transient step is tran.step_ps of the test-mode
+transient. The reference figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+     - Transient step (ps)
+   * - tt
+     - 4.74 to 5.39
+     - 1.23
+     - -3.19 to -2.79
+     - -18.4
+     - -25.9
+     - -47.0
+     - 4.75 to 5.35
+   * - ss_cold
+     - 4.72 to 5.24
+     - 6.10
+     - -4.68 to -4.38
+     - -17.0
+     - -21.7
+     - -48.1
+     - 4.55 to 6.04
+   * - ss_hot
+     - 4.72 to 5.46
+     - 8.03
+     - -5.72 to -5.24
+     - -15.1
+     - -20.2
+     - -48.2
+     - 4.52 to 6.40
+   * - ff_hot
+     - 4.49 to 5.67
+     - 6.48
+     - -1.83 to -1.10
+     - -17.0
+     - -19.2
+     - -45.9
+     - 3.87 to 5.91
+   * - ff_hot at -40 C
+     - 4.52 to 5.80
+     - 8.10
+     - -1.29 to -0.29
+     - -17.0
+     - -18.6
+     - -45.7
+     - none
+   * - ss_bcs
+     - 4.19 to 6.20
+     - 9.46
+     - -4.38 to -3.29
+     - -17.4
+     - -19.3
+     - -46.0
+     - none
+   * - ss_bcs at -40 C
+     - 4.19 to 6.26
+     - 10.27
+     - -4.21 to -2.99
+     - -17.8
+     - -18.9
+     - -45.9
+     - none
+
+Attempt 1 was run in a copy of the project at commit 44080a2 with the
+core extracted from its layout, on 2026-12-21, with ``signoff sim
+signoff/yamuna.toml sparam --corner CORNER --samples 0 -j 1`` for tt,
+ss_hot and ff_hot, ``signoff sim crossings/crossings.toml sparam
+--corner ss_bcs --samples 0 -j 1`` and ``signoff sim signoff/yamuna.toml
+tran --corner CORNER --samples 0 -j 1`` at the four corners. The ss_cold
+case is the -40 C run of the ss_hot command, whose settings are exactly
+those of ss_cold, and the bcs case is the -40 C run of the ff_hot
+command. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+     - Transient step (ps)
+   * - tt
+     - 4.84 to 5.31
+     - 1.76
+     - -3.16 to -2.72
+     - -18.2
+     - -24.7
+     - -46.7
+     - 4.98 to 5.41
+   * - ss_cold
+     - 4.95 to 5.70
+     - 2.22
+     - -4.76 to -4.14
+     - -18.8
+     - -25.5
+     - -48.1
+     - 5.05 to 5.57
+   * - ss_hot
+     - 5.02 to 5.61
+     - 1.76
+     - -5.66 to -5.28
+     - -17.4
+     - -25.7
+     - -47.9
+     - 5.21 to 5.55
+   * - ff_hot
+     - 4.72 to 5.33
+     - 3.04
+     - -1.76 to -1.15
+     - -16.2
+     - -21.0
+     - -45.5
+     - 4.43 to 5.54
+   * - ff_hot at -40 C
+     - 4.75 to 5.29
+     - 3.24
+     - -1.17 to -0.42
+     - -16.8
+     - -21.5
+     - -45.6
+     - none
+   * - ss_bcs
+     - 4.47 to 5.67
+     - 4.39
+     - -4.22 to -3.38
+     - -17.4
+     - -21.7
+     - -45.8
+     - none
+   * - ss_bcs at -40 C
+     - 4.48 to 5.65
+     - 4.49
+     - -4.04 to -3.19
+     - -18.0
+     - -21.8
+     - -45.9
+     - none
+
+Against the reference, the stretch cut the relative delay at ss_cold
+from 6.10 to 2.22 ps and at ss_hot from 8.03 to 1.76 ps, and it brought
+the largest step at the crossing of ss transistors with bcs passives from
+6.20 to 5.67 ps. S21 at 22 GHz at ss_hot held at -5.66 dB. The relative
+delay at tt rose from 1.23 to 1.76 ps, which loses the flatness row there.
+At ff_hot and with bcs passives at -40 C it fell
+from 6.48 and 8.10 ps to 3.04 and 3.24 ps. The transient step lay within
+4.43 to 5.57 ps at the four corners, which meets the function row. In the macro's own operating point at ss_hot the main units of
+tap 7 sat at V_CE = 0.3139 V and those of tap 0 at 0.3456 V, against
+0.3140 and 0.3457 V without the stretch (note 55).
+
+53. Far-end stretch, attempt 2: sixteen sections of 2 to 9.5 ohm
+================================================================
+
+The linear model gives a longer stretch with a gentler taper a lower
+relative delay (at most 2.3 ps), so each line now carries sixteen
+sections with R_k rising from 2 to 9.5 ohm in 0.5 ohm steps. The node
+shunts were sized again from the extracted wiring, and the rows grew to
+the left, which raises the core's area to 94,589 um2. The runs were
+those of attempt 1 in a copy at commit 73aa2af, on 2026-12-21, except
+that tt was run with ``signoff sim signoff/ttd_core.toml core --corner
+tt --samples 0 -j 1``, the same deck and post script without the -40 C
+run that the macro configuration adds. The figures are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+     - Transient step (ps)
+   * - tt
+     - 4.86 to 5.41
+     - 2.36
+     - -3.16 to -2.72
+     - -17.8
+     - -24.2
+     - -51.8
+     - 4.78 to 5.57
+   * - ss_cold
+     - 4.93 to 5.56
+     - 1.84
+     - -4.70 to -4.20
+     - -19.4
+     - -26.3
+     - -53.8
+     - 5.01 to 5.48
+   * - ss_hot
+     - 5.01 to 5.53
+     - 1.95
+     - -5.61 to -5.34
+     - -17.8
+     - -26.3
+     - -53.6
+     - not run
+   * - ff_hot
+     - 4.68 to 5.47
+     - 4.78
+     - -1.80 to -1.09
+     - -15.8
+     - -20.6
+     - -49.9
+     - 4.21 to 5.73
+   * - ff_hot at -40 C
+     - 4.70 to 5.43
+     - 4.65
+     - -1.21 to -0.39
+     - -16.4
+     - -21.1
+     - -50.0
+     - none
+   * - ss_bcs
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - none
+   * - ss_bcs at -40 C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - none
+
+The longer stretch lowered the relative delay at ss_cold and ss_hot
+further, to 1.84 and 1.95 ps, and the all-off S21 to -53.8 dB, but it
+raised the relative delay at tt to 2.36 ps. At ff_hot and with bcs passives at -40 C it
+rose to 4.78 and 4.65 ps, above attempt 1. The main units of
+tap 7 sat at V_CE = 0.3140 V at ss_hot in the macro's own operating
+point.
+
+54. Far-end stretch, attempt 3: sections at 52.5 fF
+===================================================
+
+Both attempts raised the relative delay at tt, and the longer stretch
+raised it more. A third trial of sixteen sections on a slower taper (R_k
+from 2 to 10 ohm on a 1.5 power, the linear model's best at 1.8 ps) gave
+3.10 ps at tt (``signoff sim signoff/ttd_core.toml core --corner tt
+--samples 0``, 2026-12-21, extracted core), and its corner runs were
+stopped. The trend followed the number of wide arms, so the section
+capacitance of the drawn stretch was measured directly, with AC runs at
+22 GHz of the extracted core alone that drove both ends of one series arm
+at a time with every other port grounded (hand decks of 2026-12-21, not
+kept). With the node shunts of attempt 1, the ten sections held 57.0,
+54.7, 53.5, 52.8, 52.3, 52.0, 51.7, 51.4 and 51.3 fF ahead of the half
+section, against 50 fF, because the wiring budget of note 52 missed up
+to 7 fF on the widest arm. An AC current into IN9 of the same deck, with
+the stretch inductors added, found the stretch at about 48 ohm, a
+reflection of 0.03 against the plain ladder's image impedance.
+
+Attempt 3 keeps the ten sections and the taper of attempt 1 with two
+changes. The first arm is 2.3 ohm (87 um wide), because the 100 um arm
+alone loads its section with 46.6 fF and the generator's smallest cmim
+(2 um) takes the section to 52.9 fF. The node shunts were then set from
+the measured section capacitance. At 50.0 fF a section the stretch's
+reflection fell to 0.010, but the relative delay at tt stayed at 1.84 ps.
+Its largest part was then the slope of state 0, whose tap sees the whole
+input line ahead of it. Sections of 51 and 52.5 fF gave 1.57 and 1.44 ps
+at tt, and sections of 49 and 48 fF gave 2.27 and 2.72 ps (each with
+``signoff sim signoff/ttd_core.toml core --corner tt --samples 0``,
+2026-12-21, extracted core). The sections were therefore set to 52.5 fF,
+5% above a plain node, with the node shunts of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - R_k (ohm)
+     - 2.3
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+   * - Shunt arm (ohm)
+     - 723
+     - 602
+     - 485
+     - 406
+     - 349
+     - 307
+     - 273
+     - 246
+     - 224
+     - 411
+   * - C_P side (um)
+     - 2.75
+     - 3.63
+     - 4.24
+     - 4.57
+     - 4.78
+     - 4.90
+     - 5.00
+     - 5.08
+     - 5.15
+     - 2.42
+
+The last section is the half section ahead of the pad, with twice the
+shunt resistance. Attempt 3 was run in a copy at commit 036b266 with the
+core extracted from its layout, on 2026-12-21, after the testbench
+changes of notes 49 and 50 had been merged (commit eece818). Those runs
+were ``signoff sim signoff/yamuna.toml sparam --corner CORNER --samples 0
+-j 1`` for tt, ss_hot and ff_hot, the crossing and the transients as in
+attempt 1. The tt figures of the table are those of the core
+configuration's run above, before the merge.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+     - Transient step (ps)
+   * - tt
+     - 4.80 to 5.31
+     - 1.44
+     - -3.10 to -2.77
+     - -18.1
+     - -26.3
+     - -47.1
+     - 4.81 to 5.35
+   * - ss_cold
+     - 4.92 to 5.56
+     - 1.96
+     - -4.68 to -4.17
+     - -18.6
+     - -25.5
+     - -48.4
+     - 4.86 to 5.74
+   * - ss_hot
+     - 4.99 to 5.53
+     - 2.18
+     - -5.67 to -5.32
+     - -17.2
+     - -25.0
+     - -48.3
+     - 4.99 to 5.75
+   * - ff_hot
+     - 4.65 to 5.33
+     - 2.30
+     - -1.75 to -1.14
+     - -16.0
+     - -22.3
+     - -45.8
+     - 4.46 to 5.38
+   * - ff_hot at -40 C
+     - 4.68 to 5.28
+     - 2.09
+     - -1.16 to -0.44
+     - -16.5
+     - -22.9
+     - -45.9
+     - none
+   * - ss_bcs
+     - 4.39 to 5.65
+     - 3.78
+     - -4.25 to -3.37
+     - -17.2
+     - -23.1
+     - -46.1
+     - none
+   * - ss_bcs at -40 C
+     - 4.41 to 5.61
+     - 3.71
+     - -4.06 to -3.14
+     - -17.8
+     - -23.3
+     - -46.2
+     - none
+
+Attempt 3 holds the relative delay at tt to 1.44 ps and keeps the
+corners near 2 ps: 1.96 ps at ss_cold, 2.18 ps at ss_hot, 2.30 ps at
+ff_hot and 2.09 ps with bcs passives at -40 C, against 6.10 to 8.10 ps
+without the stretch. The crossing falls from 9.46 and 10.27 ps to 3.78
+and 3.71 ps. Every step lies within 4.39 to 5.65 ps, and the transient
+step within 4.46 to 5.75 ps at the four corners, so the function row is
+met where it missed at ss_cold, ss_hot and ff_hot. No run gave a wrong
+flag. In the macro's own operating point at ss_hot the main units of tap
+7 sat at V_CE = 0.3139 V and those of tap 0 at 0.3456 V.
+
+55. Far-end stretch, outcome
+============================
+
+The design keeps attempt 3, the only one that holds the flatness row at
+tt, with a core a third smaller than that of attempt 2. Its figures are
+those of the table of note 54, all on the core extracted from its
+layout, and they are compared with the reference of note 52 in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Without the stretch
+     - Attempt 3
+   * - delay_step, the four corners and bcs passives at -40 C (ps)
+     - 4.0 to 6.0
+     - 4.49 to 5.80
+     - 4.65 to 5.56
+   * - delay_step, ss_bcs at 27 C and -40 C (ps)
+     - 4.0 to 6.0
+     - 4.19 to 6.26
+     - 4.39 to 5.65
+   * - delay_flatness at tt (ps)
+     - 1.5 max
+     - 1.23
+     - 1.44
+   * - delay_flatness at ss_cold, ss_hot, ff_hot (ps)
+     - 1.5 max
+     - 6.10, 8.03, 6.48
+     - 1.96, 2.18, 2.30
+   * - delay_flatness, bcs passives at -40 C (ps)
+     - 1.5 max
+     - 8.10
+     - 2.09
+   * - delay_flatness, ss_bcs at 27 C and -40 C (ps)
+     - 1.5 max
+     - 9.46, 10.27
+     - 3.78, 3.71
+   * - function, transient step at the four corners (ps)
+     - 4.0 to 6.0
+     - 3.87 to 6.40
+     - 4.46 to 5.75
+   * - s21_22g, lowest (ss_hot, dB)
+     - -6 min
+     - -5.72
+     - -5.67
+   * - s11 and s22, highest (dB)
+     - -8 max
+     - -15.1 and -18.6
+     - -16.0 and -22.3
+   * - isolation, highest (dB)
+     - -20 max
+     - -45.7
+     - -45.8
+   * - tap_main_vce in the macro at ss_hot, tap 7 (V)
+     - 0.30 min
+     - 0.3140
+     - 0.3139
+
+The stretch meets the step row at every corner and at the crossing,
+which had missed there, and the function row at every corner, which had
+missed at ss_cold, ss_hot and ff_hot. The flatness row stays met at tt
+and is missed at the other corners and crossings by 0.5 to 0.8 ps, and
+by 2.2 to 2.3 ps at the crossing. After the three attempts (notes 52 to
+54) it stays open. Its best figures are 1.84 ps at ss_cold (attempt 2)
+and 1.76 ps at ss_hot (attempt 1), both of which lose tt, and 2.30 ps at
+ff_hot, 2.09 ps with bcs passives at -40 C and 3.71 ps at the crossing
+(attempt 3). What is left is no longer the far-end echo,
+which returns about 26 dB down, but the stretch's own reflection, which
+the rppd spread moves (each section's R and G move apart by up to 20%),
+and the line's own slope in state 0.
+
+The output line's DC path was kept near Z0 by the shunt arms. Each is
+Z0^2/(R_k + 1.15 ohm) and returns to VDDT, so the stretch's DC resistance
+stays close to the 51 ohm of the pad and rsil, with the inductors' own
+1.15 ohm counted. In the macro's operating point at ss_hot (the sparam
+deck with an operating point in place of its sweeps, states 0 and 7,
+hand runs of 2026-12-21 on the extracted core) the drop from VDDT2 to
+the collector node of tap 7 was 179.9 mV, against 178.2 mV without the
+stretch, and V_CE of its main units 0.3139 V against 0.3140 V. The tap
+testbench, which holds its own line pieces on rsil to the supply, gives
+0.3142 V for the five-unit tap at ss_hot (``signoff sim
+signoff/yamuna.toml tap --samples 0``, 2026-12-21, 0.314 to 0.581 V over
+the four corners). It stays within 0.3 mV of the macro with and without
+the stretch, so the testbench was left as it is.
+
+The drawn core of attempt 3 passes ``signoff run
+signoff/ttd_core.toml`` of 2026-12-21 with the testbench changes of
+notes 49 and 50 merged: DRC with no error, LVS match, the planted fault
+missing_drain_via caught by LVS, and core_delay_step of 4.80 to 5.31 ps
+at tt, 4.92 to 5.56 ps at ss_cold, 4.99 to 5.53 ps at ss_hot and 4.65
+to 5.33 ps at ff_hot (SIGNOFF PASS). The core is 62,647 um2, against
+50,082 um2 without the stretch, because each row of sections adds about
+17 um below and above the rails and 45 um at the port end. The four
+patches of tests/faults apply unchanged (``git apply --check`` in a
+scratch copy, 2026-12-21). Note that the schematic core no longer
+represents the stretch, because its node shunts are sized for the drawn
+arms and wiring, as the output nodes already were (note 34).
+
+The stretch's arms make the operating point slower to find at the warm
+corners. The core testbench took 5.6 minutes at ss_hot in the sign-off
+run, and single sparam runs took 2.9 to 6.9 minutes, the longest with ss
+transistors and bcs passives at 27 C. Their time-outs are now 17 and 21
+minutes, about three times those runs. The mismatch samples, the model
+and P1dB testbenches were not timed with the stretch, and the datasheet,
+doc/crossings.rst and the results of the README were not regenerated,
+because no whole sign-off run was made.
