@@ -2412,15 +2412,15 @@ following table.
 The stretch meets the step row at every corner and at the crossing,
 which had missed there, and the function row at every corner, which had
 missed at ss_cold, ss_hot and ff_hot. The flatness row stays met at tt
-and is missed at the other corners and crossings by 0.5 to 0.8 ps, and
-by 2.2 to 2.3 ps at the crossing. After the three attempts (notes 52 to
+and is missed at the other corners by 0.5 to 0.8 ps and at the crossing
+by 2.2 to 2.3 ps. After the three attempts (notes 52 to
 54) it stays open. Its best figures are 1.84 ps at ss_cold (attempt 2)
 and 1.76 ps at ss_hot (attempt 1), both of which lose tt, and 2.30 ps at
 ff_hot, 2.09 ps with bcs passives at -40 C and 3.71 ps at the crossing
-(attempt 3). What is left is no longer the far-end echo,
-which returns about 26 dB down, but the stretch's own reflection, which
-the rppd spread moves (each section's R and G move apart by up to 20%),
-and the line's own slope in state 0.
+(attempt 3). What is left is no longer the far-end echo, which returns
+about 26 dB down, but the stretch's own reflection, which the rppd
+spread moves (each section's R and G move apart by up to 20%), and the
+line's own slope in state 0.
 
 The output line's DC path was kept near Z0 by the shunt arms. Each is
 Z0^2/(R_k + 1.15 ohm) and returns to VDDT, so the stretch's DC resistance
@@ -2442,9 +2442,10 @@ notes 49 and 50 merged: DRC with no error, LVS match, the planted fault
 missing_drain_via caught by LVS, and core_delay_step of 4.80 to 5.31 ps
 at tt, 4.92 to 5.56 ps at ss_cold, 4.99 to 5.53 ps at ss_hot and 4.65
 to 5.33 ps at ff_hot (SIGNOFF PASS). The core is 62,647 um2, against
-50,082 um2 without the stretch, because each row of sections adds about
-17 um below and above the rails and 45 um at the port end. The four
-patches of tests/faults apply unchanged (``git apply --check`` in a
+50,082 um2 without the stretch, because the input row adds 17.7 um below
+the lower rail and both rows reach 32 um further to the left, while the
+output pad's move beside its decaps takes 16 um off the right end. The
+four planted-fault patches apply unchanged (``git apply --check`` in a
 scratch copy, 2026-12-21). Note that the schematic core no longer
 represents the stretch, because its node shunts are sized for the drawn
 arms and wiring, as the output nodes already were (note 34).
@@ -2454,6 +2455,6 @@ corners. The core testbench took 5.6 minutes at ss_hot in the sign-off
 run, and single sparam runs took 2.9 to 6.9 minutes, the longest with ss
 transistors and bcs passives at 27 C. Their time-outs are now 17 and 21
 minutes, about three times those runs. The mismatch samples, the model
-and P1dB testbenches were not timed with the stretch, and the datasheet,
-doc/crossings.rst and the results of the README were not regenerated,
-because no whole sign-off run was made.
+and P1dB testbenches were not timed with the stretch. The datasheet's
+tables, the crossing runs document and the README's results table were
+not regenerated, because no whole sign-off run was made.
