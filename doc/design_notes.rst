@@ -2093,7 +2093,7 @@ tap 7 sat at V_CE = 0.3139 V and those of tap 0 at 0.3456 V, against
 53. Far-end stretch, attempt 2: sixteen sections of 2 to 9.5 ohm
 ================================================================
 
-The linear model gives a longer stretch with a gentler taper a lower
+On the linear model a longer stretch with a gentler taper gives a lower
 relative delay (at most 2.3 ps), so each line now carries sixteen
 sections with R_k rising from 2 to 9.5 ohm in 0.5 ohm steps. The node
 shunts were sized again from the extracted wiring, and the rows grew to
@@ -2138,7 +2138,7 @@ following table.
      - -17.8
      - -26.3
      - -53.6
-     - not run
+     - 5.18 to 5.48
    * - ff_hot
      - 4.68 to 5.47
      - 4.78
@@ -2156,28 +2156,30 @@ following table.
      - -50.0
      - none
    * - ss_bcs
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 4.34 to 5.81
+     - 6.69
+     - -4.31 to -3.31
+     - -17.0
+     - -21.3
+     - -50.3
      - none
    * - ss_bcs at -40 C
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 4.35 to 5.79
+     - 6.59
+     - -4.11 to -3.02
+     - -17.6
+     - -21.4
+     - -50.3
      - none
 
 The longer stretch lowered the relative delay at ss_cold and ss_hot
 further, to 1.84 and 1.95 ps, and the all-off S21 to -53.8 dB, but it
-raised the relative delay at tt to 2.36 ps. At ff_hot and with bcs passives at -40 C it
-rose to 4.78 and 4.65 ps, above attempt 1. The main units of
-tap 7 sat at V_CE = 0.3140 V at ss_hot in the macro's own operating
-point.
+raised the relative delay at tt to 2.36 ps. At ff_hot and with bcs
+passives at -40 C it rose to 4.78 and 4.65 ps, above attempt 1, and at
+the crossing to 6.69 and 6.59 ps, with the largest step at 5.81 ps. The
+transient step lay within 4.21 to 5.73 ps at the four corners. The main
+units of tap 7 sat at V_CE = 0.3140 V at ss_hot in the macro's own
+operating point.
 
 54. Far-end stretch, attempt 3: sections at 52.5 fF
 ===================================================
@@ -2265,8 +2267,11 @@ core extracted from its layout, on 2026-12-21, after the testbench
 changes of notes 49 and 50 had been merged (commit eece818). Those runs
 were ``signoff sim signoff/yamuna.toml sparam --corner CORNER --samples 0
 -j 1`` for tt, ss_hot and ff_hot, the crossing and the transients as in
-attempt 1. The tt figures of the table are those of the core
-configuration's run above, before the merge.
+attempt 1. At tt this sparam run gave the same figures, to four
+decimals, as the core configuration's run above, made before the merge.
+The ff_hot runs of attempts 1 and 2 and the crossing of attempt 2 were
+also made after the merge, and the other runs of those attempts before
+it, on the testbench that drove each port with its own ``ac`` run.
 
 The figures are given in the following table.
 
