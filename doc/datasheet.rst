@@ -17,12 +17,17 @@ couples them. Moving the selected tap by one position adds one section to
 each line. A tap is switched by its base bias alone, so nothing switches
 in the signal path, and an unselected tap has its base clamped to VSS.
 Each far end is a 10 dB rppd pad ahead of a 50 ohm rsil termination with
-its own 6.3 pF decap.
+its own 6.3 pF decap. Ahead of each pad, ten matched lossy sections
+(rppd in series with the line inductor and rppd from the node to the
+decap node) return the far-end echo about 26 dB further down.
 
 A PTAT core sets the bias. Its voltage is forced across an rppd resistor
 in a V-to-I stage, and a replica of two tap units turns that current into
 the base voltage VB of the selected tap, so the tap gain follows the
-ratio of rppd resistors instead of the rsil temperature coefficient. A
+ratio of rppd resistors instead of the rsil temperature coefficient. The
+replica's base resistor is twice the value that matches a tap's base
+drop, so the tap current rises with the HBT's base current and gives
+back part of the gain that the slow HBT corner takes. A
 current-window comparator reports on FLAG whether exactly one tap draws
 its bias. The control block decodes DLY and EN, and runs a production
 test that reads FLAG in every state and shifts the result out on TDO.
@@ -39,11 +44,11 @@ The block diagram is shown below.
        | SEL[7:0]                                           | FLAG
     +--v----------------------------------------------------+--+
     | yamuna_ttd                                               |
-    |  RF_IN -L-in1-L- ... -L-in8-L-in9--pad--R_d1--VDDT1      |
+    |  RF_IN -L-in1-L- ... -L-in9-(stretch)-pad--R_d1--VDDT1   |
     |             |          |                                 |
     |           tap0  ...  tap7             ttd_core (drawn)   |
     |             |          |                                 |
-    |  RF_OUT-L-out1-L- ... -L-out8-(4 more)--pad--R_d2--VDDT2 |
+    |  RF_OUT-L-out1- ... -out8-(4 more)-(stretch)-pad-R_d2    |
     |                                                          |
     |  ptat_bias: PTAT core, three op-amps, start-up, V-to-I,  |
     |             2-unit replica loop -> VB, window references |
@@ -143,12 +148,10 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, slow passives
 and HBT), ss_hot (1.14 V, 105 C, slow passives and HBT) and ff_hot
 (1.32 V, 105 C, fast passives and HBT). The typical column is tt.
 
-The figures come from the run ``signoff run signoff/yamuna.toml`` of
-2026-12-21 on commit 616f02b, whose circuits, layout and benches are
-those of this release, and the drawn core's own figures from the
-clean-clone CI run of commit c832ab0 of the same day, whose core is the
-same. The tables of this section are generated from that run's figures
-by ``make datasheet-tables``.
+The figures come from the clean-clone run ``bash .ci/run`` of commit
+c510a56 on 2026-12-21, whose circuits, layout and benches are those of
+this release. The tables of this section are generated from that run's
+figures by ``make datasheet-tables``.
 
 .. include:: electrical.rst
 
@@ -156,7 +159,7 @@ The noise figure has no row. It comes from .noise at each state's
 operating point, with the 50 ohm source at the run's temperature and the
 load taken as noiseless, in the run ``make noise`` of 2026-12-21 on the
 extracted core. Its value at 22 GHz over the eight states is given in
-the following table. The typical noise figure is 10.0 dB.
+the following table. The typical noise figure is 10.2 dB.
 
 .. list-table::
    :header-rows: 1
@@ -164,13 +167,13 @@ the following table. The typical noise figure is 10.0 dB.
    * - Corner
      - Noise figure at 22 GHz (dB)
    * - tt
-     - 9.85 to 10.12
+     - 10.05 to 10.26
    * - ss_cold
-     - 9.60 to 10.26
+     - 10.02 to 10.32
    * - ss_hot
-     - 11.88 to 12.71
+     - 12.19 to 12.43
    * - ff_hot
-     - 9.97 to 10.43
+     - 10.23 to 10.44
 
 5. Typical curves
 =================
@@ -312,40 +315,40 @@ weighted by the spectrum of the 10-cycle 22 GHz burst, and its gain is
      - Gain
      - FLAG
    * - 0
-     - 9.976
-     - 0.713
+     - 9.698
+     - 0.655
      - 1
    * - 1
-     - 14.825
-     - 0.704
+     - 14.766
+     - 0.651
      - 1
    * - 2
-     - 19.564
-     - 0.701
+     - 19.719
+     - 0.654
      - 1
    * - 3
-     - 24.357
-     - 0.693
+     - 24.625
+     - 0.651
      - 1
    * - 4
-     - 29.145
-     - 0.717
+     - 29.406
+     - 0.679
      - 1
    * - 5
-     - 34.342
-     - 0.713
+     - 34.554
+     - 0.674
      - 1
    * - 6
-     - 39.667
-     - 0.721
+     - 39.852
+     - 0.676
      - 1
    * - 7
-     - 44.955
-     - 0.725
+     - 45.188
+     - 0.674
      - 1
    * - all-off
-     - 52.825
-     - 0.004
+     - 56.713
+     - 0.003
      - 0
 
 The testbench then times one burst through states 0 and 7 of the
@@ -363,13 +366,13 @@ following table (run named in section 4).
      - 0.15
      - 0
    * - ss_cold
-     - 0.21
+     - 0.19
      - 0
    * - ss_hot
-     - 0.17
+     - 0.18
      - 0
    * - ff_hot
-     - 0.18
+     - 0.24
      - 0
 
 The limits are 1.5 ps and no failure. A delay-code sweep through the model
@@ -382,8 +385,8 @@ delays weighted by the pulse spectrum, with no failure.
 =========
 
 The drawn core holds the eight taps in a row at the line pitch, the line
-shunts, the two pads and terminations and the two decaps of five 29 um
-plates each. It is drawn by ``make layout`` (layout/ttd_core.tcl, Magic
+shunts, a row of ten stretch sections outside each rail, the two pads
+and terminations and the two decaps of five 29 um plates each. It is drawn by ``make layout`` (layout/ttd_core.tcl, Magic
 with the kit's device generators). It passes the kit's DRC with no error
 and matches its schematic in LVS. The line inductors, the bias, the
 window and the logic are not drawn.
@@ -397,13 +400,13 @@ the GDS of ``make layout``.
    * - Quantity
      - Value
    * - Width
-     - 624.5 um
+     - 640.0 um
    * - Height
-     - 80.2 um
+     - 97.9 um
    * - Area
-     - 50,082 um2
+     - 62,647 um2
    * - Extracted wiring capacitance, whole core
-     - 633 fF
+     - 1085 fF
 
 .. image:: plots/ttd_core_layout.png
 
@@ -411,8 +414,8 @@ the GDS of ``make layout``.
 =============
 
 The rows of the specification that the design misses are given in the
-following table, with their best figures on the extracted core from the
-run named in section 4. Each is listed in signoff/pending with its
+following table, with the design's figures on the extracted core from
+the run named in section 4. Each is listed in signoff/pending with its
 reason.
 
 .. list-table::
@@ -420,33 +423,23 @@ reason.
 
    * - Row
      - Limit
-     - Best figures
+     - Figures
      - Reason
    * - Relative delay, states 1 to 7
      - 1.5 ps
-     - 1.23 ps at tt (met), 6.10 ps at ss_cold, 8.03 ps at ss_hot,
-       6.48 ps at ff_hot, 8.10 ps with fast passives at -40 C
-     - The far-end echo sets about 100 \|rho\| ps of ripple, and no
-       untrimmed resistor of the kit holds the ends within the 3% it
-       needs. Five attempts at echo control are recorded in the design
-       notes, sections 26 to 31.
-   * - Transient step of a 22 GHz burst
-     - 4.0 to 6.0 ps
-     - 4.75 to 5.35 ps at tt (met), 4.55 to 6.04 ps at ss_cold,
-       4.52 to 6.40 ps at ss_hot, 3.87 to 5.91 ps at ff_hot
-     - The burst times the delay near 22 GHz alone, where the echo
-       ripple of the relative delay acts (design notes, sections 30, 35
-       and 38).
-   * - S21 spread over states, corners and mismatch (goal)
-     - 4.0 dB
-     - 4.62 dB (ff_hot -1.10 dB to ss_hot -5.72 dB)
-     - The corner range follows the rppd and HBT process corners, which
-       no untrimmed bias tracks (design notes, sections 24, 31 and 35).
+     - 1.42 ps at tt (met), 2.01 ps at ss_cold, 2.17 ps at ss_hot,
+       2.18 ps at ff_hot, 1.86 ps with fast passives at -40 C
+     - The lossy stretch returns the far-end echo about 26 dB further
+       down, and what is left is the stretch's own reflection, which the
+       10% rppd spread moves. Five attempts at the far ends and three
+       with the stretch are recorded in the design notes, sections 26 to
+       31 and 52 to 55. The best single figures were 1.84 ps at ss_cold
+       and 1.76 ps at ss_hot, each with tt lost.
 
-Outside the locked corners, ss transistors with fast passives give a
-largest step of 6.20 ps at 27 C and 6.26 ps at -40 C on the extracted
-core (crossing runs of ``make crossings``, 2026-12-21). It is the same
-echo, seen in the band mean of the early states. Of three recorded
-attempts, an output-line pad 6% above its match met the step there
-(5.89 and 5.95 ps) but raised the relative delay at tt to 2.96 ps, so
-the design keeps its pads (design notes, sections 45 to 48).
+Outside the locked corners, at the four crossings of ``make crossings``
+(2026-12-21, extracted core), every step lies within 4.39 to 5.81 ps and
+the relative delay is 1.97 to 3.74 ps. The window's upper trip reads
+1.653 against its own row of 1.35 to 1.65 with ff transistors and wcs
+passives, because the tap current follows the HBT's base current while
+the window references follow the V-to-I current (design notes, section
+57). Both stand in signoff/pending.

@@ -2887,3 +2887,55 @@ each sample and corner. A two-pass operating point (the transient
 fallback, then Newton seeded from its solution) would remove the error,
 but ngspice sets seeds only when it reads the deck, and no such pass was
 built. The mismatch figures stay those of the fallback.
+
+60. Run times with the stretch and the bias change
+==================================================
+
+The clean-clone run ``bash .ci/run`` of commit c510a56 (2026-12-21,
+extracted core, under ``/usr/bin/time -v``, with an empty HOME) passed
+in 30.9 minutes of wall time on 8 cores and used 129.6 CPU-minutes
+(7725.7 s user and 49.0 s system). The run of note 51, on the design
+before the stretch, took 33.4 minutes and 149.0 CPU-minutes. The run
+times of this run are given in the following table, measured as in
+note 51.
+
+=================  ======  =======  ======  ======  ============================
+Testbench          tt      ss_cold  ss_hot  ff_hot  Fallbacks (tt, cold, hot, ff)
+=================  ======  =======  ======  ======  ============================
+sparam             3.3     4.8      4.2     3.8     0, 0, 0, 0
+sparam, -40 C      --      --       --      3.4     0 at ff_hot
+core               3.3     4.3      4.0     4.0     0, 0, 0, 0
+tran               2.8     14.9     5.7     3.8     0, 1, 0, 0
+model              2.7     4.0      4.0     3.5     0, 0, 0, 0
+tap                0.1     0.5      0.1     0.1     0, 4, 0, 0
+p1db               3.8     --       --      --      0
+power              2.3     --       --      --      0
+flow               1.6     --       --      --      none
+=================  ======  =======  ======  ======  ============================
+
+Times are in minutes. The ten mismatch samples of the sparam testbench
+at tt took 2.4 to 7.9 minutes each (41.7 in all) with 0 to 9 fallbacks
+each (43 in all), against 75.5 minutes and 130 fallbacks before. The
+planted fault tap6_sense_open reran the model testbench at every corner
+in 3.3 to 5.0 minutes a corner, and the fault check took 8.5 minutes
+after the spec check of 22.0 minutes.
+
+The aims and the figures before and after are given in the following
+table.
+
+==============================================  ========  ========
+Aim                                             Before    After
+==============================================  ========  ========
+sparam fallbacks a corner (at most 1)           0 to 18   0
+sparam fallbacks a mismatch sample              0 to 18   0 to 9
+sparam ss_cold over tt, side by side (1.2)      5.3       1.45
+whole CI on 8 cores (25 minutes)                33.4      30.9
+whole CI CPU-minutes (100)                      149.0     129.6
+==============================================  ========  ========
+
+The time saved by the operating points (note 49), the core testbench
+and the P1dB sweep (note 50) went in part to the stretch's 40 more nodes
+and 20 more inductors. What is left is mainly the transient at ss_cold,
+whose 2.1 us test sequence sets the wall time together with the fault
+check that follows the spec check, and the mismatch samples, whose
+operating points still fall back (note 59).

@@ -122,9 +122,9 @@ run that covers it in this project. Runs named "CI" are part of
        millions of points.
      - minor
      - Fine time steps only around each 22 GHz burst.
-     - CI time of the tran bench, now in test mode over 2.1 us: about
-       4 minutes at tt and 10 minutes at ss_cold on one core each (run
-       ``signoff run signoff/yamuna.toml`` of 2026-12-21)
+     - CI time of the tran bench, now in test mode over 2.1 us: 2.8
+       minutes at tt and 14.9 minutes at ss_cold on one core each
+       (clean-clone run of commit c510a56, 2026-12-21, note 60)
 
 2. Second review of the plan
 ============================
@@ -251,3 +251,88 @@ numbers refer to the design notes.
      - No unit carries R_E, so the sense, main and replica units stay
        alike.
      - rows selftest and flags_mismatch (CI)
+
+4. Review of the plan beyond the specification
+==============================================
+
+The plan for the work beyond the specification (the far-end echo
+attenuated, the bias and window drawn, a 4-bit line) was reviewed in the
+same way once the corners closed on the drawn core, by hand, with a
+closed-form two-echo formula and an ideal-tap linear model of both
+ladders. The cases and what became of them are given in the following
+table. Note numbers refer to the design notes, and "CI" is the
+clean-clone run named in the README, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Each 2.5 ps step of a 4-bit line moves one far-end echo by 5 ps
+       and nothing cancels it, so its steps run 2.5 plus or minus
+       15 rho ps. The same echo kept the 3-bit function row and the step
+       with ss transistors and bcs passives open.
+     - serious
+     - A matched lossy stretch of ten rppd sections ahead of each pad on
+       both lines, kept after three recorded attempts (notes 52 to 55)
+       and drawn. On the 3-bit line the steps now lie within 4.65 to
+       5.57 ps at the corners and 4.39 to 5.81 ps at the crossings, and
+       the transient step within 4.47 to 5.75 ps. The flatness row
+       stays met at tt (1.42 ps) and open elsewhere (about 2 ps).
+     - rows delay_step, delay_flatness, function and tap_main_vce at
+       every corner (CI), ``make crossings``, notes 52 to 55
+   * - G2
+     - A diagonal state of the 4-bit line has its two echoes closer in
+       phase, so its S21 ripple grows to about -0.74 dB.
+     - serious
+     - The stretch of G1. The 4-bit line is not built.
+     - row s21_22g of the 4-bit line, not yet built
+   * - G3
+     - Two arrays on each input node of a 4-bit line do not close
+       50 fF a node, -6 dB at the slow corners and 6 mW together with
+       Nx = 1 units, because r_e limits gm_eff at higher density.
+     - serious
+     - None yet. The 4-bit line is not built, and no array plan closes.
+     - the 4-bit array study of the next work, not yet run
+   * - G4
+     - One VB sets one current density for every array, and the replica
+       and sense units rise with it (about 6.7 mW at 5/3 density).
+     - serious
+     - As G3.
+     - the 4-bit array study, not yet run; row power
+   * - G5
+     - Operating points through the transient fallback take most of the
+       run time at ss_cold, and a fallback gives a wrong linearization
+       with no error.
+     - minor
+     - One sp analysis a state, and gmin then source stepping before the
+       fallback (note 49). Every sparam run at a corner converges by
+       Newton. The mismatch samples still fall back in most states
+       (note 59), and the whole CI misses its time aims (note 51).
+     - CI time per testbench, note 51; rows unchanged (note 49)
+   * - G6
+     - At higher density a unit's intrinsic junction at ss_hot sits near
+       0.23 V while the terminal V_CE row passes, and the model card
+       carries no Kirk charge.
+     - minor
+     - Not done: it belongs to the 4-bit line. On the 3-bit line V_CE
+       is 0.309 V at ss_hot.
+     - row tap_main_vce (CI); the 4-bit array study, not yet run
+   * - G7
+     - The bias's Miller and replica capacitors exceed the 30 um that the
+       kit's cmim generator draws, and arrays do not match m in LVS.
+     - minor
+     - Not done yet: the split comes with the drawing of the bias.
+     - DRC and LVS of the drawn bias, not yet built
+   * - G8
+     - A start-up row on the drawn bias passes even a 30 degree loop, so
+       it cannot catch a loop that the drawing made unstable.
+     - serious
+     - Not done yet: break pins for each loop and the locked row
+       bias_phase_margin come with the drawing of the bias.
+     - row bias_phase_margin of the drawn bias, not yet built

@@ -66,30 +66,28 @@ mirror keeps its headroom at 1.14 V and -40 C.
 The core is drawn and extracted, and every macro testbench simulates the
 extracted core with the other blocks on the schematic (the loop, start-up,
 window, op-amp and tap testbenches hold no core and are schematic). The
-figures come from the run `signoff run signoff/yamuna.toml` of 2026-12-21
-on commit 616f02b, which ended SIGNOFF OPEN with only the rows of
-signoff/pending failing, and the core's own row from the clean-clone run
-`bash .ci/run` of commit c832ab0 of the same day, whose core is the same.
-Ranges run over the eight states. The datasheet (doc/datasheet.rst) gives
-every row with its minimum, typical and maximum, the test mode, the model
-and the main curves.
+figures come from the clean-clone run `bash .ci/run` of commit c510a56 on
+2026-12-21, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the
+macro, with only the rows of signoff/pending failing. Ranges run over the
+eight states. The datasheet (doc/datasheet.rst) gives every row with its
+minimum, typical and maximum, the test mode, the model and the main curves.
 The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives
 and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Delay step, mean over 16 to 28 GHz (ps) | 4.0 to 6.0 | 4.74 to 5.39 | 4.72 to 5.24 | 4.72 to 5.46 | 4.49 to 5.67 |
-| Relative delay, peak-to-peak (ps) | 1.5 max | 1.23 | **6.10** | **8.03** | **6.48** |
-| S21 at 22 GHz (dB) | -6 min | -3.19 to -2.79 | -4.68 to -4.38 | -5.72 to -5.24 | -1.83 to -1.10 |
-| S11, highest in band (dB) | -8 max | -18.4 | -17.0 | -15.1 | -17.0 |
-| S22, highest in band (dB) | -8 max | -25.9 | -21.7 | -20.2 | -19.2 |
-| All-off S21, highest in band (dB) | -20 max | -47.0 | -48.1 | -48.2 | -45.9 |
-| Transient step of a 22 GHz burst, test mode (ps) | 4.0 to 6.0 | 4.75 to 5.35 | 4.55 to **6.04** | 4.52 to **6.40** | **3.87** to 5.91 |
+| Delay step, mean over 16 to 28 GHz (ps) | 4.0 to 6.0 | 4.79 to 5.30 | 4.92 to 5.57 | 4.99 to 5.53 | 4.65 to 5.31 |
+| Relative delay, peak-to-peak (ps) | 1.5 max | 1.42 | **2.01** | **2.17** | **2.18** |
+| S21 at 22 GHz (dB) | -6 min | -3.73 to -3.36 | -5.43 to -4.88 | -5.55 to -5.20 | -2.45 to -1.81 |
+| S11, highest in band (dB) | -8 max | -18.4 | -18.9 | -17.1 | -16.4 |
+| S22, highest in band (dB) | -8 max | -26.4 | -25.5 | -25.0 | -22.4 |
+| All-off S21, highest in band (dB) | -20 max | -47.1 | -48.4 | -48.3 | -45.8 |
+| Transient step of a 22 GHz burst, test mode (ps) | 4.0 to 6.0 | 4.81 to 5.34 | 4.86 to 5.75 | 5.04 to 5.75 | 4.47 to 5.36 |
 | Wrong bits of the TDO word, transient (flags of the S-parameter run) | 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| Phase margin, PTAT / V-to-I / replica loop (deg) | 45 min | 90.3 / 86.9 / 65.5 | 90.6 / 90.9 / 67.1 | 89.7 / 79.4 / 93.6 | 90.0 / 84.4 / 61.0 |
-| Gain margin, PTAT / V-to-I / replica loop (dB) | 10 min | 39.4 / 23.3 / 19.5 | 38.3 / 22.1 / 18.9 | 42.5 / 26.7 / 27.0 | 39.8 / 23.9 / 19.6 |
-| Start-up after the supply settles (us) | 10 max | 1.26 | 2.11 | 1.76 | 0.84 |
-| Core alone: delay step (ps) | 4.0 to 6.0 | 4.74 to 5.39 | 4.72 to 5.24 | 4.72 to 5.46 | 4.49 to 5.67 |
+| Phase margin, PTAT / V-to-I / replica loop (deg) | 45 min | 90.3 / 88.1 / 64.4 | 90.6 / 92.1 / 65.2 | 89.7 / 81.3 / 97.7 | 90.0 / 85.5 / 60.2 |
+| Gain margin, PTAT / V-to-I / replica loop (dB) | 10 min | 39.4 / 22.0 / 18.7 | 38.3 / 20.8 / 17.8 | 42.5 / 26.0 / 26.7 | 39.8 / 22.6 / 18.8 |
+| Start-up after the supply settles (us) | 10 max | 1.26 | 2.10 | 1.78 | 0.83 |
+| Core alone: delay step (ps) | 4.0 to 6.0 | 4.79 to 5.30 | 4.92 to 5.57 | 4.99 to 5.53 | 4.65 to 5.31 |
 
 The real-number model (rtl/ttd_model.sv) takes one parameter set for
 each corner from the model testbench, which simulates the extracted core
@@ -98,43 +96,46 @@ given in the following table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Model against transistors, state 7 relative to state 0 (ps) | 1.5 max | 0.15 | 0.21 | 0.17 | 0.18 |
+| Model against transistors, state 7 relative to state 0 (ps) | 1.5 max | 0.15 | 0.19 | 0.18 | 0.24 |
 | Logic testbench failures around the model | 0 | 0 | 0 | 0 | 0 |
 
-Figures in bold miss their limit and stand in signoff/pending. With fast
+Figures in bold miss their limit and stand in signoff/pending. A matched
+lossy stretch ahead of each far end returns the far-end echo about 26 dB
+further down, so the steps and the transient step now meet their rows at
+every corner. The relative delay that is left, about 2 ps at the slow
+and fast corners, is the stretch's own reflection, which the 10% rppd
+spread moves. Three stretch attempts are recorded in the design notes
+(notes 52 to 55), after five at the far ends (notes 26 to 31). With fast
 passives at -40 C (a crossing that the corners do not reach, kept as two
-rows of the project's own) the steps are 4.52 to 5.80 ps and the relative
-delay is **8.10 ps**. The relative delay follows the termination echo,
-about 100 times the reflection coefficient in picoseconds, and no
-untrimmed resistor of the kit holds the far end within the 3% it needs
-over process and temperature. Five attempts at echo control are recorded
-in doc/design_notes.rst. With ss transistors and fast passives, outside
-the locked corners, the largest step is **6.20 ps** at 27 C and
-**6.26 ps** at -40 C (crossing runs of `make crossings`, 2026-12-21,
-extracted core). It stays in signoff/pending after three recorded
-attempts, because the pad that meets it loses the relative delay at tt.
-The rows at the typical corner alone are given
-in the following table, from the same run.
+rows of the project's own) the steps are 4.67 to 5.26 ps and the
+relative delay is **1.86 ps**. At the four crossings of `make crossings`
+(doc/crossings.rst, 2026-12-21, extracted core), outside the locked
+corners, every step lies within 4.39 to 5.81 ps, the relative delay is
+**1.97 to 3.74 ps**, and the window's upper trip reads **1.653** against
+its own row of 1.65 with ff transistors and wcs passives. The rows at the
+typical corner alone are given in the following table, from the same
+run.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Power with one path on (mW) | 6 max | 4.88 (states 0 to 3) to 5.48 (states 4 to 7) |
-| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | -11.1 |
-| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -4.10 to -2.22 |
+| Power with one path on (mW) | 6 max | 4.14 (states 0 to 3) to 4.67 (states 4 to 7) |
+| Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | -10.7 |
+| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -5.39 to -2.58 |
 | Wrong flags over 10 mismatch samples | 0 | 0 |
-| S21 spread over states, corners and mismatch (dB) | 4 max | **4.62** |
+| S21 spread over states, corners and mismatch (dB) | 4 max | 3.74 |
 | Logic testbench failures (ttd_ctrl alone, Icarus) | 0 | 0 |
 | Unknown outputs after TEST low (reset test, Icarus) | 0 | 0 |
 | Routing violations of ttd_ctrl (stock OpenROAD flow) | 0 | 0 |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | 0 min | 58.3 |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | 0 min | 0.035 |
 
-The lossy stretch of each line was added to the core after this run.
-Its figures on the extracted core are in the Yamuna-Delay design notes,
-notes 52 to 55. With it, the relative delay is 1.44 ps at tt and 1.96 to
-2.30 ps at the other corners (3.71 to 3.78 ps at the crossing of ss
-transistors with bcs passives), every step lies within 4.39 to 5.65 ps,
-and the transient step within 4.46 to 5.75 ps.
+The tap current follows the HBT's base current through a replica base
+resistor of twice the drop-matched value (design note 57), so the tap
+gain gives back part of what the slow HBT corner takes. This brought the
+S21 spread from 4.62 to 3.74 dB, at the cost of about 0.6 dB at tt and
+0.8 dB at ss_cold. The mismatch samples take their operating points from
+ngspice's transient fallback in most states, whose linearization is not
+exact (design notes 49 and 59).
 
 The drawn core is shown below (doc/plots/ttd_core_layout.png, drawn by
 `make layout-plot` from the GDS of `make layout`). It holds the eight
@@ -142,8 +143,8 @@ taps in a row at the line pitch, the line shunts, a row of stretch
 sections outside each rail, the two pads and terminations and the two
 decaps of five 29 um plates each. The core passes the kit's DRC with no
 error, matches its schematic in LVS and meets its own step row at every
-corner (`signoff run signoff/ttd_core.toml`, 2026-12-21, SIGNOFF PASS).
-Its area is 62,647 um2. Each stretch section is sized to 52.5 fF as
+corner (the clean-clone run named above, SIGNOFF PASS). Its area is
+62,647 um2. Each stretch section is sized to 52.5 fF as
 measured on the extracted core, and the plain line nodes carry 0.8 to
 3.8 fF of extracted wiring.
 
