@@ -378,7 +378,7 @@ following table (run named in section 4).
 The limits are 1.5 ps and no failure. A delay-code sweep through the model
 at tt, every code after every other code with a Gaussian pulse train, is
 recorded in the model delay-code sweep record (``make model-sweep``). Its
-arrivals relative to state 0 lie within 0.43 ps of the S-parameter group
+arrivals relative to state 0 lie within 0.57 ps of the S-parameter group
 delays weighted by the pulse spectrum, with no failure.
 
 8. Layout
