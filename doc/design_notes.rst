@@ -2939,3 +2939,10 @@ and 20 more inductors. What is left is mainly the transient at ss_cold,
 whose 2.1 us test sequence sets the wall time together with the fault
 check that follows the spec check, and the mismatch samples, whose
 operating points still fall back (note 59).
+
+A second clean-clone run of commit 2979526, which differs from c510a56
+only in documents and in rows of signoff/pending without a colon, passed
+in 32.2 minutes and 140.5 CPU-minutes on the same machine, with its
+values.csv identical to that of c510a56. The spread between the two runs
+(1.3 minutes and 11 CPU-minutes) is that of the machine, not of the
+design.
