@@ -280,7 +280,7 @@ clean-clone run named in the README, section 2.
      - serious
      - A matched lossy stretch of ten rppd sections ahead of each pad on
        both lines, kept after three recorded attempts (notes 52 to 55)
-       and drawn. On the 3-bit line the steps now lie within 4.65 to
+       and drawn. On the extracted 3-bit core the steps now lie within 4.65 to
        5.57 ps at the corners and 4.39 to 5.81 ps at the crossings, and
        the transient step within 4.47 to 5.75 ps. The flatness row
        stays met at tt (1.42 ps) and open elsewhere (about 2 ps).
@@ -321,7 +321,7 @@ clean-clone run named in the README, section 2.
        carries no Kirk charge.
      - minor
      - Not done: it belongs to the 4-bit line. On the 3-bit line V_CE
-       is 0.309 V at ss_hot.
+       is 0.309 V at ss_hot (tap testbench, schematic, CI).
      - row tap_main_vce (CI); the 4-bit array study, not yet run
    * - G7
      - The bias's Miller and replica capacitors exceed the 30 um that the
