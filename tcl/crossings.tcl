@@ -17,10 +17,10 @@ set report_only [expr {"-report" in $argv}]
 # ----------------------------------------------------------------------------
 
 set corners {
-    ss_cold_high {ss transistors and HBT, wcs passives, -40 C, 1.32 V}
-    ff_hot_low   {ff transistors and HBT, bcs passives, 105 C, 1.14 V}
-    ss_bcs       {ss transistors and HBT, bcs passives, 27 C, 1.2 V}
-    ff_wcs       {ff transistors and HBT, wcs passives, 27 C, 1.2 V}
+    ss_cold_high    {ss transistors and HBT, wcs passives, -40 C, 1.32 V}
+    ff_hot_low      {ff transistors and HBT, bcs passives, 105 C, 1.14 V}
+    ss_bcs          {ss transistors and HBT, bcs passives, 27 C, 1.2 V}
+    ff_wcs          {ff transistors and HBT, wcs passives, 27 C, 1.2 V}
     res_wcs_cap_bcs {typical transistors, wcs resistors, bcs capacitors, 27 C, 1.2 V}
     res_bcs_cap_wcs {typical transistors, bcs resistors, wcs capacitors, 27 C, 1.2 V}
 }
