@@ -10,8 +10,8 @@ set tap_units   {4 4 4 4 5 5 5 5}
 set cd_side     {10.53 11.04 12.01 13.05 10.87 11.38 12.16 12.77}
 set rb_length   {11.27 11.27 11.27 11.27 9.35 9.35 9.35 9.35}
 set rb_width    0.5
-set cpi_side    {3.96 3.89 3.84 3.77 3.70 3.56 3.52 3.44 3.38 5.65}
-set cpo_side    {3.96 3.30 3.30 3.30 3.30 3.30 3.30 3.30 3.30 5.65 5.65 5.65 5.65 5.65}
+set cpi_side    {3.96 3.89 3.84 3.77 3.70 3.56 3.52 3.44 3.38 3.62}
+set cpo_side    {3.96 3.30 3.30 3.30 3.30 3.30 3.30 3.30 3.30 3.29 3.27 3.27 3.27 3.27}
 set cas_finger  2.0
 set cas_fingers 20
 set cas_contact 0.5         ;# length of each contact stripe, two cuts
@@ -29,6 +29,13 @@ set arm_length  0.953       ;# drawn as 0.95 on the 5 nm grid
 set leg_length  1.385       ;# drawn as 1.39
 set dec_side    29.0
 set dec_count   5
+
+# dummy loads past the last tap: the off-tap load on IN9 and the cascode
+# drains on OUT9 to OUT13
+set dummy_units    5
+set dummy_cd       {17.5 8.0}
+set dummy_rb       9.35
+set dummy_drop     6.43        ;# unit row below the bottom rail
 
 # lossy stretch, the same on both lines: series arm widths, shunt arm
 # width and length, node shunt sides
@@ -507,6 +514,153 @@ proc stretch {name first x_last y_edge side} {
 }
 
 # ---------------------------------------------------------------------------
+# Dummy loads
+# ---------------------------------------------------------------------------
+
+# Off-tap load below the bottom rail: C_D in series with a row of off
+# npn13G2 units, their base on an rppd to VSS as in an off tap. The
+# collectors go to the VDDT1 riser at x_riser, the only supply nearby. The
+# node's own C_P is drawn beside C_D and carries its pin, because a route
+# back to the line's column would add about 10 fF of wiring that no corner
+# moves.
+proc dummy_tap_load {name node x_riser cp_name cp_side} {
+    global dummy_units dummy_cd dummy_rb dummy_drop unit_pitch rb_width
+    global y_rail_bot
+
+    set yr    [expr {$y_rail_bot - $dummy_drop}]
+    set x_rb  [expr {$x_riser + 4.0}]
+    set x0    [expr {$x_rb + 5.5}]
+    set x_last [expr {$x0 + ($dummy_units - 1) * $unit_pitch}]
+
+    # npn13G2 row
+    for {set u 0} {$u < $dummy_units} {incr u} {
+        set xu [expr {$x0 + $u * $unit_pitch}]
+        put_cell npn13G2 ${name}q$u $xu $yr
+
+        rect metal1 [expr {$xu - 0.975}] [expr {$yr + 1.02}] [expr {$xu + 0.975}] [expr {$yr + 2.2}]
+        centered via1 $xu [expr {$yr + 1.95}] 1.6 0.42
+        rect metal1 [expr {$xu - 0.925}] [expr {$yr - 2.2}] [expr {$xu + 0.925}] [expr {$yr - 1.01}]
+        centered via1 $xu [expr {$yr - 1.95}] 1.5 0.42
+        centered via2 $xu $yr 1.4 1.0
+        centered psc $xu [expr {$yr - 2.88}] 4.8 0.36
+    }
+
+    # collector strap out to the riser, base strap on to C_D
+    lassign $dummy_cd cd_w cd_l
+    set x_cd [expr {$x_last + 6.0 + $cd_w / 2.0}]
+    rect metal2 [expr {$x_riser - 0.2}] [expr {$yr + 1.64}] [expr {$x_last + 0.975}] [expr {$yr + 2.26}]
+    stack 2 6 $x_riser [expr {$yr + 1.95}]
+    rect metal2 [expr {$x_rb - 0.2}] [expr {$yr - 2.26}] [expr {$x_last + 4.0}] [expr {$yr - 1.64}]
+
+    # VSS: emitters, substrate ring and the rail
+    set x_tie [expr {$x_last + 2.4}]
+    rect metal3 [expr {$x_rb - 0.2}] [expr {$yr - 0.7}] [expr {$x_tie + 0.2}] [expr {$yr + 0.7}]
+    rect metal1 [expr {$x0 - 2.6}] [expr {$yr - 3.11}] [expr {$x_tie + 0.2}] [expr {$yr - 2.65}]
+    stack 1 3 $x_tie [expr {$yr - 2.88}]
+    set y_tap [expr {$y_rail_bot + 0.6}]
+    rect metal3 [expr {$x_tie - 0.2}] [expr {$yr - 3.08}] [expr {$x_tie + 0.2}] $y_tap
+    stack 3 5 $x_tie $y_tap
+
+    # base resistor, top end on the base strap, bottom end on VSS
+    set y_r1 [expr {$yr + 1.0}]
+    set y_r2 [expr {$y_r1 - $dummy_rb - 0.56}]
+    device rppd ${name}rb $x_rb [expr {($y_r1 + $y_r2) / 2.0}] w $rb_width l $dummy_rb \
+        guard 0 bar 0 vias 0
+    foreach yt [list $y_r1 $y_r2] {
+        centered metal1 $x_rb $yt 0.5 0.36
+    }
+    via 1 $x_rb $y_r1
+    rect metal2 [expr {$x_rb - 0.2}] [expr {$yr - 2.26}] [expr {$x_rb + 0.2}] $y_r1
+    stack 1 3 $x_rb $y_r2
+    rect metal3 [expr {$x_rb - 0.2}] $y_r2 [expr {$x_rb + 0.2}] $yr
+
+    # C_D, bottom plate on the base strap
+    set y_cd [expr {$yr - 1.0}]
+    device cap_cmim ${name}cd $x_cd $y_cd w $cd_w l $cd_l
+    stack 2 5 [expr {$x_last + 3.5}] [expr {$yr - 1.95}]
+    rect metal5 [expr {$x_last + 3.1}] [expr {$yr - 2.36}] [expr {$x_cd - $cd_w / 2.0 + 1.0}] [expr {$yr - 1.54}]
+
+    # the node: C_P beside C_D, bottom plate up to the rail
+    set x_cp [expr {$x_cd + $cd_w / 2.0 + 3.0 + $cp_side / 2.0}]
+    cmim $cp_name $x_cp $y_cd $cp_side
+    rect metal5 [expr {$x_cp - 0.5}] $y_cd [expr {$x_cp + 0.5}] $y_rail_bot
+    centered metal6 $x_cd $y_cd 2.0 2.0
+    rect metal6 $x_cd [expr {$y_cd - 1.0}] $x_cp [expr {$y_cd + 1.0}]
+    centered metal6 $x_cp $y_cd 2.0 2.0
+    pin $node metal6 $x_cp $y_cd
+}
+
+# Cascode drain of a tap, drawn as in the tap and held off with gate and
+# source at VDD, so that its node sees the same drain and overlap
+# capacitance. Its source plate meets a VDD strip on Metal3 along the lane.
+proc dummy_drain {name xc x_node y_node} {
+    global y_cascode y_drain y_vdd_top cas_finger cas_fingers cas_contact
+    global cas_pitch cas_tab cas_lift
+
+    set half  [expr {$cas_fingers * $cas_pitch / 2.0}]
+    set y_bot [expr {$y_cascode - $cas_finger / 2.0}]
+    set y_top [expr {$y_cascode + $cas_finger / 2.0}]
+    set y_pad [expr {$y_bot - $cas_tab - 0.22}]
+    rect ndiff [expr {$xc - $half - 0.15}] $y_bot [expr {$xc + $half + 0.15}] $y_top
+
+    # gate fingers, contacted below the source tabs
+    for {set k 0} {$k < $cas_fingers} {incr k} {
+        set xp [expr {$xc - $half + $cas_pitch * ($k + 0.5)}]
+        rect nmos [expr {$xp - 0.065}] $y_bot [expr {$xp + 0.065}] $y_top
+        rect poly [expr {$xp - 0.065}] $y_top [expr {$xp + 0.065}] [expr {$y_top + 0.18}]
+        rect poly [expr {$xp - 0.065}] [expr {$y_pad + 0.15}] [expr {$xp + 0.065}] $y_bot
+        centered poly     $xp $y_pad 0.3 0.3
+        centered polycont $xp $y_pad 0.16 0.16
+        centered metal1   $xp $y_pad 0.26 0.16
+    }
+
+    # contact tabs, drain up to the drain strap, source down on Metal2
+    set y_plate  [expr {$y_pad - 0.08}]
+    set y_source [expr {$y_bot - 0.07 - $cas_contact / 2.0}]
+    for {set k 0} {$k <= $cas_fingers} {incr k} {
+        set xs [expr {$xc - $half + $cas_pitch * $k}]
+        if {$k % 2 == 1} {
+            set y_dc [expr {$y_top + 0.07 + $cas_lift}]
+            rect ndiff  [expr {$xs - 0.15}] $y_top [expr {$xs + 0.15}] [expr {$y_top + $cas_tab + $cas_lift}]
+            rect ndiffc [expr {$xs - 0.08}] $y_dc [expr {$xs + 0.08}] [expr {$y_dc + $cas_contact}]
+            rect metal1 [expr {$xs - 0.13}] $y_dc [expr {$xs + 0.13}] $y_drain
+        } else {
+            rect ndiff  [expr {$xs - 0.15}] [expr {$y_bot - $cas_tab}] [expr {$xs + 0.15}] $y_bot
+            rect ndiffc [expr {$xs - 0.08}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.08}] [expr {$y_bot - 0.07}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.13}] [expr {$y_bot - 0.07}]
+            rect via1   [expr {$xs - 0.13}] [expr {$y_source - 0.13}] [expr {$xs + 0.13}] [expr {$y_source + 0.13}]
+            rect metal2 [expr {$xs - 0.13}] $y_plate [expr {$xs + 0.13}] [expr {$y_source + 0.15}]
+        }
+    }
+
+    # drain strap, source plate onto the VDD strip, gate bar to VDD
+    set xa [expr {$xc - $half - 0.13}]
+    set xb [expr {$xc + $half + 0.13}]
+    set y_low [expr {$y_vdd_top - 1.4}]
+    rect metal1 [expr {$xa + $cas_pitch}] [expr {$y_drain - 0.2}] [expr {$xb - $cas_pitch}] [expr {$y_drain + 0.2}]
+    rect metal2 [expr {$xa - 0.05}] $y_low [expr {$xb + 0.05}] $y_plate
+    rect metal3 [expr {$xa - 0.05}] $y_low [expr {$xb + 0.05}] [expr {$y_vdd_top + 0.3}]
+    rect via2 [expr {$xa + 0.3}] [expr {$y_low + 0.2}] [expr {$xb - 0.3}] [expr {$y_low + 0.6}]
+    set xg [expr {$xc - $half - 1.175}]
+    rect metal1 $xg [expr {$y_pad - 0.08}] [expr {$xc + $half - $cas_pitch / 2.0 + 0.13}] [expr {$y_pad + 0.08}]
+    rect metal1 [expr {$xg - 0.3}] [expr {$y_vdd_top - 0.275}] [expr {$xg + 0.3}] [expr {$y_vdd_top + 0.275}]
+    stack 1 3 $xg $y_vdd_top
+
+    # substrate ties on the VSS lane below, as the tap's units give its cascode
+    rect psc [expr {$xa + 0.3}] -0.18 [expr {$xb - 0.3}] 0.18
+    rect metal1 [expr {$xa + 0.2}] -0.23 [expr {$xb - 0.2}] 0.23
+    rect via1 [expr {$xa + 0.5}] -0.1 [expr {$xb - 0.5}] 0.1
+    rect metal2 [expr {$xa + 0.2}] -0.23 [expr {$xb - 0.2}] 0.23
+    rect via2 [expr {$xa + 0.5}] -0.1 [expr {$xb - 0.5}] 0.1
+
+    # drain to the output line node, one plate up to the node so that the
+    # jog leaves no notch under the shunt
+    stack 1 6 $xc $y_drain
+    rect metal6 [expr {min($xc, $x_node) - 1.0}] [expr {$y_drain - 0.86}] \
+        [expr {max($xc, $x_node) + 1.0}] $y_node
+}
+
+# ---------------------------------------------------------------------------
 # Supply, bias and sense lanes
 # ---------------------------------------------------------------------------
 
@@ -552,8 +706,8 @@ if {$top eq "ttd_tap4"} {
         pin SEL$i metal1 {*}$sel
     }
 
-    # input line nodes, taps on nodes 1 to 8
-    for {set k 0} {$k <= 9} {incr k} {
+    # input line nodes, taps on nodes 1 to 8, IN9 with its dummy load
+    for {set k 0} {$k <= 8} {incr k} {
         set x [expr {($k - 1) * $pitch + $x_cd}]
         set yc [shunt_in cpi$k $x [lindex $cpi_side $k]]
         if {$k >= 1 && $k <= 8} {
@@ -631,6 +785,16 @@ if {$top eq "ttd_tap4"} {
     rect metal6 [expr {$x_r2 - 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_dec2_end - 1.0}] [expr {$y_dec2 + 1.0}]
     pin VDDT1 metal6 $x_r1 $y_dec1
     pin VDDT2 metal6 $x_r2 $y_dec2
+
+    # dummy loads, the VDD and VSS lanes carried on for the drains
+    set x_dummy [expr {$x_t1 - $pad_width / 2.0 - 7.6}]
+    dummy_tap_load dti9 IN9 $x_riser cpi9 [lindex $cpi_side 9]
+    for {set k 9} {$k <= 13} {incr k} {
+        set x [expr {($k - 1) * $pitch + $x_cascode}]
+        dummy_drain ddo$k [expr {$k == 9 ? $x_dummy : $x - 3.5}] $x $y_out($k)
+    }
+    rect metal3 $x_right [expr {$y_vdd_top - 0.3}] [expr {12 * $pitch + $x_cascode - 3.5}] [expr {$y_vdd_top + 0.3}]
+    rect metal3 $x_right -0.7 [expr {12 * $pitch + $x_cascode + 3.0}] 0.7
 
     # VSS strap at the port end
     rect metal4 [expr {-$pitch + $x_vss_strap - 0.75}] $y_rail_bot \

@@ -50,7 +50,7 @@ xcpi5 IN5 VSS cap_cmim w=3.56u l=3.56u    ; 19.6 fF, tap 4 off load 28.0 fF, 2.3
 xcpi6 IN6 VSS cap_cmim w=3.52u l=3.52u    ; 19.1 fF
 xcpi7 IN7 VSS cap_cmim w=3.44u l=3.44u    ; 18.3 fF
 xcpi8 IN8 VSS cap_cmim w=3.38u l=3.38u    ; 17.7 fF
-xcpi9 IN9 VSS cap_cmim w=5.65u l=5.65u    ; 48.8 fF, no tap, 1.6 fF wiring
+xcpi9 IN9 VSS cap_cmim w=3.62u l=3.62u    ; 20.3 fF, dummy off-tap load 29.4 fF with its wiring
 
 * ----------------------------------------------------------------------------
 * Output line shunts
@@ -65,11 +65,36 @@ xcpo5  OUT5  VSS cap_cmim w=3.30u l=3.30u
 xcpo6  OUT6  VSS cap_cmim w=3.30u l=3.30u
 xcpo7  OUT7  VSS cap_cmim w=3.30u l=3.30u
 xcpo8  OUT8  VSS cap_cmim w=3.30u l=3.30u
-xcpo9  OUT9  VSS cap_cmim w=5.65u l=5.65u ; 48.8 fF, offset sections carry no tap, 1.2 fF wiring
-xcpo10 OUT10 VSS cap_cmim w=5.65u l=5.65u
-xcpo11 OUT11 VSS cap_cmim w=5.65u l=5.65u
-xcpo12 OUT12 VSS cap_cmim w=5.65u l=5.65u
-xcpo13 OUT13 VSS cap_cmim w=5.65u l=5.65u
+xcpo9  OUT9  VSS cap_cmim w=3.29u l=3.29u ; 16.8 fF, dummy drain and its jog 33.0 fF
+xcpo10 OUT10 VSS cap_cmim w=3.27u l=3.27u ; 16.6 fF, dummy drain and its jog 33.2 fF
+xcpo11 OUT11 VSS cap_cmim w=3.27u l=3.27u
+xcpo12 OUT12 VSS cap_cmim w=3.27u l=3.27u
+xcpo13 OUT13 VSS cap_cmim w=3.27u l=3.27u
+
+* ----------------------------------------------------------------------------
+* Dummy loads past the last tap
+* ----------------------------------------------------------------------------
+
+* IN9 and OUT9 to OUT13 carry no tap, so each gets the off-state load of
+* one, and its C_P shrinks to keep the node at 50 fF. The plain node then
+* moves with the corners as a tap node does, about half cmim and half
+* device capacitance, where a node of cmim alone moved twice as far.
+
+* off-tap load on IN9, collectors on the nearest supply
+xdcd9  IN9 dbase9 cap_cmim w=17.5u l=8u              ; C_D 215 fF, a tap's share of cmim in its load
+xdrb9  dbase9 VSS VSS rppd w=0.5u l=9.35u            ; 5 kohm, holds the base off as R_B does
+xdq9a  VDDT1 dbase9 VSS VSS npn13G2 Nx=1             ; five off units, the base capacitance of a tap
+xdq9b  VDDT1 dbase9 VSS VSS npn13G2 Nx=1
+xdq9c  VDDT1 dbase9 VSS VSS npn13G2 Nx=1
+xdq9d  VDDT1 dbase9 VSS VSS npn13G2 Nx=1
+xdq9e  VDDT1 dbase9 VSS VSS npn13G2 Nx=1
+
+* cascode drains held off, gate and source at VDD
+xdd9   OUT9  VDD VDD VSS sg13_lv_nmos w=40u l=0.13u ng=20   ; the taps' cascode, its drain load
+xdd10  OUT10 VDD VDD VSS sg13_lv_nmos w=40u l=0.13u ng=20
+xdd11  OUT11 VDD VDD VSS sg13_lv_nmos w=40u l=0.13u ng=20
+xdd12  OUT12 VDD VDD VSS sg13_lv_nmos w=40u l=0.13u ng=20
+xdd13  OUT13 VDD VDD VSS sg13_lv_nmos w=40u l=0.13u ng=20
 
 * ----------------------------------------------------------------------------
 * Lossy stretch
