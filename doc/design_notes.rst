@@ -2946,3 +2946,423 @@ in 32.2 minutes and 140.5 CPU-minutes on the same machine, with its
 values.csv identical to that of c510a56. The spread between the two runs
 (1.3 minutes and 11 CPU-minutes) is that of the machine, not of the
 design.
+
+62. Relative delay, attempt 1: uniform node mix
+===============================================
+
+A tap node holds about half cmim (its C_P and the C_D share of its off
+load) and half HBT, MOS and wiring capacitance, while IN9 and OUT9 to
+OUT13 carried no tap and were nearly all cmim. When the cmim corner moved
+against the devices, the plain sections therefore moved more than twice
+as far as the tap sections, and the step reflected just past the last tap,
+ahead of the stretch (the architecture, section 11.1a). In this attempt
+IN9 carries a dummy off-tap load and OUT9 to OUT13 each carry a dummy
+cascode drain, and each of these nodes keeps its total at tt with a
+smaller C_P. The stretch's arms, shunts, node shunts, law and length are
+as built.
+
+The dummy load on IN9 is an off tap without its switches: five off
+npn13G2 units on one base, held off through a 5 kohm rppd to VSS, and a
+C_D of 17.5 um by 8 um (212 fF) from IN9 to that base. The collectors go
+to VDDT1, which is the nearest supply and sits at VDD. Each dummy drain
+is the taps' 40 um NMOS cascode of 20 fingers of 2 um, drawn as in the
+tap, with gate and source at VDD so that it is off while its drain and
+gate see the biases of an off tap's cascode. The node shunts were sized
+from the extracted nodes, as given in the following table.
+
+=========  =================  =============================  ================
+Node       C_P before (um)    C_P after (um)                 Dummy
+=========  =================  =============================  ================
+IN9        5.65 (48.8 fF)     3.62 (20.3 fF)                 off-tap load
+OUT9       5.65 (48.8 fF)     3.29 (16.8 fF)                 cascode drain
+OUT10-13   5.65 (48.8 fF)     3.27 (16.6 fF)                 cascode drain
+=========  =================  =============================  ================
+
+The dummy load sits below the lower rail, right of the VDDT1 riser, where
+the input stretch row ends. IN9's C_P was drawn beside its C_D and carries
+the IN9 pin, because in the first drawing a Metal4 route from C_D back to
+the line's column (88 um) added about 10 fF of wiring that no corner
+moves, which held the node's cmim share at 0.30 against the taps' 0.47.
+The dummy drains sit under their nodes' C_P, in the band of the tap
+cascodes, on the VDD lane carried on past the last tap. Each has a row of
+substrate ties on a VSS lane below it, because the first drawing broke
+the latch-up rule LU.b (N+ active in the p-well more than 20 um from a
+tie), which the tap cascodes meet through their units' rings. The
+drains' jog to an offset node first left a TopMetal1 notch under the node
+shunt (TM1.b), so the jog now fills the space up to the node. The
+largest C_P on the lines is now 3.96 um instead of 5.65 um, so both rails
+moved 1.69 um toward the taps and the stretch rows moved with them. The
+core is 640.0 um by 94.5 um (60,484 um2), against 62,647 um2 as built.
+
+No stretch node was given a dummy. The first three stretch nodes hold
+78%, 62% and 49% of their capacitance (41, 32 and 26 fF) in their arms
+and wiring, which no corner moves, so they cannot reach the taps' mix
+while the arms stay as built. The dummy load on IN9 moved by 8.1% at
+ss_hot, 5.4% at ss_bcs and -1.0% at res_wcs_cap_bcs. In place of the
+11.8 fF C_P of the first stretch node it would therefore give that node
+1.018, 1.012 and 0.998 there, against 1.022, 0.978 and 0.978 now and
+the taps' 1.089, 0.991 and 0.953, a small gain at the warm corners and a
+loss at the crossings of the resistor and capacitor corners. The later
+nodes hold 60% to 76% cmim and could take dummies, but their echo
+returns through the first sections of the stretch. On the linear model
+of the architecture, section 11.1a (ten sections, drawn law, ideal far
+ends, cmim and rppd plus or minus 10%), with each node's cmim share set
+to the one measured below (0.47 at the input taps, 0.33 at the output
+taps), the worst crossing fell from 5.11 ps as built to 2.85 ps with the
+plain nodes at the taps' share, and was 3.19 ps when the first three
+stretch nodes also took the taps' share (scratch runs of 2026-12-21 on a
+copy of the model with a share for each node, not kept). The stretch's
+own mix is left to the stretch's redesign, whose arms set it.
+
+The capacitance of every line node was measured on the extracted core
+with the testbench crossings/nodecap.sp, run through
+crossings/nodecap.toml with ``signoff sim crossings/nodecap.toml nodecap
+--corner tt,ss_hot,ff_hot,ss_bcs,res_wcs_cap_bcs,res_bcs_cap_wcs
+--samples 0 -j 2`` on 2026-12-21, at commit ca915ba before the change
+and at commit dc7d541 after it. The testbench holds the core alone with
+all taps off and every line node on its own source at VDD, and drives
+all of them together at 22 GHz. No AC current then flows between line
+nodes, so each source's current gives its node's capacitance to
+everything else. A stretch node includes the line end of its series arm
+(INL_k or OUTL_k), and the last node of each line includes the pad's
+series arm. The capacitance at tt and the factor C(corner)/C(tt) of each
+node are given in the following table, each entry holding the value
+before the change and after it.
+
+=====  ============  ============  ============  ============  ===============  ===============
+Node   C at tt (fF)  ss_hot        ff_hot        ss_bcs        res_wcs_cap_bcs  res_bcs_cap_wcs
+=====  ============  ============  ============  ============  ===============  ===============
+IN0    25.0, 25.0    1.094, 1.094  0.906, 0.906  0.906, 0.906  0.906, 0.906     1.094, 1.094
+IN1    49.9, 49.9    1.090, 1.090  0.914, 0.914  0.981, 0.981  0.947, 0.947     1.052, 1.052
+IN2    49.8, 49.8    1.090, 1.090  0.915, 0.915  0.983, 0.983  0.948, 0.948     1.051, 1.051
+IN3    49.8, 49.7    1.089, 1.089  0.915, 0.915  0.987, 0.987  0.951, 0.951     1.048, 1.048
+IN4    49.9, 49.8    1.088, 1.088  0.917, 0.916  0.991, 0.991  0.953, 0.953     1.046, 1.046
+IN5    49.9, 49.8    1.090, 1.090  0.914, 0.914  0.991, 0.992  0.952, 0.952     1.046, 1.046
+IN6    49.9, 49.9    1.090, 1.090  0.915, 0.915  0.994, 0.994  0.954, 0.954     1.045, 1.045
+IN7    49.9, 49.9    1.089, 1.089  0.916, 0.916  0.998, 0.998  0.956, 0.956     1.043, 1.043
+IN8    49.8, 49.8    1.089, 1.089  0.916, 0.916  1.001, 1.001  0.958, 0.958     1.041, 1.041
+IN9    49.6, 49.7    1.097, 1.089  0.904, 0.916  0.904, 0.991  0.904, 0.953     1.096, 1.046
+IN10   52.6, 52.6    1.022, 1.022  0.978, 0.978  0.978, 0.978  0.978, 0.978     1.022, 1.022
+IN11   52.4, 52.4    1.038, 1.038  0.962, 0.962  0.962, 0.962  0.962, 0.962     1.038, 1.038
+IN12   52.5, 52.5    1.052, 1.052  0.949, 0.949  0.949, 0.949  0.949, 0.949     1.051, 1.051
+IN13   52.5, 52.5    1.060, 1.060  0.941, 0.941  0.940, 0.940  0.940, 0.940     1.060, 1.060
+IN14   52.5, 52.5    1.066, 1.066  0.935, 0.935  0.935, 0.935  0.935, 0.935     1.065, 1.065
+IN15   52.6, 52.6    1.069, 1.069  0.932, 0.932  0.932, 0.931  0.931, 0.931     1.069, 1.069
+IN16   52.5, 52.5    1.072, 1.072  0.929, 0.929  0.929, 0.929  0.928, 0.928     1.072, 1.072
+IN17   52.4, 52.4    1.074, 1.074  0.926, 0.926  0.926, 0.926  0.926, 0.926     1.074, 1.074
+IN18   52.6, 52.6    1.076, 1.076  0.925, 0.925  0.924, 0.924  0.924, 0.924     1.076, 1.076
+IN19   32.2, 31.8    1.041, 1.041  0.981, 0.980  0.970, 0.969  0.974, 0.974     1.026, 1.026
+OUT0   24.9, 25.0    1.095, 1.095  0.906, 0.906  0.906, 0.906  0.906, 0.906     1.094, 1.094
+OUT1   49.7, 49.7    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT2   49.7, 49.7    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT3   49.7, 49.7    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT4   49.7, 49.7    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT5   49.7, 49.7    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT6   49.7, 49.7    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT7   49.6, 49.6    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT8   49.7, 49.7    1.047, 1.047  0.954, 0.954  0.977, 0.977  0.967, 0.967     1.033, 1.033
+OUT9   49.8, 49.9    1.096, 1.047  0.904, 0.954  0.904, 0.977  0.904, 0.967     1.096, 1.033
+OUT10  50.0, 50.0    1.096, 1.047  0.904, 0.955  0.904, 0.978  0.904, 0.968     1.096, 1.032
+OUT11  50.0, 50.0    1.096, 1.047  0.904, 0.955  0.904, 0.978  0.904, 0.968     1.096, 1.032
+OUT12  50.0, 50.0    1.096, 1.047  0.904, 0.955  0.904, 0.978  0.904, 0.968     1.096, 1.032
+OUT13  50.0, 50.0    1.096, 1.047  0.904, 0.955  0.904, 0.978  0.904, 0.968     1.096, 1.032
+OUT14  52.5, 52.5    1.022, 1.022  0.978, 0.978  0.978, 0.978  0.978, 0.978     1.022, 1.022
+OUT15  52.5, 52.5    1.038, 1.038  0.962, 0.962  0.962, 0.962  0.962, 0.962     1.038, 1.038
+OUT16  52.5, 52.5    1.052, 1.052  0.949, 0.949  0.949, 0.949  0.949, 0.949     1.051, 1.051
+OUT17  52.5, 52.5    1.060, 1.060  0.941, 0.941  0.940, 0.940  0.940, 0.940     1.060, 1.060
+OUT18  52.5, 52.5    1.065, 1.065  0.935, 0.935  0.935, 0.935  0.935, 0.935     1.065, 1.065
+OUT19  52.6, 52.6    1.069, 1.069  0.932, 0.932  0.932, 0.932  0.931, 0.931     1.069, 1.069
+OUT20  52.5, 52.4    1.072, 1.072  0.929, 0.929  0.928, 0.928  0.928, 0.928     1.072, 1.072
+OUT21  52.5, 52.5    1.074, 1.074  0.927, 0.927  0.926, 0.926  0.926, 0.926     1.074, 1.074
+OUT22  52.6, 52.6    1.076, 1.076  0.925, 0.925  0.924, 0.924  0.924, 0.924     1.076, 1.076
+OUT23  33.2, 33.1    1.040, 1.040  0.981, 0.981  0.971, 0.971  0.975, 0.975     1.025, 1.025
+
+
+After the change the thirteen output nodes move alike within 0.1% at
+every corner, where they spread by 4.7% to 8.1% before, and IN9 moves
+as the middle of the taps (as taps 3 and 4) at every corner, where it
+lay up to 10% off them. On the input line the taps themselves spread by
+up to 2.1% (at ss_bcs), because their C_D and unit counts differ, so the
+line as a whole stays within 2.1% at ss_bcs and within 1.1% elsewhere.
+The stretch nodes keep their own factors, 1.022 at the first node and up
+to 1.076 further on at ss_hot against 1.089 at the taps, because their
+arms do not move. Run again at -40 C (``--at temp=-40`` at ff_hot and
+ss_hot, 2026-12-21), every factor lies within 0.5% of its value at the
+corner's own temperature, before and after the change, except at the
+last node of each line (2.2%), which holds the pad's series arm.
+
+The runs were made on the core extracted from the layout of commit
+dc7d541, on 2026-12-21, with every other block on its schematic. They
+were ``signoff sim signoff/yamuna.toml sparam --corner C --samples 0 -j
+1`` for tt, ss_hot (whose -40 C run is ss_cold) and ff_hot (whose -40 C
+run holds bcs passives at -40 C), ``signoff sim crossings/crossings.toml
+sparam --corner C --samples 0 -j 1`` for the six crossings, each also at
+-40 C, and ``signoff sim signoff/yamuna.toml tran --corner C --samples 0
+-j 1`` for tt, ss_cold, ss_hot and ff_hot. The ss_cold_high crossing is
+already at -40 C, so its two runs are the same. The figures are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+     - Transient step (ps)
+   * - tt
+     - 4.89 to 5.23
+     - 1.18
+     - -3.80 to -3.25
+     - -18.3
+     - -27.5
+     - -48.3
+     - 4.96 to 5.25
+   * - ss_cold
+     - 5.08 to 5.39
+     - 1.47
+     - -5.49 to -4.96
+     - -19.3
+     - -27.7
+     - -49.6
+     - 5.11 to 5.48
+   * - ss_hot
+     - 5.13 to 5.41
+     - 1.53
+     - -5.41 to -5.25
+     - -17.4
+     - -26.8
+     - -49.4
+     - 5.18 to 5.45
+   * - ff_hot
+     - 4.67 to 5.17
+     - 1.86
+     - -2.45 to -1.83
+     - -16.4
+     - -26.0
+     - -46.9
+     - 4.78 to 5.22
+   * - ff_hot at -40 C
+     - 4.61 to 5.18
+     - 2.16
+     - -2.71 to -1.91
+     - -17.0
+     - -26.7
+     - -47.1
+     - none
+   * - ss_cold_high
+     - 5.06 to 5.41
+     - 1.63
+     - -5.42 to -4.85
+     - -19.6
+     - -27.8
+     - -49.6
+     - none
+   * - ff_hot_low
+     - 4.68 to 5.20
+     - 2.02
+     - -2.80 to -2.23
+     - -16.0
+     - -26.1
+     - -46.9
+     - none
+   * - ff_hot_low at -40 C
+     - 4.61 to 5.20
+     - 2.29
+     - -2.81 to -2.01
+     - -16.9
+     - -27.2
+     - -47.1
+     - none
+   * - ss_bcs
+     - 4.75 to 5.25
+     - 1.97
+     - -4.20 to -3.92
+     - -18.1
+     - -27.1
+     - -47.4
+     - none
+   * - ss_bcs at -40 C
+     - 4.73 to 5.23
+     - 1.93
+     - -4.49 to -4.07
+     - -18.8
+     - -27.7
+     - -47.5
+     - none
+   * - ff_wcs
+     - 5.00 to 5.39
+     - 0.91
+     - -3.65 to -2.83
+     - -18.4
+     - -26.6
+     - -49.2
+     - none
+   * - ff_wcs at -40 C
+     - 4.98 to 5.40
+     - 0.98
+     - -4.03 to -3.14
+     - -18.7
+     - -26.9
+     - -49.3
+     - none
+   * - res_wcs_cap_bcs
+     - 4.79 to 5.21
+     - 2.33
+     - -4.37 to -3.74
+     - -18.2
+     - -27.8
+     - -47.7
+     - none
+   * - res_wcs_cap_bcs at -40 C
+     - 4.77 to 5.21
+     - 2.59
+     - -4.83 to -4.10
+     - -18.7
+     - -27.7
+     - -47.8
+     - none
+   * - res_bcs_cap_wcs
+     - 4.99 to 5.39
+     - 1.84
+     - -3.23 to -2.75
+     - -17.8
+     - -25.3
+     - -48.7
+     - none
+   * - res_bcs_cap_wcs at -40 C
+     - 4.96 to 5.37
+     - 1.78
+     - -3.61 to -3.01
+     - -18.4
+     - -25.6
+     - -48.9
+     - none
+
+
+No run gave a wrong flag. The tap testbench, which holds no core, gives
+tap_main_vce of 0.3093 V at ss_hot (``signoff sim signoff/yamuna.toml
+tap --corner ss_hot --samples 0 -j 1``, 2026-12-21), the same as at
+commit ca915ba. The core passes ``signoff run signoff/ttd_core.toml -j
+1`` of 2026-12-21 (SIGNOFF PASS): DRC with no error, LVS match, the
+planted fault missing_drain_via caught by LVS, and core_delay_step of
+4.89 to 5.23 ps at tt, 5.08 to 5.39 ps at ss_cold, 5.13 to 5.41 ps at
+ss_hot and 4.67 to 5.17 ps at ff_hot. The four planted-fault patches
+apply unchanged (``git apply --check`` in a scratch copy, 2026-12-21).
+The sparam run at tt (27 C and -40 C) took 4.7 minutes of wall time,
+with two more of these runs and other jobs on the machine, against 3.3
+minutes in the clean-clone run of note 60.
+
+The reference is the as-built design. Its figures at the locked corners
+and with bcs passives at -40 C are those of the clean-clone run of commit
+c510a56 in the README's results table, those at the first four crossings
+come from the crossing runs document (``make crossings``, 2026-12-21),
+and those at the crossings of the resistor and capacitor corners come
+from ``signoff sim crossings/crossings.toml sparam --corner C --samples 0
+-j 1`` at commit ca915ba (2026-12-21), all on the extracted core. They
+are compared in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - As built
+     - Attempt 1
+   * - delay_flatness at tt (ps)
+     - 1.5 max
+     - 1.42
+     - 1.18
+   * - delay_flatness at ss_cold, ss_hot, ff_hot (ps)
+     - 1.5 max
+     - 2.01, 2.17, 2.18
+     - 1.47, 1.53, 1.86
+   * - delay_flatness, bcs passives at -40 C (ps)
+     - 1.5 max
+     - 1.86
+     - 2.16
+   * - delay_flatness at ss_cold_high, ff_hot_low, ss_bcs, ff_wcs (ps)
+     - 1.5 max
+     - 2.15, 2.29, 3.74, 3.48
+     - 1.63, 2.02, 1.97, 0.91
+   * - delay_flatness at ff_hot_low, ss_bcs, ff_wcs, -40 C (ps)
+     - 1.5 max
+     - 1.97, 3.58, 3.57
+     - 2.29, 1.93, 0.98
+   * - delay_flatness at res_wcs_cap_bcs, res_bcs_cap_wcs (ps)
+     - 1.5 max
+     - 3.57, 4.07
+     - 2.33, 1.84
+   * - delay_flatness at res_wcs_cap_bcs, res_bcs_cap_wcs, -40 C (ps)
+     - 1.5 max
+     - 3.49, 4.11
+     - 2.59, 1.78
+   * - delay_step, the four corners and bcs passives at -40 C (ps)
+     - 4.0 to 6.0
+     - 4.65 to 5.57
+     - 4.61 to 5.41
+   * - delay_step, the six crossings at their own temperature and -40 C (ps)
+     - 4.0 to 6.0
+     - 4.39 to 5.81
+     - 4.61 to 5.41
+   * - function, transient step at the four corners (ps)
+     - 4.0 to 6.0
+     - 4.47 to 5.75
+     - 4.78 to 5.48
+   * - s21_22g, lowest over the four corners (dB)
+     - -6 min
+     - -5.55 (ss_hot)
+     - -5.49 (ss_cold)
+   * - s11 and s22, highest over the four corners (dB)
+     - -8 max
+     - -16.4 and -22.4
+     - -16.4 and -26.0
+   * - isolation, highest over the four corners (dB)
+     - -20 max
+     - -45.8
+     - -46.9
+   * - tap_main_vce at ss_hot, tap testbench (V)
+     - 0.30 min
+     - 0.3093
+     - 0.3093
+   * - Core area (um2)
+     - none
+     - 62,647
+     - 60,484
+   * - Line inductors, 20 of them in the stretches
+     - none
+     - 42
+     - 42
+   * - sparam run time at tt (minutes)
+     - none
+     - 3.3
+     - 4.7
+
+The uniform node mix meets the flatness row at ss_cold for the first
+time and holds it at tt with more margin. At ss_hot it misses by
+0.03 ps, and at ff_hot by 0.36 ps. At the crossings the worst figure
+falls from 4.11 ps to 2.59 ps, and at ff_wcs to 0.91 ps. The steps, the
+transient step, S21, S11, S22 and the isolation stay met everywhere, and
+the steps now lie within 4.61 to 5.41 ps at every corner and crossing.
+
+Two cases are worse. With bcs passives at -40 C the relative delay rose
+from 1.86 to 2.16 ps (the project's own row delay_flatness_bcs_cold,
+which was already missed), and at ff_hot_low at -40 C from 1.97 to
+2.29 ps. The node factors do not explain it, because at ff_hot and -40 C
+the taps, IN9 and OUT9 to OUT13 move alike (0.912 to 0.913 on the input
+line and 0.954 to 0.955 on the output line). What is left there is the
+step at each stretch's entry, where the first node falls by 2.2% against
+4.6% at the output taps and 8.8% at the input taps, and the stretch's own
+reflection. A part that is removed can also have cancelled others, as
+the design review saw at tt (finding H4), and this case was not split
+further.
+
+The figure left at ss_hot and ff_hot follows the stretch's entry, whose
+first nodes hold most of their capacitance in arms that no corner moves,
+so the next step is the stretch itself: arms below 2.3 ohm in rsil and a
+stated shunt law, as in the architecture, section 11.1a. The dummy loads
+stay, and their procs (dummy_tap_load and dummy_drain) are independent of
+the stretch's.

@@ -66,7 +66,7 @@ xcpo6  OUT6  VSS cap_cmim w=3.30u l=3.30u
 xcpo7  OUT7  VSS cap_cmim w=3.30u l=3.30u
 xcpo8  OUT8  VSS cap_cmim w=3.30u l=3.30u
 xcpo9  OUT9  VSS cap_cmim w=3.29u l=3.29u ; 16.8 fF, dummy drain and its jog 33.0 fF
-xcpo10 OUT10 VSS cap_cmim w=3.27u l=3.27u ; 16.6 fF, dummy drain and its jog 33.2 fF
+xcpo10 OUT10 VSS cap_cmim w=3.27u l=3.27u ; 16.6 fF, dummy drain and its jog 33.4 fF
 xcpo11 OUT11 VSS cap_cmim w=3.27u l=3.27u
 xcpo12 OUT12 VSS cap_cmim w=3.27u l=3.27u
 xcpo13 OUT13 VSS cap_cmim w=3.27u l=3.27u
@@ -81,7 +81,7 @@ xcpo13 OUT13 VSS cap_cmim w=3.27u l=3.27u
 * device capacitance, where a node of cmim alone moved twice as far.
 
 * off-tap load on IN9, collectors on the nearest supply
-xdcd9  IN9 dbase9 cap_cmim w=17.5u l=8u              ; C_D 215 fF, a tap's share of cmim in its load
+xdcd9  IN9 dbase9 cap_cmim w=17.5u l=8u              ; C_D 212 fF, a tap's share of cmim in its load
 xdrb9  dbase9 VSS VSS rppd w=0.5u l=9.35u            ; 5 kohm, holds the base off as R_B does
 xdq9a  VDDT1 dbase9 VSS VSS npn13G2 Nx=1             ; five off units, the base capacitance of a tap
 xdq9b  VDDT1 dbase9 VSS VSS npn13G2 Nx=1
