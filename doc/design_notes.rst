@@ -2946,3 +2946,266 @@ in 32.2 minutes and 140.5 CPU-minutes on the same machine, with its
 values.csv identical to that of c510a56. The spread between the two runs
 (1.3 minutes and 11 CPU-minutes) is that of the machine, not of the
 design.
+
+61. Parts of the relative delay
+===============================
+
+The relative delay of a state is its group delay less that of state 0
+across 16 to 28 GHz, so its shape is set by every reflection that either
+path sees twice. Three pieces of the line were held ideal one at a time
+around the extracted core, at tt, ss_hot, ff_hot, the crossing of ss
+transistors with bcs passives (ss_bcs) and the two crossings of the
+resistor and capacitor corners at typical transistors (res_wcs_cap_bcs
+and res_bcs_cap_wcs): the far ends, the node mix and the on tap's load.
+Each part is given as the change of the relative-delay curve of the
+worst state of the as-built run at that corner, because peak-to-peak
+values of parts do not add.
+
+Method
+------
+
+The testbenches are in crossings/parts.toml, which includes the
+crossing configuration, and their decks are in crossings/parts/. Each
+holds the extracted core (ttd_core with its layout key) through
+yamuna_open.spice, the product's analog top with every line node as a
+port, the stretch inductors left to the testbench and the termination
+straps on ports of their own. The part decks are copies of the sparam
+testbench written by crossings/parts/decks.tcl, which takes the port
+fixture and the control block from benches/sparam.sp, so the product's
+post script reads them. The node-mix deck of tt, whose added capacitors
+are all zero, reproduced every figure of the as-built tt run to four
+decimals, which checks the copy.
+
+The line node capacitances come from nodecap.sp. Every line node returns
+to AC ground through 1 nF and a source of its own, every node of one line
+is driven at once at 22 GHz, and the imaginary part of each source's
+current gives that node's capacitance to everything but its own line,
+the held other line included. This was run in states 0 to 7 and with
+every tap off, at each corner. A first run with 1 uF holds gave cascode
+drains of 96 to 129 fF wherever the operating point fell back to a
+transient, because the holds kept the line near 0 V through the 1 us
+ramp, so the holds are 1 nF. At tt the two runs differ by at most
+0.13 fF. The runs were ``signoff sim crossings/parts.toml nodecap
+--corner CORNER --samples 0 -j 1`` of 2026-12-21 on the extracted core,
+and their table is crossings/parts/node_caps.csv. A rerun of the
+committed deck at the six corners reproduced it exactly. The operating
+point fell back to a transient in two of its eighteen operating points
+at ss_bcs and six at res_wcs_cap_bcs. The factor by which
+each node class moves against tt, every tap off, is given in the
+following table, all extracted.
+
+================  ======  ======  ======  ======  ==========  ==========
+Node class        tt      ss_hot  ff_hot  ss_bcs  res_wcs     res_bcs
+                  (fF)                            cap_bcs     cap_wcs
+================  ======  ======  ======  ======  ==========  ==========
+IN1 to IN8        50.12   1.090   0.915   0.991   0.952       1.046
+IN9               49.64   1.097   0.904   0.904   0.904       1.097
+input stretch     25.67   1.053   0.951   0.950   0.944       1.057
+OUT1 to OUT8      49.44   1.048   0.953   0.977   0.967       1.033
+OUT9 to OUT13     49.95   1.096   0.904   0.904   0.904       1.096
+output stretch    25.71   1.053   0.951   0.950   0.944       1.057
+port nodes        27.07   1.087   0.913   0.913   0.913       1.087
+================  ======  ======  ======  ======  ==========  ==========
+
+The stretch row is the mean of its INL and IN nodes, 52.7 to 53.4 fF a
+section. Where cmim alone moves by 10% (res_wcs_cap_bcs), an input tap
+node moves like 48% cmim, an output tap node like 34%, the plain nodes
+like 97% and a stretch section like 56%. An input tap node moves with cmim
+beyond its own C_P, because its off load is C_D in series with the base.
+
+The parts are the following.
+
+- Far end fixed (sparam_far.sp): after IN9 and OUT13 the stretch, pad,
+  rsil termination and decap are rebuilt from plain R and C at tt. The
+  arms are the kit's rppd and rsil models at their extracted sizes,
+  2.30 to 11.00 ohm in series and 719 to 224 ohm in shunt (409 ohm at
+  the half section), and each INL and IN node gets its capacitance at
+  tt. The pad arms are 26.4 and 35.9 ohm, the rsil 50.1 ohm, the pad
+  nodes 14.0 and 11.6 fF (the arms' model capacitance and the extracted
+  wiring) and the decap 6.33 pF. The product's straps carry the fixed
+  far ends to VDD, and the core's own stretch ports are left open with
+  its VDDT nodes on a 1 Mohm DC tie.
+- Far-end resistors fixed (sparam_farr_CORNER.sp): the same, but each
+  INL and IN node gets its capacitance as measured at the corner, so
+  only the resistors stay at tt.
+- Far end without echo (sparam_line_CORNER.sp): 200 plain sections of
+  the line inductor and 50 fF, moved by the factor of the plain nodes
+  at the corner, with a 1 uH and 51 ohm DC feed. The inductors' loss
+  takes about 40 dB off its round trip.
+- Node mix at typical (sparam_mix_CORNER.sp): IN9, OUT9 to OUT13 and
+  every INL and IN (OUTL and OUT) node of the stretch get an ideal
+  capacitor of f C_tt - C_corner, where f is the factor of the tap nodes
+  of their own line. The capacitors lie between -3.3 and +4.4 fF, and
+  are zero at tt.
+- On tap as off (sparam_ontap_CORNER.sp): in each state the on tap's
+  input and output nodes get the difference between their capacitance
+  with another tap on (the mean of the middle three of those seven
+  states, so that the output line's DC drop is that of an on state) and
+  with their own tap on. An on tap's input node holds 21.7 to 39.0 fF
+  more than an off one over the corners, and its output node 1.9 to
+  3.5 fF more.
+
+The first fixed far end kept its own straps while the core's VDDT nodes
+stayed on theirs. The core's two unused decaps then also decoupled VDD,
+which carries part of the input-to-output leakage, and the all-off S21
+fell from -47.1 to -52.8 dB with a relative delay of 1.64 ps at tt (the
+same command on that earlier deck, 2026-12-21, extracted). With
+the product's straps moved to the fixed far ends, the all-off S21 is
+-46.9 dB. The fixed far end then gives 1.50 ps at tt against 1.42 ps as
+built, and changes the curve of state 3 by 0.34 ps peak to peak. Its
+reflection, seen through the first stretch inductor from IN9 and OUT13
+with every tap off (``signoff sim crossings/parts.toml farz --corner
+CORNER --samples 0 -j 1``, 2026-12-21, extracted), lies within 0.0026 of
+the as-built one at tt, and the as-built far end moves from it by 0.006
+to 0.019 at the other corners, between 16 and 28 GHz.
+
+Baseline
+--------
+
+The as-built figures come from ``signoff sim signoff/yamuna.toml sparam
+--corner CORNER --samples 0`` for tt (-j 2), ss_hot and ff_hot (-j 1),
+and ``signoff sim crossings/crossings.toml sparam --corner CORNER
+--samples 0 -j 1`` for the crossings, on 2026-12-21 at commit ca915ba,
+with the core extracted from its layout. Each command also ran its
+corner at -40 C. The ss_cold case is the -40 C run of ss_hot, and the
+case of bcs passives at -40 C is that of ff_hot. The figures are given in the following
+table, all extracted.
+
+========================  ============  ========  ==============  =====  =====  ========
+Case                      Steps         Relative  S21 at 22 GHz   S11    S22    All-off
+                          (ps)          (ps)      (dB)            (dB)   (dB)   S21 (dB)
+========================  ============  ========  ==============  =====  =====  ========
+tt                        4.79 to 5.30  1.42      -3.73 to -3.36  -18.4  -26.4  -47.1
+tt at -40 C               4.76 to 5.28  1.39      -4.16 to -3.66  -18.9  -26.7  -47.1
+ss_hot                    4.99 to 5.53  2.17      -5.55 to -5.20  -17.1  -25.0  -48.3
+ss_cold                   4.92 to 5.57  2.01      -5.43 to -4.88  -18.9  -25.5  -48.4
+ff_hot                    4.65 to 5.31  2.18      -2.45 to -1.81  -16.4  -22.4  -45.8
+ff_hot at -40 C           4.67 to 5.26  1.86      -2.73 to -1.98  -17.0  -23.0  -45.9
+ss_bcs                    4.39 to 5.64  3.74      -4.48 to -3.59  -17.3  -23.1  -46.1
+ss_bcs at -40 C           4.41 to 5.59  3.58      -4.80 to -3.80  -18.0  -23.4  -46.2
+res_wcs_cap_bcs           4.66 to 5.41  3.57      -4.47 to -3.67  -17.8  -22.9  -46.7
+res_wcs_cap_bcs at -40 C  4.67 to 5.39  3.49      -4.95 to -4.08  -18.2  -23.1  -46.7
+res_bcs_cap_wcs           4.75 to 5.59  4.07      -3.20 to -2.65  -18.0  -23.6  -47.4
+res_bcs_cap_wcs at -40 C  4.72 to 5.61  4.11      -3.57 to -2.90  -18.6  -23.8  -47.4
+========================  ============  ========  ==============  =====  =====  ========
+
+No run gave a wrong flag. The operating point fell back to a transient in
+three states of res_wcs_cap_bcs at 27 C and four of ss_bcs at -40 C, and
+in none elsewhere. The two resistor and capacitor crossings miss the
+flatness row by 2.0 to 2.6 ps and meet the other rows of the sparam
+testbench.
+
+Parts
+-----
+
+The part runs were made with ``signoff sim crossings/parts.toml BENCH
+--corner CORNER --samples 0 -j 1`` on 2026-12-21 with the decks of
+commit 3c58b57, at 27 C, with the core extracted from its layout. Each was compared with the as-built run of its corner by
+crossings/parts/compare.tcl. The relative delay of each run, the worst
+of states 1 to 7, is given in the following table, all extracted.
+
+===============  =====  =====  =======  =========  =======  ========  ======
+Corner           Worst  As     Far end  Far-end    Far end  Node mix  On tap
+                 state  built  fixed    resistors  without  at        as off
+                                        fixed      echo     typical
+===============  =====  =====  =======  =========  =======  ========  ======
+tt               3      1.42   1.50     --         1.87     1.42      1.43
+ss_hot           4      2.17   3.30     2.55       2.75     1.29      2.02
+ff_hot           5      2.18   4.14     2.82       2.29     1.83      2.05
+ss_bcs           4      3.74   5.98     4.51       3.77     2.08      3.67
+res_wcs_cap_bcs  4      3.57   4.90     3.45       2.93     1.18      3.50
+res_bcs_cap_wcs  4      4.07   4.01     3.23       3.62     1.98      3.99
+===============  =====  =====  =======  =========  =======  ========  ======
+
+The change of the worst state's curve from the as-built one is given in
+the following table as its peak-to-peak value in ps, with the frequencies
+in GHz of its highest and lowest points, all extracted.
+
+================  =================  =================  =================  =================  =================
+Corner            Far end fixed      Resistors fixed    Without echo       Node mix           On tap as off
+================  =================  =================  =================  =================  =================
+tt                0.34 (19.0, 24.4)  --                 1.34 (20.0, 27.6)  0                  0.04 (28.0, 24.3)
+ss_hot            1.59 (20.9, 16.0)  0.65 (27.0, 16.0)  1.68 (19.2, 23.2)  2.15 (16.7, 24.6)  0.21 (18.4, 25.1)
+ff_hot            2.14 (17.4, 26.5)  1.11 (18.5, 27.5)  2.33 (24.1, 16.5)  2.35 (26.8, 18.3)  0.18 (28.0, 16.0)
+ss_bcs            2.39 (16.8, 25.6)  1.24 (17.8, 26.8)  2.58 (24.0, 18.5)  4.50 (26.2, 16.0)  0.07 (26.0, 16.0)
+res_wcs_cap_bcs   1.66 (16.0, 23.5)  0.57 (28.0, 17.6)  3.28 (25.0, 17.5)  3.26 (26.3, 17.2)  0.14 (28.0, 16.0)
+res_bcs_cap_wcs   1.13 (20.7, 26.3)  1.02 (17.1, 25.4)  2.47 (18.3, 26.4)  3.00 (16.0, 24.8)  0.10 (18.4, 27.0)
+================  =================  =================  =================  =================  =================
+
+The slope of state 0's delay across the band, fitted by least squares,
+is given in the following table in ps/GHz, all extracted. At tt it is
+-0.076 ps/GHz, 0.91 ps across the band.
+
+===============  ======  =======  =========  =======  ==========  ======
+Corner           As      Far end  Resistors  Without  Node mix    On tap
+                 built   fixed    fixed      echo     at typical  as off
+===============  ======  =======  =========  =======  ==========  ======
+tt               -0.076  -0.060   --         -0.076   -0.076      -0.077
+ss_hot           -0.209  -0.270   -0.225     -0.175   -0.076      -0.202
+ff_hot           +0.092  +0.195   +0.133     +0.044   -0.062      +0.086
+ss_bcs           +0.223  +0.343   +0.268     +0.144   -0.096      +0.220
+res_wcs_cap_bcs  +0.179  +0.258   +0.187     +0.092   -0.052      +0.176
+res_bcs_cap_wcs  -0.303  -0.304   -0.262     -0.220   -0.109      -0.301
+===============  ======  =======  =========  =======  ==========  ======
+
+The operating point fell back to a transient in two states of the fixed
+far end at tt, in one to three states of each res_wcs_cap_bcs run and in
+one state of the on-tap run at res_bcs_cap_wcs, and no run gave a wrong
+flag.
+
+Conclusions
+-----------
+
+The node mix is the largest part at every corner away from tt. Held at
+typical, it takes the relative delay from 2.17 to 1.29 ps at ss_hot, from
+2.18 to 1.83 ps at ff_hot, from 3.74 to 2.08 ps at ss_bcs and from 3.57
+and 4.07 ps to 1.18 and 1.98 ps at the resistor and capacitor crossings.
+Its curve is a tilt across the band of 2.1 to 4.5 ps, of opposite sign at
+the two band edges. The step lies just past the last tap. On the output
+line the plain nodes OUT9 to OUT13 move 4.8 to 7.3% further than the
+taps. On the input line IN9 moves 0.7 to 8.8% further than the taps, and
+the stretch between 3.7% less and 4.1% further.
+
+The far end comes second. A far end that does not move is worse at every
+corner but res_bcs_cap_wcs, because the as-built stretch's cmim follows
+the line's own nodes, which a fixed one does not. With only its
+resistors held at tt, the curve changes by 0.57 to 1.24 ps against the
+0.34 ps of the fixed far end's own error at tt. The resistor spread adds
+to the figure at the resistor and capacitor crossings (3.57 to 3.45 ps
+and 4.07 to 3.23 ps with the resistors fixed) and partly cancels the rest
+at ss_hot, ff_hot and ss_bcs, where fixing them raises the figure by 0.4
+to 0.8 ps.
+
+The on tap's extra load is the smallest part. It moves the whole curve
+by up to 0.27 ps, which the steps take, but changes its shape by only
+0.04 to 0.21 ps.
+
+State 0's slope at tt is not set by any of these parts. It stays at
+-0.060 to -0.077 ps/GHz with the far end fixed, without echo and with the
+on tap loaded as off, so it belongs to the tapped line ahead of the
+stretch, the ports and tap 0 itself, which these testbenches do not
+separate. The far end's echo leaves it as it is: without echo it is
+still -0.076 ps/GHz, but the delay of states 1 to 7 then ripples by 0.71
+to 0.81 ps peak to peak against 0.22 to 0.59 ps as built, and the
+relative delay at tt rises to 1.87 ps. The far end's echo, which the
+stretch's 5% detune sets, therefore holds tt by shaping the other states'
+delays, not by cancelling state 0's slope. At the other corners the slope moves to -0.30 to +0.22
+ps/GHz, and that motion is the node mix. Held at typical, the slope
+returns to -0.05 to -0.11 ps/GHz.
+
+The three planned changes should remove the following.
+
+- Uniform node mix: the node-mix part, so the node-mix column is its
+  measure on this core, 1.18 to 2.08 ps at the corners and crossings,
+  with ss_hot and res_wcs_cap_bcs then within the row, and the corners'
+  motion of state 0's slope.
+- Stretch from a fraction of an ohm with rsil arms and one law: the step
+  at the stretch's entry and the resistor spread, the 0.57 to 1.24 ps of
+  the resistors' part. The echo of the present entry is also what holds
+  tt at 1.42 ps, so without it the tt figure moves toward the 1.87 ps of
+  a far end without echo unless the ripple ahead of the stretch is
+  reduced as well.
+- A stretch of 24 to 32 sections: the far end's remaining echo and its
+  motion with the corner, a reflection of 0.006 to 0.019. Its limit is
+  the column without echo, which alone leaves 1.87 to 3.77 ps, because
+  the node mix remains.
