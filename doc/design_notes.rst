@@ -3037,6 +3037,10 @@ The parts are the following.
   capacitor of f C_tt - C_corner, where f is the factor of the tap nodes
   of their own line. The capacitors lie between -3.3 and +4.4 fF, and
   are zero at tt.
+- Mix and resistors together (sparam_mixr_CORNER.sp): the node-mix
+  capacitors on IN9 and OUT9 to OUT13, and the far end with its
+  resistors at tt and its node capacitances of tt moved by the factor of
+  the tap nodes of its line.
 - On tap as off (sparam_ontap_CORNER.sp): in each state the on tap's
   input and output nodes get the difference between their capacitance
   with another tap on (the mean of the middle three of those seven
@@ -3104,18 +3108,18 @@ commit 3c58b57, at 27 C, with the core extracted from its layout. Each was compa
 crossings/parts/compare.tcl. The relative delay of each run, the worst
 of states 1 to 7, is given in the following table, all extracted.
 
-===============  =====  =====  =======  =========  =======  ========  ======
-Corner           Worst  As     Far end  Far-end    Far end  Node mix  On tap
-                 state  built  fixed    resistors  without  at        as off
-                                        fixed      echo     typical
-===============  =====  =====  =======  =========  =======  ========  ======
-tt               3      1.42   1.50     --         1.87     1.42      1.43
-ss_hot           4      2.17   3.30     2.55       2.75     1.29      2.02
-ff_hot           5      2.18   4.14     2.82       2.29     1.83      2.05
-ss_bcs           4      3.74   5.98     4.51       3.77     2.08      3.67
-res_wcs_cap_bcs  4      3.57   4.90     3.45       2.93     1.18      3.50
-res_bcs_cap_wcs  4      4.07   4.01     3.23       3.62     1.98      3.99
-===============  =====  =====  =======  =========  =======  ========  ======
+===============  =====  =====  =======  =========  =======  ========  ======  =========
+Corner           Worst  As     Far end  Far-end    Far end  Node mix  On tap  Mix and
+                 state  built  fixed    resistors  without  at        as off  resistors
+                                        fixed      echo     typical           together
+===============  =====  =====  =======  =========  =======  ========  ======  =========
+tt               3      1.42   1.50     --         1.87     1.42      1.43    --
+ss_hot           4      2.17   3.30     2.55       2.75     1.29      2.02    1.62
+ff_hot           5      2.18   4.14     2.82       2.29     1.83      2.05    1.36
+ss_bcs           4      3.74   5.98     4.51       3.77     2.08      3.67    1.56
+res_wcs_cap_bcs  4      3.57   4.90     3.45       2.93     1.18      3.50    1.38
+res_bcs_cap_wcs  4      4.07   4.01     3.23       3.62     1.98      3.99    1.60
+===============  =====  =====  =======  =========  =======  ========  ======  =========
 
 The change of the worst state's curve from the as-built one is given in
 the following table as its peak-to-peak value in ps, with the frequencies
@@ -3147,6 +3151,11 @@ ss_bcs           +0.223  +0.343   +0.268     +0.144   -0.096      +0.220
 res_wcs_cap_bcs  +0.179  +0.258   +0.187     +0.092   -0.052      +0.176
 res_bcs_cap_wcs  -0.303  -0.304   -0.262     -0.220   -0.109      -0.301
 ===============  ======  =======  =========  =======  ==========  ======
+
+With the node mix and the far-end resistors held together, the curve
+changes by 2.08, 1.53, 3.47, 3.73 and 3.94 ps peak to peak at ss_hot,
+ff_hot, ss_bcs, res_wcs_cap_bcs and res_bcs_cap_wcs, and state 0's slope
+is -0.088, -0.020, -0.048, -0.050 and -0.065 ps/GHz.
 
 The operating point fell back to a transient in two states of the fixed
 far end at tt, in one to three states of each res_wcs_cap_bcs run and in
@@ -3193,12 +3202,20 @@ delays, not by cancelling state 0's slope. At the other corners the slope moves 
 ps/GHz, and that motion is the node mix. Held at typical, the slope
 returns to -0.05 to -0.11 ps/GHz.
 
+The parts do not add. Held together, the node mix and the far-end
+resistors give 1.36 to 1.62 ps at the five corners. That is lower than
+either alone at ff_hot, ss_bcs and res_bcs_cap_wcs, but higher than the
+node mix alone at ss_hot (1.29 ps) and res_wcs_cap_bcs (1.18 ps), and it
+carries the fixed far end's own error of 0.34 ps at tt.
+
 The three planned changes should remove the following.
 
 - Uniform node mix: the node-mix part, so the node-mix column is its
   measure on this core, 1.18 to 2.08 ps at the corners and crossings,
   with ss_hot and res_wcs_cap_bcs then within the row, and the corners'
-  motion of state 0's slope.
+  motion of state 0's slope. With the resistor part also removed, the
+  measure is 1.36 to 1.62 ps, within the row at ff_hot and
+  res_wcs_cap_bcs and 0.06 to 0.12 ps above it elsewhere.
 - Stretch from a fraction of an ohm with rsil arms and one law: the step
   at the stretch's entry and the resistor spread, the 0.57 to 1.24 ps of
   the resistors' part. The echo of the present entry is also what holds

@@ -159,7 +159,7 @@ proc fixed_far_end {{corner tt}} {
     return $body
 }
 
-proc far_end_body {line start vddt first {corner tt}} {
+proc far_end_body {line start vddt first {corner tt} {scale 1.0}} {
     global arms pad_series pad_shunt end_rsil pad_node_ff end_node_ff
     global pad_end_ff decap_pf decap_ohm cap
     set letter [string index $line 0]
@@ -178,10 +178,13 @@ proc far_end_body {line start vddt first {corner tt}} {
             $letter $index $l $n $series]
         lappend lines [format "rfg%s%-2d %-7s %-7s %-8s ; shunt arm" \
             $letter $index $n $return $shunt]
+        set c_l [expr {$scale * $cap($corner,off,${line}l$index)}]
+        set c_n [expr {$scale * $cap($corner,off,${line}$index)}]
+        set about [expr {$scale == 1.0 ? $corner : "tt, moved like the taps"}]
         lappend lines [format "cfl%s%-2d %-7s vss     %-8s ; arm head, %s" \
-            $letter $index $l [format %.4ff $cap($corner,off,${line}l$index)] $corner]
+            $letter $index $l [format %.4ff $c_l] $about]
         lappend lines [format "cfn%s%-2d %-7s vss     %-8s ; node, %s" \
-            $letter $index $n [format %.4ff $cap($corner,off,${line}$index)] $corner]
+            $letter $index $n [format %.4ff $c_n] $about]
         incr index
     }
     set last f${line}[expr {$index - 1}]
@@ -234,6 +237,36 @@ proc mix_body {corner} {
         append body [format "cmix_%-6s %-6s vss %.4ff\n" $node $node $add]
     }
     return [string trimright $body]
+}
+
+# Node mix at typical and far-end resistors at tt together: the plain nodes
+# get the node-mix capacitors, and the fixed far end's nodes move like the
+# taps of their line
+proc mixr_body {corner} {
+    global cap in_taps out_taps
+    set rule [string repeat - 76]
+    set f_in [tap_factor $corner $in_taps]
+    set f_out [tap_factor $corner $out_taps]
+    set body "* $rule\n* Node mix at typical, far-end resistors at tt\n* $rule\n\n"
+    append body [format "* Tap nodes at %s move by %.4f on the input line and %.4f on the\n" \
+        $corner $f_in $f_out]
+    append body "* output line against tt. The plain nodes are brought to the same factor,\n"
+    append body "* and the fixed far ends hold the typical arms with node capacitances of\n"
+    append body "* tt moved by that factor. The core's VDDT nodes keep only a DC tie.\n"
+    foreach node {in9} {
+        set add [expr {$f_in * $cap(tt,off,$node) - $cap($corner,off,$node)}]
+        append body [format "cmix_%-6s %-6s vss %.4ff\n" $node $node $add]
+    }
+    foreach node {out9 out10 out11 out12 out13} {
+        set add [expr {$f_out * $cap(tt,off,$node) - $cap($corner,off,$node)}]
+        append body [format "cmix_%-6s %-6s vss %.4ff\n" $node $node $add]
+    }
+    append body "rtie1 vddt1 vdd 1meg\nrtie2 vddt2 vdd 1meg\n\n"
+    append body "xli10 in9 finl10 line_inductor\n"
+    append body [far_end_body in in9 vddt1 10 tt $f_in]\n\n
+    append body "xlo14 out13 foutl14 line_inductor\n"
+    append body [far_end_body out out13 vddt2 14 tt $f_out]
+    return $body
 }
 
 # Off load of a tap's node: the mean of the middle three of its seven values
@@ -368,6 +401,11 @@ foreach corner $corners {
     }
     deck sparam_line_$corner.sp "far ends as a long plain line, $corner" \
         "Far ends as 200 plain sections, $corner" [long_line_body $corner]
+    if {$corner ne "tt"} {
+        deck sparam_mixr_$corner.sp "node mix and far-end resistors typical, $corner" \
+            "Node mix at typical, far-end R at tt, $corner" [mixr_body $corner] \
+            [string map {"vddt1 vddt2\n+ vddt1 vddt2" "vddt1 vddt2\n+ fvddt1 fvddt2"} $dut_line]
+    }
     deck sparam_mix_$corner.sp "node mix held at typical, $corner" \
         "Plain and stretch nodes moved like taps, $corner" [mix_body $corner]
     deck sparam_ontap_$corner.sp "on tap loaded as off, $corner" \
