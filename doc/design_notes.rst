@@ -3104,7 +3104,8 @@ Parts
 
 The part runs were made with ``signoff sim crossings/parts.toml BENCH
 --corner CORNER --samples 0 -j 1`` on 2026-12-21 with the decks of
-commit 3c58b57, at 27 C, with the core extracted from its layout. Each was compared with the as-built run of its corner by
+commit 3c58b57 (those of the mix and resistors together, commit
+bf97ba2), at 27 C, with the core extracted from its layout. Each was compared with the as-built run of its corner by
 crossings/parts/compare.tcl. The relative delay of each run, the worst
 of states 1 to 7, is given in the following table, all extracted.
 
