@@ -14,21 +14,10 @@ set root [file dirname [file dirname $here]]
 # Inputs
 # ----------------------------------------------------------------------------
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl run.tcl]
 
 set corners {}
-foreach line [lrange [split [string trim [slurp [file join $here node_caps.csv]]] \n] 1 end] {
+foreach line [lrange [split [string trim [run::slurp [file join $here node_caps.csv]]] \n] 1 end] {
     lassign [split $line ,] corner state node value
     set cap($corner,$state,$node) $value
     if {$corner ni $corners} {
@@ -40,7 +29,7 @@ if {"tt" ni $corners} {
 }
 
 # Fixture and control block of the product's testbench
-set bench [split [slurp [file join $root benches sparam.sp]] \n]
+set bench [split [run::slurp [file join $root benches sparam.sp]] \n]
 set first [lsearch -glob $bench "\* Supply through the pin model"]
 set dut [lsearch -glob $bench "xdut *"]
 set control [lsearch -glob $bench "\* Operating point"]
@@ -135,7 +124,7 @@ proc deck {name title about body {dut ""}} {
     append text "$dut\n\n"
     append text "$body\n\n"
     append text "$tail"
-    spit [file join $here $name] $text
+    run::spit [file join $here $name] $text
 }
 
 proc fixed_far_end {{corner tt}} {
@@ -345,7 +334,7 @@ proc farz_deck {} {
         append text "  echo ${name}_re_\$&k = \$&re\n  echo ${name}_im_\$&k = \$&im\n"
     }
     append text "  let k = k + 1\nend\n.endc\n"
-    spit [file join $here farz.sp] $text
+    run::spit [file join $here farz.sp] $text
 }
 
 # Far ends as a long plain line: 200 sections of the line's own inductor
