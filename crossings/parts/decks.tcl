@@ -119,6 +119,7 @@ proc deck {name title about body {dut ""}} {
     append text "* $rule\n"
     append text "* $name    $about\n"
     append text "* $rule\n\n"
+    append text "* Written by crossings/parts/decks.tcl, not edited by hand\n\n"
     append text ".include yamuna_open.spice\n\n"
     append text "$fixture\n"
     append text "$dut\n\n"
@@ -298,6 +299,7 @@ proc farz_deck {} {
     set dash [string repeat - 76]
     set text "Yamuna-Delay far-end impedance, as built and fixed\n"
     append text "* $rule\n* farz.sp    Far-end impedance, as built and fixed\n* $rule\n\n"
+    append text "* Written by crossings/parts/decks.tcl, not edited by hand\n\n"
     append text ".include yamuna_open.spice\n\n"
     append text "vsupply supply 0 {vdd}\nlpin    supply vdd_pin 1n\nrpin    vdd_pin vdd 0.1\n"
     append text "vground vss 0 0\n\n"

@@ -3,6 +3,8 @@ Yamuna-Delay far-end impedance, as built and fixed
 * farz.sp    Far-end impedance, as built and fixed
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 vsupply supply 0 {vdd}

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends from fixed elements
 * sparam_far.sp    Far ends from fixed R and C at typical values
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

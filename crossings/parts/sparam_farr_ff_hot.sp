@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends with typical resistors, ff_hot
 * sparam_farr_ff_hot.sp    Far ends with typical R, node C of ff_hot
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends with typical resistors, res_bcs_cap_wcs
 * sparam_farr_res_bcs_cap_wcs.sp    Far ends with typical R, node C of res_bcs_cap_wcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

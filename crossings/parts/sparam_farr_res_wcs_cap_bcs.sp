@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends with typical resistors, res_wcs_cap_bcs
 * sparam_farr_res_wcs_cap_bcs.sp    Far ends with typical R, node C of res_wcs_cap_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends with typical resistors, ss_bcs
 * sparam_farr_ss_bcs.sp    Far ends with typical R, node C of ss_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends as a long plain line, res_bcs_cap_wcs
 * sparam_line_res_bcs_cap_wcs.sp    Far ends as 200 plain sections, res_bcs_cap_wcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

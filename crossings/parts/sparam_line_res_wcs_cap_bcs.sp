@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends as a long plain line, res_wcs_cap_bcs
 * sparam_line_res_wcs_cap_bcs.sp    Far ends as 200 plain sections, res_wcs_cap_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

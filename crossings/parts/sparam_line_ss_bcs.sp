@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends as a long plain line, ss_bcs
 * sparam_line_ss_bcs.sp    Far ends as 200 plain sections, ss_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends as a long plain line, ss_hot
 * sparam_line_ss_hot.sp    Far ends as 200 plain sections, ss_hot
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, far ends as a long plain line, tt
 * sparam_line_tt.sp    Far ends as 200 plain sections, tt
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

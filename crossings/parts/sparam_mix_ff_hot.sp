@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix held at typical, ff_hot
 * sparam_mix_ff_hot.sp    Plain and stretch nodes moved like taps, ff_hot
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

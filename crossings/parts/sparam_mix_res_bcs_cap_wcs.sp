@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix held at typical, res_bcs_cap_wcs
 * sparam_mix_res_bcs_cap_wcs.sp    Plain and stretch nodes moved like taps, res_bcs_cap_wcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix held at typical, res_wcs_cap_bcs
 * sparam_mix_res_wcs_cap_bcs.sp    Plain and stretch nodes moved like taps, res_wcs_cap_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

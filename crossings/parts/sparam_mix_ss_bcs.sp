@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix held at typical, ss_bcs
 * sparam_mix_ss_bcs.sp    Plain and stretch nodes moved like taps, ss_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix held at typical, tt
 * sparam_mix_tt.sp    Plain and stretch nodes moved like taps, tt
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix and far-end resistors typical, res_bcs_cap_w
 * sparam_mixr_res_bcs_cap_wcs.sp    Node mix at typical, far-end R at tt, res_bcs_cap_wcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix and far-end resistors typical, res_wcs_cap_b
 * sparam_mixr_res_wcs_cap_bcs.sp    Node mix at typical, far-end R at tt, res_wcs_cap_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

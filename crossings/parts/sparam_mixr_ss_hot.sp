@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, node mix and far-end resistors typical, ss_hot
 * sparam_mixr_ss_hot.sp    Node mix at typical, far-end R at tt, ss_hot
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

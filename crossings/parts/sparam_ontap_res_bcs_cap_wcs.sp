@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, on tap loaded as off, res_bcs_cap_wcs
 * sparam_ontap_res_bcs_cap_wcs.sp    On tap's nodes loaded like an off tap, res_bcs_cap_wcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

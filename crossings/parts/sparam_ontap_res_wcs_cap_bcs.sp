@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, on tap loaded as off, res_wcs_cap_bcs
 * sparam_ontap_res_wcs_cap_bcs.sp    On tap's nodes loaded like an off tap, res_wcs_cap_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, on tap loaded as off, ss_bcs
 * sparam_ontap_ss_bcs.sp    On tap's nodes loaded like an off tap, ss_bcs
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

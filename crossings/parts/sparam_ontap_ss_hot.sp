@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, on tap loaded as off, ss_hot
 * sparam_ontap_ss_hot.sp    On tap's nodes loaded like an off tap, ss_hot
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ Yamuna-Delay S-parameters, on tap loaded as off, tt
 * sparam_ontap_tt.sp    On tap's nodes loaded like an off tap, tt
 * ============================================================================
 
+* Written by crossings/parts/decks.tcl, not edited by hand
+
 .include yamuna_open.spice
 
 * ----------------------------------------------------------------------------
