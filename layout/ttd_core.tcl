@@ -179,6 +179,51 @@ load $top
 # Tap
 # ---------------------------------------------------------------------------
 
+# Cascode fingers and contact tabs, drawn alike in every tap and dummy
+# drain. Returns the half width, the gate pad row and the source plate edge.
+proc cascode {xc} {
+    global y_cascode y_drain cas_finger cas_fingers cas_contact
+    global cas_pitch cas_tab cas_lift
+
+    set half  [expr {$cas_fingers * $cas_pitch / 2.0}]
+    set y_bot [expr {$y_cascode - $cas_finger / 2.0}]
+    set y_top [expr {$y_cascode + $cas_finger / 2.0}]
+    set y_pad [expr {$y_bot - $cas_tab - 0.22}]
+    rect ndiff [expr {$xc - $half - 0.15}] $y_bot [expr {$xc + $half + 0.15}] $y_top
+
+    # gate fingers, contacted below the source tabs
+    for {set k 0} {$k < $cas_fingers} {incr k} {
+        set xp [expr {$xc - $half + $cas_pitch * ($k + 0.5)}]
+        rect nmos [expr {$xp - 0.065}] $y_bot [expr {$xp + 0.065}] $y_top
+        rect poly [expr {$xp - 0.065}] $y_top [expr {$xp + 0.065}] [expr {$y_top + 0.18}]
+        rect poly [expr {$xp - 0.065}] [expr {$y_pad + 0.15}] [expr {$xp + 0.065}] $y_bot
+        centered poly     $xp $y_pad 0.3 0.3
+        centered polycont $xp $y_pad 0.16 0.16
+        centered metal1   $xp $y_pad 0.26 0.16
+    }
+
+    # contact tabs, drain up to the drain strap, source down on Metal2
+    set y_plate  [expr {$y_pad - 0.08}]
+    set y_source [expr {$y_bot - 0.07 - $cas_contact / 2.0}]
+    for {set k 0} {$k <= $cas_fingers} {incr k} {
+        set xs [expr {$xc - $half + $cas_pitch * $k}]
+        if {$k % 2 == 1} {
+            set y_dc [expr {$y_top + 0.07 + $cas_lift}]
+            rect ndiff  [expr {$xs - 0.15}] $y_top [expr {$xs + 0.15}] [expr {$y_top + $cas_tab + $cas_lift}]
+            rect ndiffc [expr {$xs - 0.08}] $y_dc [expr {$xs + 0.08}] [expr {$y_dc + $cas_contact}]
+            rect metal1 [expr {$xs - 0.13}] $y_dc [expr {$xs + 0.13}] $y_drain
+        } else {
+            rect ndiff  [expr {$xs - 0.15}] [expr {$y_bot - $cas_tab}] [expr {$xs + 0.15}] $y_bot
+            rect ndiffc [expr {$xs - 0.08}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.08}] [expr {$y_bot - 0.07}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.13}] [expr {$y_bot - 0.07}]
+            rect via1   [expr {$xs - 0.13}] [expr {$y_source - 0.13}] [expr {$xs + 0.13}] [expr {$y_source + 0.13}]
+            rect metal2 [expr {$xs - 0.13}] $y_plate [expr {$xs + 0.13}] [expr {$y_source + 0.15}]
+        }
+    }
+
+    return [list $half $y_pad $y_plate]
+}
+
 proc tap {index xr suffix} {
     global tap_units cd_side rb_length rb_width unit_pitch x_cascode x_cd
     global y_cascode y_drain y_cd_bot y_rb_top y_gate y_bias y_vdd_top y_sense
@@ -220,41 +265,7 @@ proc tap {index xr suffix} {
     # the fingers coupled 2 fF from the output node to the collector node,
     # which floats in an off tap.
     set xc    [expr {$xr + $x_cascode}]
-    set half  [expr {$cas_fingers * $cas_pitch / 2.0}]
-    set y_bot [expr {$y_cascode - $cas_finger / 2.0}]
-    set y_top [expr {$y_cascode + $cas_finger / 2.0}]
-    set y_pad [expr {$y_bot - $cas_tab - 0.22}]
-    rect ndiff [expr {$xc - $half - 0.15}] $y_bot [expr {$xc + $half + 0.15}] $y_top
-
-    # gate fingers, contacted below the source tabs
-    for {set k 0} {$k < $cas_fingers} {incr k} {
-        set xp [expr {$xc - $half + $cas_pitch * ($k + 0.5)}]
-        rect nmos [expr {$xp - 0.065}] $y_bot [expr {$xp + 0.065}] $y_top
-        rect poly [expr {$xp - 0.065}] $y_top [expr {$xp + 0.065}] [expr {$y_top + 0.18}]
-        rect poly [expr {$xp - 0.065}] [expr {$y_pad + 0.15}] [expr {$xp + 0.065}] $y_bot
-        centered poly     $xp $y_pad 0.3 0.3
-        centered polycont $xp $y_pad 0.16 0.16
-        centered metal1   $xp $y_pad 0.26 0.16
-    }
-
-    # contact tabs, drain up to the drain strap, source down on Metal2
-    set y_plate  [expr {$y_pad - 0.08}]
-    set y_source [expr {$y_bot - 0.07 - $cas_contact / 2.0}]
-    for {set k 0} {$k <= $cas_fingers} {incr k} {
-        set xs [expr {$xc - $half + $cas_pitch * $k}]
-        if {$k % 2 == 1} {
-            set y_dc [expr {$y_top + 0.07 + $cas_lift}]
-            rect ndiff  [expr {$xs - 0.15}] $y_top [expr {$xs + 0.15}] [expr {$y_top + $cas_tab + $cas_lift}]
-            rect ndiffc [expr {$xs - 0.08}] $y_dc [expr {$xs + 0.08}] [expr {$y_dc + $cas_contact}]
-            rect metal1 [expr {$xs - 0.13}] $y_dc [expr {$xs + 0.13}] $y_drain
-        } else {
-            rect ndiff  [expr {$xs - 0.15}] [expr {$y_bot - $cas_tab}] [expr {$xs + 0.15}] $y_bot
-            rect ndiffc [expr {$xs - 0.08}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.08}] [expr {$y_bot - 0.07}]
-            rect metal1 [expr {$xs - 0.13}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.13}] [expr {$y_bot - 0.07}]
-            rect via1   [expr {$xs - 0.13}] [expr {$y_source - 0.13}] [expr {$xs + 0.13}] [expr {$y_source + 0.13}]
-            rect metal2 [expr {$xs - 0.13}] $y_plate [expr {$xs + 0.13}] [expr {$y_source + 0.15}]
-        }
-    }
+    lassign [cascode $xc] half y_pad y_plate
 
     # drain strap above the tabs, source plate down to the collector strap
     set xa [expr {$xc - $half - 0.13}]
@@ -597,41 +608,7 @@ proc dummy_drain {name xc x_node y_node} {
     global y_cascode y_drain y_vdd_top cas_finger cas_fingers cas_contact
     global cas_pitch cas_tab cas_lift
 
-    set half  [expr {$cas_fingers * $cas_pitch / 2.0}]
-    set y_bot [expr {$y_cascode - $cas_finger / 2.0}]
-    set y_top [expr {$y_cascode + $cas_finger / 2.0}]
-    set y_pad [expr {$y_bot - $cas_tab - 0.22}]
-    rect ndiff [expr {$xc - $half - 0.15}] $y_bot [expr {$xc + $half + 0.15}] $y_top
-
-    # gate fingers, contacted below the source tabs
-    for {set k 0} {$k < $cas_fingers} {incr k} {
-        set xp [expr {$xc - $half + $cas_pitch * ($k + 0.5)}]
-        rect nmos [expr {$xp - 0.065}] $y_bot [expr {$xp + 0.065}] $y_top
-        rect poly [expr {$xp - 0.065}] $y_top [expr {$xp + 0.065}] [expr {$y_top + 0.18}]
-        rect poly [expr {$xp - 0.065}] [expr {$y_pad + 0.15}] [expr {$xp + 0.065}] $y_bot
-        centered poly     $xp $y_pad 0.3 0.3
-        centered polycont $xp $y_pad 0.16 0.16
-        centered metal1   $xp $y_pad 0.26 0.16
-    }
-
-    # contact tabs, drain up to the drain strap, source down on Metal2
-    set y_plate  [expr {$y_pad - 0.08}]
-    set y_source [expr {$y_bot - 0.07 - $cas_contact / 2.0}]
-    for {set k 0} {$k <= $cas_fingers} {incr k} {
-        set xs [expr {$xc - $half + $cas_pitch * $k}]
-        if {$k % 2 == 1} {
-            set y_dc [expr {$y_top + 0.07 + $cas_lift}]
-            rect ndiff  [expr {$xs - 0.15}] $y_top [expr {$xs + 0.15}] [expr {$y_top + $cas_tab + $cas_lift}]
-            rect ndiffc [expr {$xs - 0.08}] $y_dc [expr {$xs + 0.08}] [expr {$y_dc + $cas_contact}]
-            rect metal1 [expr {$xs - 0.13}] $y_dc [expr {$xs + 0.13}] $y_drain
-        } else {
-            rect ndiff  [expr {$xs - 0.15}] [expr {$y_bot - $cas_tab}] [expr {$xs + 0.15}] $y_bot
-            rect ndiffc [expr {$xs - 0.08}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.08}] [expr {$y_bot - 0.07}]
-            rect metal1 [expr {$xs - 0.13}] [expr {$y_bot - 0.07 - $cas_contact}] [expr {$xs + 0.13}] [expr {$y_bot - 0.07}]
-            rect via1   [expr {$xs - 0.13}] [expr {$y_source - 0.13}] [expr {$xs + 0.13}] [expr {$y_source + 0.13}]
-            rect metal2 [expr {$xs - 0.13}] $y_plate [expr {$xs + 0.13}] [expr {$y_source + 0.15}]
-        }
-    }
+    lassign [cascode $xc] half y_pad y_plate
 
     # drain strap, source plate onto the VDD strip, gate bar to VDD
     set xa [expr {$xc - $half - 0.13}]
