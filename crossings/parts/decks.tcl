@@ -381,21 +381,24 @@ proc long_line_body {{corner tt}} {
 }
 
 farz_deck
+
+# fixed far ends on the VDDT straps
+set fixed_dut [string map {"vddt1 vddt2\n+ vddt1 vddt2" "vddt1 vddt2\n+ fvddt1 fvddt2"} $dut_line]
 deck sparam_far.sp "far ends from fixed elements" \
     "Far ends from fixed R and C at typical values" [fixed_far_end] \
-    [string map {"vddt1 vddt2\n+ vddt1 vddt2" "vddt1 vddt2\n+ fvddt1 fvddt2"} $dut_line]
+    $fixed_dut
 foreach corner $corners {
     if {$corner ne "tt"} {
         deck sparam_farr_$corner.sp "far ends with typical resistors, $corner" \
             "Far ends with typical R, node C of $corner" [fixed_far_end $corner] \
-            [string map {"vddt1 vddt2\n+ vddt1 vddt2" "vddt1 vddt2\n+ fvddt1 fvddt2"} $dut_line]
+            $fixed_dut
     }
     deck sparam_line_$corner.sp "far ends as a long plain line, $corner" \
         "Far ends as 200 plain sections, $corner" [long_line_body $corner]
     if {$corner ne "tt"} {
         deck sparam_mixr_$corner.sp "node mix and far-end resistors typical, $corner" \
             "Node mix at typical, far-end R at tt, $corner" [mixr_body $corner] \
-            [string map {"vddt1 vddt2\n+ vddt1 vddt2" "vddt1 vddt2\n+ fvddt1 fvddt2"} $dut_line]
+            $fixed_dut
     }
     deck sparam_mix_$corner.sp "node mix held at typical, $corner" \
         "Plain and stretch nodes moved like taps, $corner" [mix_body $corner]
