@@ -39,6 +39,25 @@ do for [corner in 'tt ss_hot ff_hot'] {
 }
 
 # ----------------------------------------------------------------------------
+# Delay relative to state 0 at the worst corner
+# ----------------------------------------------------------------------------
+
+if (!exists("worst")) worst = 'ff_hot'
+data = sprintf('%s/sparam/%s/sparam.csv', run, worst)
+set xrange [16:28]
+set autoscale y
+
+# state 0's delay, keyed by the frequency in tenths of a GHz
+array delay0[400]
+key(f) = int(f * 10 + 0.5)
+stats data using ((strcol(1) eq '0') ? (delay0[key($2)] = $4, 0) : 0) nooutput
+
+set output sprintf('doc/plots/relative_%s.png', worst)
+set title sprintf('Group delay relative to state 0, %s, extracted core', worst)
+set ylabel 'Relative delay (ps)'
+plot for [s=1:7] data using ($1==s ? $2 : NaN):($1==s ? $4 - delay0[key($2)] - 5 * s : NaN) with lines lt s+1 title sprintf('state %d, less %d ps', s, 5 * s)
+
+# ----------------------------------------------------------------------------
 # Match at tt
 # ----------------------------------------------------------------------------
 
