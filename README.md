@@ -182,7 +182,7 @@ are given in the following table.
 | `make layout-plot` | Redraws doc/plots/ttd_core_layout.png from that GDS |
 | `make plots` | Redraws the datasheet plots from the run folders under build/signoff/yamuna/spec (RUN_DIR, NOISE_RUN; needs gnuplot-nox) |
 | `make datasheet-tables RUN="..."` | Writes doc/electrical.rst from that run's values.csv, naming the run as given |
-| `make crossings` | Runs each block's shortest testbench at four crossings outside the locked corners and writes doc/crossings.rst (about half an hour, outside CI) |
+| `make crossings` | Runs each block's shortest testbench at six crossings outside the locked corners and writes doc/crossings.rst (about half an hour, outside CI) |
 | `make model-sweep` | Sweeps every delay code through the real-number model at typical and compares the arrivals with the S-parameter delays, writing doc/model_sweep.rst (about 18 minutes, outside CI) |
 | `make noise` | Runs the noise-figure testbench at every corner into build/noise (about 7 minutes, outside CI) |
 
