@@ -3357,6 +3357,7 @@ OUT20  52.5, 52.4    1.072, 1.072  0.929, 0.929  0.928, 0.928  0.928, 0.928     
 OUT21  52.5, 52.5    1.074, 1.074  0.927, 0.927  0.926, 0.926  0.926, 0.926     1.074, 1.074
 OUT22  52.6, 52.6    1.076, 1.076  0.925, 0.925  0.924, 0.924  0.924, 0.924     1.076, 1.076
 OUT23  33.2, 33.1    1.040, 1.040  0.981, 0.981  0.971, 0.971  0.975, 0.975     1.025, 1.025
+=====  ============  ============  ============  ============  ===============  ===============
 
 
 After the change the thirteen output nodes move alike within 0.1% at
@@ -4680,3 +4681,86 @@ attempt 1 and four times its sparam run time at tt, and its ss_hot
 decks exceed the testbenches' 30 minute time-outs on a shared host. The
 cause of the slope was not split here, and the crossings, ss_hot and the
 core's sign-off run remain to be made.
+
+66. Relative delay, outcome of the attempts on the line
+=======================================================
+
+The design keeps attempt 1 (note 62): every tap and plain node of both
+lines carries the taps' mix of cmim and device capacitance, and the far
+ends keep the ten-section stretch of note 54 with its pads. It is the
+only attempt that keeps the flatness row at tt and lowers the relative
+delay at every locked corner. Attempt 2 meets the row at ss_hot but
+loses more than 1 ps at ss_cold and ff_hot, and attempt 3 loses tt. The
+worst relative delay of each case, all on the extracted core, is given
+in the following table. The as-built figures come from the clean-clone
+run of commit c510a56 (locked corners), the crossing runs document of
+that design (the first four crossings, ``make crossings``, 2026-12-21)
+and note 61 (the crossings of the resistor and capacitor corners), and
+those of the attempts from notes 62, 64 and 65.
+
+========================  ==========  =========  =========  =========
+Case                      As built    Attempt 1  Attempt 2  Attempt 3
+                          (ps)        (ps)       (ps)       (ps)
+========================  ==========  =========  =========  =========
+tt                        1.42        1.18       1.15       2.36
+ss_cold                   2.01        1.47       2.65       2.06
+ss_hot                    2.17        1.53       1.28       not run
+ff_hot                    2.18        1.86       3.36       4.82
+ff_hot at -40 C           1.86        2.16       3.02       5.83
+ss_cold_high              2.15        1.63       2.88       not run
+ff_hot_low                2.29        2.02       3.58       not run
+ff_hot_low at -40 C       1.97        2.29       3.20       not run
+ss_bcs                    3.74        1.97       3.44       not run
+ss_bcs at -40 C           3.58        1.93       3.13       not run
+ff_wcs                    3.48        0.91       1.70       not run
+ff_wcs at -40 C           3.57        0.98       2.18       not run
+res_wcs_cap_bcs           3.57        2.33       1.66       not run
+res_wcs_cap_bcs at -40 C  3.49        2.59       1.61       not run
+res_bcs_cap_wcs           4.07        1.84       1.43       not run
+res_bcs_cap_wcs at -40 C  4.11        1.78       1.34       not run
+========================  ==========  =========  =========  =========
+
+The uniform node mix removed the largest part of note 61. The figure
+fell by 0.3 to 2.6 ps at every crossing but ff_hot_low at -40 C, where
+it rose by 0.3 ps as it did with bcs passives at -40 C, and the row is
+now met at tt, ss_cold and ff_wcs. Every other row of the sparam, transient and core
+testbenches stays met in the three attempts wherever they ran, and
+tap_main_vce at ss_hot is unchanged in the kept design, because its
+stretch and the output line's DC path are those of note 54.
+
+The stretches from a fraction of an ohm did not give what the linear
+model gave. Attempt 2 halved the figure at the crossings of the resistor
+and capacitor corners and met the row at ss_hot, but doubled it at
+ss_cold, ff_hot and the crossings with fast or slow transistors on both
+kinds of passives. Its hot and cold runs at the same passives (ss_hot
+1.28 ps, ss_cold 2.65 ps) point at the rsil arms and their temperature
+slope of about 3100 ppm/K, which moves their sheet by about 45% between
+-40 and 105 C, but that part was not split. Attempt 3 matched
+its 31 full sections to 49.9 to 50.1 fF and absorbed the far-end echo
+(its all-off S21 fell by 9 to 10 dB), and its relative delay then grew
+steadily with the state, 0.31 to 2.36 ps at tt and 1.03 to 4.82 ps at
+ff_hot. The same trend appears in note 61, where a far end of 200 plain
+sections, which returns no echo, gave 1.87 ps at tt.
+
+The part that none of the three changes reaches is therefore the line's
+own delay slope. Each state's path holds two more line sections than the
+one before, so any rise of a section's group delay across the band adds
+up with the state, and the relative delay grows with it. The stretch of note 54, whose sections sit 5% above R/L = G/C,
+returns a small echo that cancels part of this slope at tt, and the
+corners move that cancellation, which is why a better matched far end
+raised the figure. The slope was not corrected where it arises in this
+work. It calls for the tap sections' own group delay to be flattened
+across 16 to 28 GHz, a change to the taps and their shunts that has not
+been designed or run. A candidate cause is each tap node's off load,
+C_D in series with the base network, whose capacitance was measured only
+at 22 GHz.
+
+The drawn core of attempt 1 passes DRC with no error and LVS, meets
+core_delay_step at every corner (4.67 to 5.41 ps) and catches the planted
+fault missing_drain_via (``signoff run signoff/ttd_core.toml -j 1``,
+2026-12-21, note 62, and the clean-clone run named in the README). Its
+area is 60,484 um2, against 62,647 um2 as built, because the smaller
+plain-node shunts brought both rails in. delay_flatness and
+delay_flatness_bcs_cold stay in signoff/pending with these figures, after
+the five attempts at the far ends (notes 26 to 31), the three with the
+stretch (notes 52 to 55) and the three of notes 62, 64 and 65.

@@ -336,3 +336,81 @@ clean-clone run named in the README, section 2.
      - Not done yet: break pins for each loop and the locked row
        bias_phase_margin come with the drawing of the bias.
      - row bias_phase_margin of the drawn bias, not yet built
+
+5. Review of the relative-delay plan
+====================================
+
+The plan for closing the relative delay at every corner and crossing
+(the architecture, section 11.1a) was reviewed in the same way before
+the attempts, with the ideal-tap linear model of both ladders given each
+node class's cmim share. The cases and what became of them are given in
+the following table. Note numbers refer to the design notes, and "CI" is
+the clean-clone run named in the README, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Tap nodes are 34 to 41% cmim and the plain nodes (IN9, OUT9 to
+       OUT13) 98%, so where cmim moves by 10% against the devices the
+       plain sections move more than twice as far as the tap sections,
+       and the step reflects just past the last tap, ahead of the
+       stretch. The locked corners, where the shares move together, hide
+       most of it.
+     - serious
+     - IN9 carries a dummy off-tap load and OUT9 to OUT13 a dummy cascode
+       drain each, with smaller shunts (note 62). Every tap and plain node
+       of the output line now moves within 0.1% of the others at every
+       corner and crossing, and the input line within 1.1% (2.1% at
+       ss_bcs), on the extracted core. The stretch nodes carry no dummy,
+       because most of their capacitance is in arms that no corner moves.
+       The relative delay fell at every corner and crossing but two (note
+       62), and the row stays missed at ss_hot, ff_hot and five crossings.
+     - node capacitance testbench (crossings/nodecap.toml, note 62);
+       row delay_flatness at every corner (CI); ``make crossings``
+   * - H2
+     - A stretch that starts at 2.3 ohm reflects at its entry, and arms
+       under 2.3 ohm cannot be rppd, whose contact heads would overfill a
+       50 fF node.
+     - serious
+     - Arms under 2.3 ohm drawn in rsil, in a ten-section stretch from
+       0.3 ohm (attempt 2, note 64) and a 32-section stretch from
+       0.25 ohm (attempt 3, note 65), both DRC clean and LVS matched.
+       Neither is kept. Attempt 2 met the row at ss_hot (1.28 ps) and
+       nearly at the crossings of the resistor and capacitor corners,
+       but lost more than 1 ps at ss_cold and ff_hot. Attempt 3 absorbed
+       the echo and lost tt (2.36 ps), because the line's own delay slope
+       is then no longer cancelled (note 66). The design keeps the built
+       stretch, rppd arms from 2.3 ohm, on the uniform line.
+     - notes 63 to 66, each attempt at every corner and crossing
+   * - H3
+     - The model and the built core used different shunt laws, so the
+       model's ranking did not hold, and the continuous law raises the
+       output line's DC resistance.
+     - serious
+     - One law stated for each stretch (note 63): the drawn law
+       G_k = (R_k + R_line)/Z0^2 for ten sections and the continuous law
+       G_k = R_k/Z0^2 for 32. With the continuous law the drop from VDDT2
+       to tap 7's output node rose from 185 to 228 mV and V_CE of its
+       main units fell from 0.3089 to 0.3065 V at ss_hot (hand operating
+       point, note 63). The kept design has the built stretch, so
+       tap_main_vce and s21_22g at ss_hot are unchanged.
+     - rows tap_main_vce and s21_22g at ss_hot (CI); notes 63 and 65
+   * - H4
+     - A far end replaced by a fixed resistor brings back the echo that
+       the stretch removed, tt, ss_hot and ff_hot miss the crossings
+       where the largest part shows, and peak-to-peak values of parts do
+       not add.
+     - medium
+     - Each part is one piece held ideal around the extracted core, the
+       far end as the same stretch from fixed elements, at tt, ss_hot,
+       ff_hot, ss_bcs and the two crossings of the resistor and capacitor
+       corners, and each is given as the change of the worst state's
+       curve (note 61). The node mix is the largest part away from tt.
+     - part testbenches (crossings/parts.toml), note 61
