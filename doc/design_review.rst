@@ -383,8 +383,8 @@ the clean-clone run named in the README, section 2.
        0.3 ohm (attempt 2, note 64) and a 32-section stretch from
        0.25 ohm (attempt 3, note 65), both DRC clean and LVS matched.
        Neither is kept. Attempt 2 met the row at ss_hot (1.28 ps) and
-       nearly at the crossings of the resistor and capacitor corners,
-       but lost more than 1 ps at ss_cold and ff_hot. Attempt 3 absorbed
+       res_bcs_cap_wcs (1.43 ps), but lost more than 1 ps at ss_cold and
+       ff_hot. Attempt 3 absorbed
        the echo and lost tt (2.36 ps), because the line's own delay slope
        is then no longer cancelled (note 66). The design keeps the built
        stretch, rppd arms from 2.3 ohm, on the uniform line.
