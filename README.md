@@ -43,7 +43,7 @@ The blocks are listed in the following table.
 | Block | File | Contents |
 |---|---|---|
 | ttd_tap4, ttd_tap5 | spice/ttd_tap.spice | Tap of four or five npn13G2 units and a sense unit, C_D, R_B, pass switch, DC clamp, 40 um NMOS cascode |
-| ttd_core | spice/ttd_core.spice, layout/ttd_core.tcl | Eight taps, line shunts, and at each far end a ten-section lossy rppd stretch, a 10 dB rppd pad, a 50 ohm rsil and a 6.3 pF decap; drawn in Magic |
+| ttd_core | spice/ttd_core.spice, layout/ttd_core.tcl | Eight taps, line shunts, a dummy off-tap load on IN9 and dummy cascode drains on OUT9 to OUT13, and at each far end a ten-section lossy rppd stretch, a 10 dB rppd pad, a 50 ohm rsil and a 6.3 pF decap; drawn in Magic |
 | core_wires | spice/core_wires.spice | Termination straps and estimated wiring outside the drawn core |
 | line_inductor | models/line_inductor.lib | 125 pH with Q = 15 at 22 GHz |
 | opamp | spice/opamp.spice | Two-stage Miller op-amp, NMOS input pair |
@@ -57,9 +57,12 @@ its shunt arm returned to the decap node, so the end follows the rppd
 spread instead of the rsil temperature coefficient. Ahead of each pad,
 ten matched lossy sections (rppd in series with the line inductor, and
 rppd from the node to the decap node, with R/L = G/C) return the pad's
-echo about 26 dB further down. The replica collectors are held at the
-V-to-I drain voltage by a third op-amp, which drives VB, so the replica
-mirror keeps its headroom at 1.14 V and -40 C.
+echo about 26 dB further down. The line nodes past the last tap (IN9
+and OUT9 to OUT13) carry a dummy off-tap load or a dummy cascode drain,
+so that every node of a line holds the taps' mix of cmim and device
+capacitance and the corners scale the whole line alike. The replica
+collectors are held at the V-to-I drain voltage by a third op-amp, which
+drives VB, so the replica mirror keeps its headroom at 1.14 V and -40 C.
 
 ## 2 Results
 
