@@ -69,7 +69,7 @@ drives VB, so the replica mirror keeps its headroom at 1.14 V and -40 C.
 The core is drawn and extracted, and every macro testbench simulates the
 extracted core with the other blocks on the schematic (the loop, start-up,
 window, op-amp and tap testbenches hold no core and are schematic). The
-figures come from the clean-clone run `bash .ci/run` of commit c510a56 on
+figures come from the clean-clone run `bash .ci/run` of commit ff14876 on
 2026-12-21, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the
 macro, with only the rows of signoff/pending failing. Ranges run over the
 eight states. The datasheet (doc/datasheet.rst) gives every row with its
@@ -79,18 +79,18 @@ and HBT), ss_hot (1.14 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Delay step, mean over 16 to 28 GHz (ps) | 4.0 to 6.0 | 4.79 to 5.30 | 4.92 to 5.57 | 4.99 to 5.53 | 4.65 to 5.31 |
-| Relative delay, peak-to-peak (ps) | 1.5 max | 1.42 | **2.01** | **2.17** | **2.18** |
-| S21 at 22 GHz (dB) | -6 min | -3.73 to -3.36 | -5.43 to -4.88 | -5.55 to -5.20 | -2.45 to -1.81 |
-| S11, highest in band (dB) | -8 max | -18.4 | -18.9 | -17.1 | -16.4 |
-| S22, highest in band (dB) | -8 max | -26.4 | -25.5 | -25.0 | -22.4 |
-| All-off S21, highest in band (dB) | -20 max | -47.1 | -48.4 | -48.3 | -45.8 |
-| Transient step of a 22 GHz burst, test mode (ps) | 4.0 to 6.0 | 4.81 to 5.34 | 4.86 to 5.75 | 5.04 to 5.75 | 4.47 to 5.36 |
+| Delay step, mean over 16 to 28 GHz (ps) | 4.0 to 6.0 | 4.89 to 5.23 | 5.08 to 5.39 | 5.13 to 5.41 | 4.67 to 5.17 |
+| Relative delay, peak-to-peak (ps) | 1.5 max | 1.18 | 1.47 | **1.53** | **1.86** |
+| S21 at 22 GHz (dB) | -6 min | -3.80 to -3.25 | -5.49 to -4.96 | -5.41 to -5.25 | -2.45 to -1.83 |
+| S11, highest in band (dB) | -8 max | -18.3 | -19.3 | -17.4 | -16.4 |
+| S22, highest in band (dB) | -8 max | -27.5 | -27.7 | -26.8 | -26.0 |
+| All-off S21, highest in band (dB) | -20 max | -48.3 | -49.6 | -49.4 | -46.9 |
+| Transient step of a 22 GHz burst, test mode (ps) | 4.0 to 6.0 | 4.96 to 5.25 | 5.11 to 5.48 | 5.18 to 5.45 | 4.78 to 5.22 |
 | Wrong bits of the TDO word, transient (flags of the S-parameter run) | 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
 | Phase margin, PTAT / V-to-I / replica loop (deg) | 45 min | 90.3 / 88.1 / 64.4 | 90.6 / 92.1 / 65.2 | 89.7 / 81.3 / 97.7 | 90.0 / 85.5 / 60.2 |
 | Gain margin, PTAT / V-to-I / replica loop (dB) | 10 min | 39.4 / 22.0 / 18.7 | 38.3 / 20.8 / 17.8 | 42.5 / 26.0 / 26.7 | 39.8 / 22.6 / 18.8 |
 | Start-up after the supply settles (us) | 10 max | 1.26 | 2.10 | 1.78 | 0.83 |
-| Core alone: delay step (ps) | 4.0 to 6.0 | 4.79 to 5.30 | 4.92 to 5.57 | 4.99 to 5.53 | 4.65 to 5.31 |
+| Core alone: delay step (ps) | 4.0 to 6.0 | 4.89 to 5.23 | 5.08 to 5.39 | 5.13 to 5.41 | 4.67 to 5.17 |
 
 The real-number model (rtl/ttd_model.sv) takes one parameter set for
 each corner from the model testbench, which simulates the extracted core
@@ -99,23 +99,28 @@ given in the following table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Model against transistors, state 7 relative to state 0 (ps) | 1.5 max | 0.15 | 0.19 | 0.18 | 0.24 |
+| Model against transistors, state 7 relative to state 0 (ps) | 1.5 max | 0.14 | 0.19 | 0.21 | 0.17 |
 | Logic testbench failures around the model | 0 | 0 | 0 | 0 | 0 |
 
 Figures in bold miss their limit and stand in signoff/pending. A matched
 lossy stretch ahead of each far end returns the far-end echo about 26 dB
-further down, so the steps and the transient step now meet their rows at
-every corner. The relative delay that is left, about 2 ps at the slow
-and fast corners, is the stretch's own reflection, which the 10% rppd
-spread moves. Three stretch attempts are recorded in the design notes
-(notes 52 to 55), after five at the far ends (notes 26 to 31). With fast
-passives at -40 C (a crossing that the corners do not reach, kept as two
-rows of the project's own) the steps are 4.67 to 5.26 ps and the
-relative delay is **1.86 ps**. At the four crossings of `make crossings`
-(doc/crossings.rst, 2026-12-21, extracted core), outside the locked
-corners, every step lies within 4.39 to 5.81 ps, the relative delay is
-**1.97 to 3.74 ps**, and the window's upper trip reads **1.653** against
-its own row of 1.65 with ff transistors and wcs passives. The rows at the
+further down, so the steps and the transient step meet their rows at
+every corner, and the dummy loads on the plain line nodes keep the line
+uniform when the capacitor corner moves against the devices. The
+relative delay now meets its row at tt and ss_cold and misses by
+0.03 ps at ss_hot and 0.36 ps at ff_hot. Three attempts at the line and
+stretch (design notes 61 to 66) follow the five at the far ends (notes
+26 to 31) and three with the stretch (notes 52 to 55). What is left is
+the stretch's entry, whose first nodes hold mostly fixed capacitance,
+and the line's own delay slope across the band, which grows with the
+state. With fast passives at -40 C (a crossing that the corners do not
+reach, kept as two rows of the project's own) the steps are 4.61 to
+5.18 ps and the relative delay is **2.16 ps**. At the six crossings of
+`make crossings` (doc/crossings.rst, 2026-12-21, extracted core),
+outside the locked corners, every step lies within 4.61 to 5.41 ps, the
+relative delay is 0.91 ps at ff_wcs and **1.63 to 2.59 ps** at the
+others, and the window's upper trip reads **1.653** against its own row
+of 1.65 with ff transistors and wcs passives. The rows at the
 typical corner alone are given in the following table, from the same
 run.
 
@@ -123,9 +128,9 @@ run.
 |---|---|---|
 | Power with one path on (mW) | 6 max | 4.14 (states 0 to 3) to 4.67 (states 4 to 7) |
 | Input P1dB at 22 GHz, state 0 (dBm, stretch) | -25 min | -10.7 |
-| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -5.39 to -2.58 |
+| S21 at 22 GHz over 10 mismatch samples (dB) | -6 min | -4.94 to -2.49 |
 | Wrong flags over 10 mismatch samples | 0 | 0 |
-| S21 spread over states, corners and mismatch (dB) | 4 max | 3.74 |
+| S21 spread over states, corners and mismatch (dB) | 4 max | 3.66 |
 | Logic testbench failures (ttd_ctrl alone, Icarus) | 0 | 0 |
 | Unknown outputs after TEST low (reset test, Icarus) | 0 | 0 |
 | Routing violations of ttd_ctrl (stock OpenROAD flow) | 0 | 0 |
@@ -142,14 +147,15 @@ exact (design notes 49 and 59).
 
 The drawn core is shown below (doc/plots/ttd_core_layout.png, drawn by
 `make layout-plot` from the GDS of `make layout`). It holds the eight
-taps in a row at the line pitch, the line shunts, a row of stretch
-sections outside each rail, the two pads and terminations and the two
-decaps of five 29 um plates each. The core passes the kit's DRC with no
-error, matches its schematic in LVS and meets its own step row at every
-corner (the clean-clone run named above, SIGNOFF PASS). Its area is
-62,647 um2. Each stretch section is sized to 52.5 fF as
-measured on the extracted core, and the plain line nodes carry 0.8 to
-3.8 fF of extracted wiring.
+taps in a row at the line pitch, the line shunts, a dummy off-tap load
+on IN9 (five off npn13G2 units behind a 212 fF C_D) and a dummy cascode
+drain under each of OUT9 to OUT13, a row of stretch sections outside
+each rail, the two pads and terminations and the two decaps of five
+29 um plates each. The core passes the kit's DRC with no error, matches
+its schematic in LVS and meets its own step row at every corner (the
+clean-clone run named above, SIGNOFF PASS). Its area is 60,484 um2.
+Each stretch section is sized to 52.5 fF as measured on the extracted
+core, and each plain line node to 50 fF with its dummy load.
 
 ![Layout of the drawn core](doc/plots/ttd_core_layout.png)
 
@@ -164,6 +170,11 @@ datasheet shows them all.
 ![Group delay of S21 in each state](doc/plots/delay_tt.png)
 
 ![S21 in each state and all-off](doc/plots/s21_tt.png)
+
+The relative delay of each state at ff_hot, the worst locked corner, is
+shown below less its nominal 5 ps a state.
+
+![Group delay relative to state 0 at ff_hot](doc/plots/relative_ff_hot.png)
 
 ## 3 Use
 
