@@ -149,7 +149,7 @@ and HBT), ss_hot (1.14 V, 105 C, slow passives and HBT) and ff_hot
 (1.32 V, 105 C, fast passives and HBT). The typical column is tt.
 
 The figures come from the clean-clone run ``bash .ci/run`` of commit
-c510a56 on 2026-12-21, whose circuits, layout and benches are those of
+ff14876 on 2026-12-21, whose circuits, layout and benches are those of
 this release. The tables of this section are generated from that run's
 figures by ``make datasheet-tables``.
 
@@ -188,8 +188,9 @@ The group delay and S21 of every state at tt are shown below.
 
 .. image:: plots/s21_tt.png
 
-The slow and hot corner gives the lowest S21 and the largest relative
-delay, and the fast and hot corner the highest S21. Both are shown below.
+The slow corners give the lowest S21, and the fast and hot corner the
+highest S21 and the largest relative delay. The slow and hot and the fast
+and hot corners are shown below.
 
 .. image:: plots/delay_ss_hot.png
 
@@ -198,6 +199,11 @@ delay, and the fast and hot corner the highest S21. Both are shown below.
 .. image:: plots/delay_ff_hot.png
 
 .. image:: plots/s21_ff_hot.png
+
+The delay of each state relative to state 0 at ff_hot, less its nominal
+5 ps a state, is shown below.
+
+.. image:: plots/relative_ff_hot.png
 
 The input and output match at tt are shown below.
 
@@ -385,14 +391,16 @@ delays weighted by the pulse spectrum, with no failure.
 =========
 
 The drawn core holds the eight taps in a row at the line pitch, the line
-shunts, a row of ten stretch sections outside each rail, the two pads
+shunts, a dummy off-tap load on IN9 and a dummy cascode drain under each
+of OUT9 to OUT13, a row of ten stretch sections outside each rail, the two pads
 and terminations and the two decaps of five 29 um plates each. It is drawn by ``make layout`` (layout/ttd_core.tcl, Magic
 with the kit's device generators). It passes the kit's DRC with no error
 and matches its schematic in LVS. The line inductors, the bias, the
 window and the logic are not drawn.
 
 The size of the drawn core is given in the following table, read from
-the GDS of ``make layout``.
+the GDS of ``make layout`` and from the core's sign-off in the run named
+in section 4 (area and wiring).
 
 .. list-table::
    :header-rows: 1
@@ -402,11 +410,11 @@ the GDS of ``make layout``.
    * - Width
      - 640.0 um
    * - Height
-     - 97.9 um
+     - 94.5 um
    * - Area
-     - 62,647 um2
+     - 60,484 um2
    * - Extracted wiring capacitance, whole core
-     - 1085 fF
+     - 1154 fF
 
 .. image:: plots/ttd_core_layout.png
 
@@ -427,19 +435,24 @@ reason.
      - Reason
    * - Relative delay, states 1 to 7
      - 1.5 ps
-     - 1.42 ps at tt (met), 2.01 ps at ss_cold, 2.17 ps at ss_hot,
-       2.18 ps at ff_hot, 1.86 ps with fast passives at -40 C
-     - The lossy stretch returns the far-end echo about 26 dB further
-       down, and what is left is the stretch's own reflection, which the
-       10% rppd spread moves. Five attempts at the far ends and three
-       with the stretch are recorded in the design notes, sections 26 to
-       31 and 52 to 55. The best single figures were 1.84 ps at ss_cold
-       and 1.76 ps at ss_hot, each with tt lost.
+     - 1.18 ps at tt and 1.47 ps at ss_cold (met), 1.53 ps at ss_hot,
+       1.86 ps at ff_hot, 2.16 ps with fast passives at -40 C
+     - Every line node carries the taps' mix of cmim and device
+       capacitance, so the corners scale the line alike, and a lossy
+       stretch returns the far-end echo about 26 dB further down. What
+       is left is the stretch's entry, whose first nodes hold mostly
+       fixed capacitance, and the line's own delay slope across the
+       band, which grows with the state. Five attempts at the far ends,
+       three with the stretch and three at the line and stretch are
+       recorded in the design notes, sections 26 to 31, 52 to 55 and 61
+       to 66. The best single figure at ss_hot was 1.28 ps, with
+       ss_cold and ff_hot lost.
 
-Outside the locked corners, at the four crossings of ``make crossings``
-(2026-12-21, extracted core), every step lies within 4.39 to 5.81 ps and
-the relative delay is 1.97 to 3.74 ps. The window's upper trip reads
-1.653 against its own row of 1.35 to 1.65 with ff transistors and wcs
+Outside the locked corners, at the six crossings of ``make crossings``
+(2026-12-21, extracted core), every step lies within 4.61 to 5.41 ps and
+the relative delay is 0.91 ps with ff transistors and wcs passives and
+1.63 to 2.59 ps at the other five. The window's upper trip reads 1.653
+against its own row of 1.35 to 1.65 with ff transistors and wcs
 passives, because the tap current follows the HBT's base current while
 the window references follow the V-to-I current (design notes, section
 57). Both stand in signoff/pending.
