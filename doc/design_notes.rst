@@ -4764,3 +4764,39 @@ plain-node shunts brought both rails in. delay_flatness and
 delay_flatness_bcs_cold stay in signoff/pending with these figures, after
 the five attempts at the far ends (notes 26 to 31), the three with the
 stretch (notes 52 to 55) and the three of notes 62, 64 and 65.
+
+67. Run times on the uniform line
+=================================
+
+The design of note 62 (the kept attempt) passed the clean-clone run
+``bash .ci/run`` of commit ff14876 on 2026-12-21 with an empty HOME: exit
+0 in 31.0 minutes on 8 cores and 138 CPU-minutes (137.4 user and 0.8
+system), tcltest 175 of 175, ttd_core SIGNOFF PASS, and yamuna SIGNOFF
+OPEN with spec 34 of 36 (delay_flatness and delay_flatness_bcs_cold
+missed, both in signoff/pending), the spread goal met and 3 of 3 faults
+caught. For its first 12 minutes three runs of attempt 3 (note 65) still
+held three cores, so the figures below are somewhat high. The slowest
+testbenches of that run are given in the following table, each from the
+first to the last file of its run folder.
+
+=====================================  =========
+Testbench and corner                   Minutes
+=====================================  =========
+tran, ss_cold                          11.3
+sparam, mismatch samples 3, 5 and 7    8.4 to 8.9
+sparam, mismatch sample 4              7.6
+tran, ff_hot                           7.3
+sparam, ss_hot (27 C and -40 C)        6.6
+sparam, ff_hot (27 C and -40 C)        4.8
+sparam, ss_cold                        4.6
+sparam, tt (27 C and -40 C)            2.7
+=====================================  =========
+
+The spec check of the macro took 20.3 minutes and its fault check 10.5
+minutes after it, and the core's spec check 6.1 minutes beside them.
+Against note 60 (clean-clone run of commit c510a56: 30.9 minutes, 129.6
+CPU-minutes) the transient at ss_cold is 3.6 minutes shorter and the
+fault check 2 minutes longer. No sparam run at a corner fell back to the
+transient, the mismatch samples fell back in 0 to 9 of their 9 states (49
+in all, against 43), and the tap testbench four times at ss_cold, as
+before.
