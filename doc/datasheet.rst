@@ -167,13 +167,13 @@ the following table. The typical noise figure is 10.2 dB.
    * - Corner
      - Noise figure at 22 GHz (dB)
    * - tt
-     - 10.05 to 10.26
+     - 10.00 to 10.29
    * - ss_cold
-     - 10.02 to 10.32
+     - 10.01 to 10.29
    * - ss_hot
-     - 12.19 to 12.43
+     - 12.21 to 12.37
    * - ff_hot
-     - 10.23 to 10.44
+     - 10.15 to 10.46
 
 5. Typical curves
 =================
