@@ -30,12 +30,15 @@ set leg_length  1.385       ;# drawn as 1.39
 set dec_side    29.0
 set dec_count   5
 
-# lossy stretch, the same on both lines: series arm widths, shunt arm
-# width and length, node shunt sides
-set series_width  {86.95 66.66 50 40 33.33 28.57 25 22.22 20 18.18}
+# lossy stretch, the same on both lines: series arm material and width,
+# shunt arm width and length, node shunt sides, and the far end
+set series_kind   {rsil rsil rppd rppd rppd rppd rppd rppd rppd rppd}
+set series_width  {41.66 7.81 68.96 47.62 36.36 29.41 24.69 21.27 18.69 16.66}
 set series_length 0.5
-set shunt_arm     {{0.5 1.135} {1 2.06} {1 1.605} {1 1.3} {1 1.08} {2 2.095} {2 1.84} {2 1.63} {2 1.46} {1 1.32}}
-set stretch_side  {2.75 3.63 4.24 4.57 4.78 4.9 5 5.08 5.15 2.42}
+set shunt_arm     {{0.5 3.08} {1 3.245} {1 2.115} {1 1.535} {2 2.63} \
+    {2 2.155} {2 1.815} {2 1.56} {2 1.355} {2 2.665}}
+set stretch_side  {4.38 5.35 3.31 4.14 4.48 4.7 4.85 4.95 5.03 0}
+set term_pad      1           ;# 10 dB rppd pad ahead of the rsil
 
 # ---------------------------------------------------------------------------
 # Floor plan (um)
@@ -377,7 +380,19 @@ proc head {x y width} {
 # arms are 26 to 36 ohm and Magic extracts no wire resistance, so every
 # node is a full-width plate with its vias spread along the contact rows.
 proc termination {suffix x1 y0} {
-    global pad_width arm_length leg_length rd_width rd_length
+    global pad_width arm_length leg_length rd_width rd_length term_pad
+
+    # rsil alone, from the line node up to VDDT
+    if {!$term_pad} {
+        set y_rd1 [expr {$y0 + $rd_length + 0.4}]
+        device rsil rd$suffix $x1 [expr {($y0 + $y_rd1) / 2.0}] \
+            w $rd_width l $rd_length guard 0 bar 0 vias 0
+        foreach y [list $y0 $y_rd1] {
+            centered metal1 $x1 $y [expr {$rd_width + 0.2}] 0.4
+            stack 1 6 $x1 $y [expr {$rd_width - 0.6}] 0.26
+        }
+        return [list $x1 $y_rd1 $y_rd1]
+    }
 
     set x2     [expr {$x1 + $pad_width + 1.0}]
     set y_pad  [expr {$y0 + $arm_length + 0.56}]
@@ -441,49 +456,83 @@ proc termination {suffix x1 y0} {
 # One row of sections outside a rail, the taper starting at the left and the
 # last node's stack at x_last. Each series arm lies along the row, its node
 # shunt sits between it and the rail, and its shunt arm stands to its right,
-# down to the VDDT bus along the row's far side. side is -1 below the bottom
-# rail and +1 above the top rail. Returns the row's left edge.
+# out to the VDDT bus along the row's far side. side is -1 below the bottom
+# rail and +1 above the top rail. The row's length follows the size lists,
+# and its height the longest shunt arm. Node positions go to stretch_pos,
+# and the row's left edge is returned.
 proc stretch {name first x_last y_edge side} {
-    global series_width series_length shunt_arm stretch_side
+    global series_kind series_width series_length shunt_arm stretch_side
+    global stretch_pos
 
-    set head_offset [expr {($series_length + 0.56) / 2.0}]
-    set y_arm  [expr {$y_edge + $side * 10.0}]
-    set y_node [expr {$y_arm - $side * $head_offset}]
-    set y_line [expr {$y_arm + $side * $head_offset}]
-    set y_bus  [expr {$y_edge + $side * 15.0}]
+    set count [llength $series_width]
+    set y_arm [expr {$y_edge + $side * 10.0}]
+
+    set longest 0.0
+    foreach arm $shunt_arm {
+        set longest [expr {max($longest, [lindex $arm 1])}]
+    }
+    set bus_offset [expr {max(15.0, 10.0 + $longest + 2.5)}]
+    set y_bus [expr {$y_edge + $side * $bus_offset}]
+
+    # section offsets from the arm's left edge: line stack, node stack,
+    # shunt arm, and the span to the next section
+    for {set k 0} {$k < $count} {incr k} {
+        set w [lindex $series_width $k]
+        set shunt_w [lindex $shunt_arm $k 0]
+        set cap_dx($k)  [expr {max($w - 3.5, 5.2)}]
+        set shunt_dx($k) [expr {max($w + 2.0, $cap_dx($k) + 1.5) + $shunt_w / 2.0}]
+        set span($k)    [expr {$shunt_dx($k) + $shunt_w / 2.0 + 2.0}]
+    }
 
     # left edges, placed from the last section back
-    set count [llength $series_width]
-    set x [expr {$x_last + 3.5 - [lindex $series_width end]}]
+    set x [expr {$x_last - $cap_dx([expr {$count - 1}])}]
     set edges [list $x]
     for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
-        set shunt_w [lindex $shunt_arm $k 0]
-        set x [expr {$x - 4.0 - $shunt_w - [lindex $series_width $k]}]
+        set x [expr {$x - $span($k)}]
         set edges [linsert $edges 0 $x]
     }
 
     for {set k 0} {$k < $count} {incr k} {
         set n     [expr {$first + $k}]
         set x0    [lindex $edges $k]
+        set kind  [lindex $series_kind $k]
         set w     [lindex $series_width $k]
         lassign [lindex $shunt_arm $k] shunt_w shunt_l
         set cap   [lindex $stretch_side $k]
-        set x_cap [expr {$x0 + $w - 3.5}]
+        set x_cap [expr {$x0 + $cap_dx($k)}]
         set x_in  [expr {$x0 + 1.5}]
-        set x_sh  [expr {$x0 + $w + 2.0 + $shunt_w / 2.0}]
+        set x_sh  [expr {$x0 + $shunt_dx($k)}]
+        set x_mid [expr {$x0 + $w / 2.0}]
 
-        # series arm, node head toward the rail
-        device rppd ${name}s$n [expr {$x0 + $w / 2.0}] $y_arm \
-            w $w l $series_length guard 0 bar 0 vias 0
-        head [expr {$x0 + $w / 2.0}] $y_node $w
-        head [expr {$x0 + $w / 2.0}] $y_line $w
+        # series arm, node head toward the rail, its contact rows 0.2 um
+        # beyond an rsil body and 0.28 um beyond an rppd one
+        if {$kind eq "rsil"} {
+            set head_offset [expr {$series_length / 2.0 + 0.2}]
+            set y_node [expr {$y_arm - $side * $head_offset}]
+            set y_line [expr {$y_arm + $side * $head_offset}]
+            device rsil ${name}s$n $x_mid $y_arm \
+                w $w l $series_length guard 0 bar 0 vias 0
+            centered metal1 $x_mid $y_node [expr {$w + 0.2}] 0.4
+            centered metal1 $x_mid $y_line [expr {$w + 0.2}] 0.4
+        } else {
+            set head_offset [expr {$series_length / 2.0 + 0.28}]
+            set y_node [expr {$y_arm - $side * $head_offset}]
+            set y_line [expr {$y_arm + $side * $head_offset}]
+            device rppd ${name}s$n $x_mid $y_arm \
+                w $w l $series_length guard 0 bar 0 vias 0
+            head $x_mid $y_node $w
+            head $x_mid $y_line $w
+        }
 
-        # node shunt, bottom plate to the rail
-        set yc [expr {$y_edge + $side * (1.8 + $cap / 2.0)}]
-        cmim ${name}cp$n $x_cap $yc $cap
-        rect metal5 [expr {$x_cap - 0.5}] $yc [expr {$x_cap + 0.5}] [expr {$y_edge - $side * 0.6}]
+        # node shunt, bottom plate to the rail, none where the arm and its
+        # wiring already fill the section
+        if {$cap > 0} {
+            set yc [expr {$y_edge + $side * (1.8 + $cap / 2.0)}]
+            cmim ${name}cp$n $x_cap $yc $cap
+            rect metal5 [expr {$x_cap - 0.5}] $yc [expr {$x_cap + 0.5}] [expr {$y_edge - $side * 0.6}]
+            rect metal6 [expr {$x_cap - 1.0}] $y_node [expr {$x_cap + 1.0}] $yc
+        }
         stack 1 6 $x_cap $y_node
-        rect metal6 [expr {$x_cap - 1.0}] $y_node [expr {$x_cap + 1.0}] $yc
         stack 1 6 $x_in $y_line
 
         # shunt arm from the node head out to the bus
@@ -499,10 +548,15 @@ proc stretch {name first x_last y_edge side} {
 
         pin [string toupper $name]L$n metal6 $x_in $y_line
         pin [string toupper $name]$n  metal6 $x_cap $y_node
+        set stretch_pos($name,line,$n) [list $x_in $y_line]
+        set stretch_pos($name,node,$n) [list $x_cap $y_node]
     }
 
     # VDDT bus
     rect metal6 [lindex $edges 0] [expr {$y_bus - 1.0}] [expr {$x_last + 8.0}] [expr {$y_bus + 1.0}]
+    set stretch_pos($name,bus)  $y_bus
+    set stretch_pos($name,left) [lindex $edges 0]
+    set stretch_pos($name,last) [expr {$first + $count - 1}]
     return [lindex $edges 0]
 }
 
@@ -574,7 +628,7 @@ if {$top eq "ttd_tap4"} {
         pin OUT$k metal6 $x $yc
     }
 
-    # lossy stretch, a row outside each rail, each row ending at its pad
+    # lossy stretch, a row outside each rail, each row ending at its far end
     set x_dec2  [expr {8 * $pitch + 33.0}]
     set x_dec2_end [expr {$x_dec2 + $dec_count * ($dec_side + 2.2) - 2.2}]
     set x_t1    [expr {8 * $pitch + $x_cd}]
@@ -596,15 +650,22 @@ if {$top eq "ttd_tap4"} {
     rect metal5 $x_rail $y_rail_bot $x_end [expr {$y_rail_bot + $rail_width}]
     rect metal5 $x_rail $y_rail_top [expr {12 * $pitch + $x_cascode + 3.0}] [expr {$y_rail_top + $rail_width}]
 
-    # terminations, the input pad above its rail, the output pad left of
-    # its decaps, each fed from the last node of its stretch
+    # terminations, the input end above its rail, the output end left of
+    # its decaps, each fed from the last node of its stretch. Without the
+    # pad the input rsil stands on the feed itself.
+    if {$term_pad} {
+        set x_head2 [expr {$x_t2 - 5.0}]
+    } else {
+        set x_t1 $x_feed1
+        set x_head2 [expr {$x_t2 - 1.0}]
+    }
     lassign [termination 1 $x_t1 $y_t1] x_r1 y_ps1 y_rd1
     lassign [termination 2 $x_t2 $y_t2] x_r2 y_ps2 y_rd2
-    set y_node1 [expr {$y_rail_bot - 9.47}]
-    set y_node2 [expr {$y_rail_top + $rail_width + 9.47}]
+    set y_node1 [lindex $stretch_pos(in,node,$stretch_pos(in,last)) 1]
+    set y_node2 [lindex $stretch_pos(out,node,$stretch_pos(out,last)) 1]
     rect metal6 [expr {$x_feed1 - 0.86}] $y_node1 [expr {$x_feed1 + 0.86}] $y_t1
     rect metal6 [expr {$x_feed2 - 1.0}] $y_t2 [expr {$x_feed2 + 1.0}] $y_node2
-    rect metal6 [expr {$x_feed2 - 0.86}] [expr {$y_t2 - 0.86}] [expr {$x_t2 - 5.0}] [expr {$y_t2 + 0.86}]
+    rect metal6 [expr {$x_feed2 - 0.86}] [expr {$y_t2 - 0.86}] $x_head2 [expr {$y_t2 + 0.86}]
 
     # decaps, each split into plates the generator can draw
     set y_dec1 [expr {$y_rail_bot + $rail_width + 0.5 + $dec_side / 2.0 + 0.6}]
@@ -619,15 +680,15 @@ if {$top eq "ttd_tap4"} {
     rect metal5 $x_dec2 $y_rail_top $x_dec2_end [expr {$y_dec2 - $dec_side / 2.0}]
 
     # termination straps across the decap plates, and the stretch buses
-    rect metal6 [expr {$x_r1 - 1.0}] $y_ps1 [expr {$x_r1 + 1.0}] $y_rd1
+    set y_bus1 $stretch_pos(in,bus)
+    set y_bus2 $stretch_pos(out,bus)
+    rect metal6 [expr {$x_r1 - 1.0}] [expr {min($y_ps1, $y_dec1)}] [expr {$x_r1 + 1.0}] $y_rd1
     rect metal6 [expr {$x_r1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec1_end - 1.0}] [expr {$y_dec1 + 1.0}]
-    set y_bus1 [expr {$y_rail_bot - 15.0}]
-    set y_bus2 [expr {$y_rail_top + $rail_width + 15.0}]
     set x_riser [expr {$x_dec1 + 15.0}]
     rect metal6 $x_feed1 [expr {$y_bus1 - 1.0}] [expr {$x_riser + 1.0}] [expr {$y_bus1 + 1.0}]
     rect metal6 [expr {$x_riser - 1.0}] $y_bus1 [expr {$x_riser + 1.0}] $y_dec1
     rect metal6 $x_feed2 [expr {$y_bus2 - 1.0}] [expr {$x_dec2 + 10.0}] [expr {$y_bus2 + 1.0}]
-    rect metal6 [expr {$x_r2 - 1.0}] $y_ps2 [expr {$x_r2 + 1.0}] $y_rd2
+    rect metal6 [expr {$x_r2 - 1.0}] [expr {min($y_ps2, $y_dec2)}] [expr {$x_r2 + 1.0}] $y_rd2
     rect metal6 [expr {$x_r2 - 1.0}] [expr {$y_dec2 - 1.0}] [expr {$x_dec2_end - 1.0}] [expr {$y_dec2 + 1.0}]
     pin VDDT1 metal6 $x_r1 $y_dec1
     pin VDDT2 metal6 $x_r2 $y_dec2

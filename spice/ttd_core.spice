@@ -75,85 +75,83 @@ xcpo13 OUT13 VSS cap_cmim w=5.65u l=5.65u
 * Lossy stretch
 * ----------------------------------------------------------------------------
 
-* Each section adds rppd in series with its line inductor and a shunt rppd
-* from its node to VDDT. The shunt is Z0^2/(R_k + 1.15 ohm), counting the
+* Each section adds a resistor in series with its line inductor and a shunt
+* rppd from its node to VDDT. The shunt is Z0^2/(R + 1.15 ohm), counting the
 * inductor's own loss, so R/L = G/C holds for the whole series arm and the
-* stretch stays at Z0 while it returns the far-end echo about 26 dB down.
-* R_k rises along the stretch, because a step in R_k reflects once the rppd
-* corner moves R and G apart. The shunts return to VDDT, so no DC flows to
-* VSS and the output line's DC path stays near Z0.
+* stretch stays at Z0 while it attenuates. R_k rises linearly from a fraction
+* of an ohm, because a step in R_k reflects once the resistor corners move R
+* and G apart. The shunts return to VDDT, so no DC flows to VSS and the
+* output line's DC path stays near Z0.
 
-* Each series arm is 0.5 um long, the kit's minimum, because its contacts
-* already give 35% of its value. Its drawn width loads the section with
-* about 0.45 fF/um, so the first arm starts at 2.3 ohm, where the section
-* still holds a cmim. Each C_P brings its section to 52.5 fF, as measured on
-* the extracted core. That is 5% above a plain node and above R/L = G/C,
-* because it gave the least relative delay at tt. The last node of each
-* line is a half section.
+* Arms below 2.3 ohm are rsil, 7 ohm/sq with 4.5 ohm um at each end, because
+* a 0.5 um rppd arm is 200/W ohm um and its heads load the node with about
+* 0.45 fF per um of width, which would overfill the section. rsil's spread
+* and temperature slope matter little where R_k is that small. Every arm is
+* 0.5 um long, the kit's minimum. Each C_P brings its section to 50 fF, as
+* measured on the extracted core. The last node of each line is a half
+* section, which the pad's head and the feed fill without a C_P.
 
 * input line, beyond IN9
-xsi10  INL10 IN10  VSS rppd w=86.95u l=0.5u     ; 2.30 ohm on the taper
-xgi10  IN10  VDDT1 VSS rppd w=0.5u l=1.135u     ; 723 ohm, Z0^2/(R + 1.15)
-xcpi10 IN10  VSS       cap_cmim w=2.75u l=2.75u ; 11.8 fF, 52.5 fF with the arm and its wiring
-xsi11  INL11 IN11  VSS rppd w=66.66u l=0.5u     ; 3.00 ohm on the taper
-xgi11  IN11  VDDT1 VSS rppd w=1u l=2.06u        ; 602 ohm, Z0^2/(R + 1.15)
-xcpi11 IN11  VSS       cap_cmim w=3.63u l=3.63u ; 20.4 fF, 52.5 fF with the arm and its wiring
-xsi12  INL12 IN12  VSS rppd w=50u l=0.5u        ; 4.00 ohm on the taper
-xgi12  IN12  VDDT1 VSS rppd w=1u l=1.605u       ; 485 ohm, Z0^2/(R + 1.15)
-xcpi12 IN12  VSS       cap_cmim w=4.24u l=4.24u ; 27.7 fF, 52.5 fF with the arm and its wiring
-xsi13  INL13 IN13  VSS rppd w=40u l=0.5u        ; 5.00 ohm on the taper
-xgi13  IN13  VDDT1 VSS rppd w=1u l=1.3u         ; 406 ohm, Z0^2/(R + 1.15)
-xcpi13 IN13  VSS       cap_cmim w=4.57u l=4.57u ; 32.1 fF, 52.5 fF with the arm and its wiring
-xsi14  INL14 IN14  VSS rppd w=33.33u l=0.5u     ; 6.00 ohm on the taper
-xgi14  IN14  VDDT1 VSS rppd w=1u l=1.08u        ; 349 ohm, Z0^2/(R + 1.15)
-xcpi14 IN14  VSS       cap_cmim w=4.78u l=4.78u ; 35.1 fF, 52.5 fF with the arm and its wiring
-xsi15  INL15 IN15  VSS rppd w=28.57u l=0.5u     ; 7.00 ohm on the taper
-xgi15  IN15  VDDT1 VSS rppd w=2u l=2.095u       ; 307 ohm, Z0^2/(R + 1.15)
-xcpi15 IN15  VSS       cap_cmim w=4.9u l=4.9u   ; 36.8 fF, 52.5 fF with the arm and its wiring
-xsi16  INL16 IN16  VSS rppd w=25u l=0.5u        ; 8.00 ohm on the taper
-xgi16  IN16  VDDT1 VSS rppd w=2u l=1.84u        ; 273 ohm, Z0^2/(R + 1.15)
-xcpi16 IN16  VSS       cap_cmim w=5u l=5u       ; 38.3 fF, 52.5 fF with the arm and its wiring
-xsi17  INL17 IN17  VSS rppd w=22.22u l=0.5u     ; 9.00 ohm on the taper
-xgi17  IN17  VDDT1 VSS rppd w=2u l=1.63u        ; 246 ohm, Z0^2/(R + 1.15)
-xcpi17 IN17  VSS       cap_cmim w=5.08u l=5.08u ; 39.5 fF, 52.5 fF with the arm and its wiring
-xsi18  INL18 IN18  VSS rppd w=20u l=0.5u        ; 10.00 ohm on the taper
-xgi18  IN18  VDDT1 VSS rppd w=2u l=1.46u        ; 224 ohm, Z0^2/(R + 1.15)
-xcpi18 IN18  VSS       cap_cmim w=5.15u l=5.15u ; 40.6 fF, 52.5 fF with the arm and its wiring
-xsi19  INL19 IN19  VSS rppd w=18.18u l=0.5u     ; 11.00 ohm on the taper
-xgi19  IN19  VDDT1 VSS rppd w=1u l=1.32u        ; 411 ohm, twice Z0^2/(R + 1.15), half section
-xcpi19 IN19  VSS       cap_cmim w=2.42u l=2.42u ; 9.2 fF, half section
+xsi10  INL10 IN10 VSS rsil w=41.66u l=0.5u     ; 0.30 ohm on the taper, rsil below 2.3 ohm
+xgi10  IN10 VDDT1 VSS rppd w=0.5u l=3.08u      ; 1722 ohm, Z0^2/(R + 1.15)
+xcpi10 IN10 VSS       cap_cmim w=4.38u l=4.38u ; 29.5 fF, 50 fF with the arm and its wiring
+xsi11  INL11 IN11 VSS rsil w=7.81u l=0.5u      ; 1.60 ohm on the taper, rsil below 2.3 ohm
+xgi11  IN11 VDDT1 VSS rppd w=1u l=3.245u       ; 908 ohm, Z0^2/(R + 1.15)
+xcpi11 IN11 VSS       cap_cmim w=5.35u l=5.35u ; 43.8 fF, 50 fF with the arm and its wiring
+xsi12  INL12 IN12 VSS rppd w=68.96u l=0.5u     ; 2.90 ohm on the taper
+xgi12  IN12 VDDT1 VSS rppd w=1u l=2.115u       ; 617 ohm, Z0^2/(R + 1.15)
+xcpi12 IN12 VSS       cap_cmim w=3.31u l=3.31u ; 17.0 fF, 50 fF with the arm and its wiring
+xsi13  INL13 IN13 VSS rppd w=47.62u l=0.5u     ; 4.20 ohm on the taper
+xgi13  IN13 VDDT1 VSS rppd w=1u l=1.535u       ; 467 ohm, Z0^2/(R + 1.15)
+xcpi13 IN13 VSS       cap_cmim w=4.14u l=4.14u ; 26.4 fF, 50 fF with the arm and its wiring
+xsi14  INL14 IN14 VSS rppd w=36.36u l=0.5u     ; 5.50 ohm on the taper
+xgi14  IN14 VDDT1 VSS rppd w=2u l=2.63u        ; 376 ohm, Z0^2/(R + 1.15)
+xcpi14 IN14 VSS       cap_cmim w=4.48u l=4.48u ; 30.8 fF, 50 fF with the arm and its wiring
+xsi15  INL15 IN15 VSS rppd w=29.41u l=0.5u     ; 6.80 ohm on the taper
+xgi15  IN15 VDDT1 VSS rppd w=2u l=2.155u       ; 314 ohm, Z0^2/(R + 1.15)
+xcpi15 IN15 VSS       cap_cmim w=4.7u l=4.7u   ; 33.9 fF, 50 fF with the arm and its wiring
+xsi16  INL16 IN16 VSS rppd w=24.69u l=0.5u     ; 8.10 ohm on the taper
+xgi16  IN16 VDDT1 VSS rppd w=2u l=1.815u       ; 270 ohm, Z0^2/(R + 1.15)
+xcpi16 IN16 VSS       cap_cmim w=4.85u l=4.85u ; 36.1 fF, 50 fF with the arm and its wiring
+xsi17  INL17 IN17 VSS rppd w=21.27u l=0.5u     ; 9.40 ohm on the taper
+xgi17  IN17 VDDT1 VSS rppd w=2u l=1.56u        ; 237 ohm, Z0^2/(R + 1.15)
+xcpi17 IN17 VSS       cap_cmim w=4.95u l=4.95u ; 37.5 fF, 50 fF with the arm and its wiring
+xsi18  INL18 IN18 VSS rppd w=18.69u l=0.5u     ; 10.70 ohm on the taper
+xgi18  IN18 VDDT1 VSS rppd w=2u l=1.355u       ; 211 ohm, Z0^2/(R + 1.15)
+xcpi18 IN18 VSS       cap_cmim w=5.03u l=5.03u ; 38.8 fF, 50 fF with the arm and its wiring
+xsi19  INL19 IN19 VSS rppd w=16.66u l=0.5u     ; 12.00 ohm on the taper
+xgi19  IN19 VDDT1 VSS rppd w=2u l=2.665u       ; 380 ohm, twice Z0^2/(R + 1.15), half section
 
 * output line, beyond OUT13
-xso14  OUTL14 OUT14 VSS rppd w=86.95u l=0.5u     ; 2.30 ohm on the taper
-xgo14  OUT14  VDDT2 VSS rppd w=0.5u l=1.135u     ; 723 ohm, Z0^2/(R + 1.15)
-xcpo14 OUT14  VSS       cap_cmim w=2.75u l=2.75u ; 11.8 fF, 52.5 fF with the arm and its wiring
-xso15  OUTL15 OUT15 VSS rppd w=66.66u l=0.5u     ; 3.00 ohm on the taper
-xgo15  OUT15  VDDT2 VSS rppd w=1u l=2.06u        ; 602 ohm, Z0^2/(R + 1.15)
-xcpo15 OUT15  VSS       cap_cmim w=3.63u l=3.63u ; 20.4 fF, 52.5 fF with the arm and its wiring
-xso16  OUTL16 OUT16 VSS rppd w=50u l=0.5u        ; 4.00 ohm on the taper
-xgo16  OUT16  VDDT2 VSS rppd w=1u l=1.605u       ; 485 ohm, Z0^2/(R + 1.15)
-xcpo16 OUT16  VSS       cap_cmim w=4.24u l=4.24u ; 27.7 fF, 52.5 fF with the arm and its wiring
-xso17  OUTL17 OUT17 VSS rppd w=40u l=0.5u        ; 5.00 ohm on the taper
-xgo17  OUT17  VDDT2 VSS rppd w=1u l=1.3u         ; 406 ohm, Z0^2/(R + 1.15)
-xcpo17 OUT17  VSS       cap_cmim w=4.57u l=4.57u ; 32.1 fF, 52.5 fF with the arm and its wiring
-xso18  OUTL18 OUT18 VSS rppd w=33.33u l=0.5u     ; 6.00 ohm on the taper
-xgo18  OUT18  VDDT2 VSS rppd w=1u l=1.08u        ; 349 ohm, Z0^2/(R + 1.15)
-xcpo18 OUT18  VSS       cap_cmim w=4.78u l=4.78u ; 35.1 fF, 52.5 fF with the arm and its wiring
-xso19  OUTL19 OUT19 VSS rppd w=28.57u l=0.5u     ; 7.00 ohm on the taper
-xgo19  OUT19  VDDT2 VSS rppd w=2u l=2.095u       ; 307 ohm, Z0^2/(R + 1.15)
-xcpo19 OUT19  VSS       cap_cmim w=4.9u l=4.9u   ; 36.8 fF, 52.5 fF with the arm and its wiring
-xso20  OUTL20 OUT20 VSS rppd w=25u l=0.5u        ; 8.00 ohm on the taper
-xgo20  OUT20  VDDT2 VSS rppd w=2u l=1.84u        ; 273 ohm, Z0^2/(R + 1.15)
-xcpo20 OUT20  VSS       cap_cmim w=5u l=5u       ; 38.3 fF, 52.5 fF with the arm and its wiring
-xso21  OUTL21 OUT21 VSS rppd w=22.22u l=0.5u     ; 9.00 ohm on the taper
-xgo21  OUT21  VDDT2 VSS rppd w=2u l=1.63u        ; 246 ohm, Z0^2/(R + 1.15)
-xcpo21 OUT21  VSS       cap_cmim w=5.08u l=5.08u ; 39.5 fF, 52.5 fF with the arm and its wiring
-xso22  OUTL22 OUT22 VSS rppd w=20u l=0.5u        ; 10.00 ohm on the taper
-xgo22  OUT22  VDDT2 VSS rppd w=2u l=1.46u        ; 224 ohm, Z0^2/(R + 1.15)
-xcpo22 OUT22  VSS       cap_cmim w=5.15u l=5.15u ; 40.6 fF, 52.5 fF with the arm and its wiring
-xso23  OUTL23 OUT23 VSS rppd w=18.18u l=0.5u     ; 11.00 ohm on the taper
-xgo23  OUT23  VDDT2 VSS rppd w=1u l=1.32u        ; 411 ohm, twice Z0^2/(R + 1.15), half section
-xcpo23 OUT23  VSS       cap_cmim w=2.42u l=2.42u ; 9.2 fF, half section
+xso14  OUTL14 OUT14 VSS rsil w=41.66u l=0.5u     ; 0.30 ohm on the taper, rsil below 2.3 ohm
+xgo14  OUT14 VDDT2 VSS  rppd w=0.5u l=3.08u      ; 1722 ohm, Z0^2/(R + 1.15)
+xcpo14 OUT14 VSS        cap_cmim w=4.38u l=4.38u ; 29.5 fF, 50 fF with the arm and its wiring
+xso15  OUTL15 OUT15 VSS rsil w=7.81u l=0.5u      ; 1.60 ohm on the taper, rsil below 2.3 ohm
+xgo15  OUT15 VDDT2 VSS  rppd w=1u l=3.245u       ; 908 ohm, Z0^2/(R + 1.15)
+xcpo15 OUT15 VSS        cap_cmim w=5.35u l=5.35u ; 43.8 fF, 50 fF with the arm and its wiring
+xso16  OUTL16 OUT16 VSS rppd w=68.96u l=0.5u     ; 2.90 ohm on the taper
+xgo16  OUT16 VDDT2 VSS  rppd w=1u l=2.115u       ; 617 ohm, Z0^2/(R + 1.15)
+xcpo16 OUT16 VSS        cap_cmim w=3.31u l=3.31u ; 17.0 fF, 50 fF with the arm and its wiring
+xso17  OUTL17 OUT17 VSS rppd w=47.62u l=0.5u     ; 4.20 ohm on the taper
+xgo17  OUT17 VDDT2 VSS  rppd w=1u l=1.535u       ; 467 ohm, Z0^2/(R + 1.15)
+xcpo17 OUT17 VSS        cap_cmim w=4.14u l=4.14u ; 26.4 fF, 50 fF with the arm and its wiring
+xso18  OUTL18 OUT18 VSS rppd w=36.36u l=0.5u     ; 5.50 ohm on the taper
+xgo18  OUT18 VDDT2 VSS  rppd w=2u l=2.63u        ; 376 ohm, Z0^2/(R + 1.15)
+xcpo18 OUT18 VSS        cap_cmim w=4.48u l=4.48u ; 30.8 fF, 50 fF with the arm and its wiring
+xso19  OUTL19 OUT19 VSS rppd w=29.41u l=0.5u     ; 6.80 ohm on the taper
+xgo19  OUT19 VDDT2 VSS  rppd w=2u l=2.155u       ; 314 ohm, Z0^2/(R + 1.15)
+xcpo19 OUT19 VSS        cap_cmim w=4.7u l=4.7u   ; 33.9 fF, 50 fF with the arm and its wiring
+xso20  OUTL20 OUT20 VSS rppd w=24.69u l=0.5u     ; 8.10 ohm on the taper
+xgo20  OUT20 VDDT2 VSS  rppd w=2u l=1.815u       ; 270 ohm, Z0^2/(R + 1.15)
+xcpo20 OUT20 VSS        cap_cmim w=4.85u l=4.85u ; 36.1 fF, 50 fF with the arm and its wiring
+xso21  OUTL21 OUT21 VSS rppd w=21.27u l=0.5u     ; 9.40 ohm on the taper
+xgo21  OUT21 VDDT2 VSS  rppd w=2u l=1.56u        ; 237 ohm, Z0^2/(R + 1.15)
+xcpo21 OUT21 VSS        cap_cmim w=4.95u l=4.95u ; 37.5 fF, 50 fF with the arm and its wiring
+xso22  OUTL22 OUT22 VSS rppd w=18.69u l=0.5u     ; 10.70 ohm on the taper
+xgo22  OUT22 VDDT2 VSS  rppd w=2u l=1.355u       ; 211 ohm, Z0^2/(R + 1.15)
+xcpo22 OUT22 VSS        cap_cmim w=5.03u l=5.03u ; 38.8 fF, 50 fF with the arm and its wiring
+xso23  OUTL23 OUT23 VSS rppd w=16.66u l=0.5u     ; 12.00 ohm on the taper
+xgo23  OUT23 VDDT2 VSS  rppd w=2u l=2.665u       ; 380 ohm, twice Z0^2/(R + 1.15), half section
 
 * ----------------------------------------------------------------------------
 * Terminations and decaps

@@ -27,16 +27,16 @@ xli8 in7   in8 line_inductor
 xli9 in8   in9 line_inductor
 
 * lossy stretch, its resistors in the core
-xli10 in9   inl10 line_inductor
-xli11 in10  inl11 line_inductor
-xli12 in11  inl12 line_inductor
-xli13 in12  inl13 line_inductor
-xli14 in13  inl14 line_inductor
-xli15 in14  inl15 line_inductor
-xli16 in15  inl16 line_inductor
-xli17 in16  inl17 line_inductor
-xli18 in17  inl18 line_inductor
-xli19 in18  inl19 line_inductor
+xli10 in9  inl10 line_inductor
+xli11 in10 inl11 line_inductor
+xli12 in11 inl12 line_inductor
+xli13 in12 inl13 line_inductor
+xli14 in13 inl14 line_inductor
+xli15 in14 inl15 line_inductor
+xli16 in15 inl16 line_inductor
+xli17 in16 inl17 line_inductor
+xli18 in17 inl18 line_inductor
+xli19 in18 inl19 line_inductor
 
 * ----------------------------------------------------------------------------
 * Output line, back to the ports, four offset sections at its far end
@@ -57,16 +57,16 @@ xlo12 out11  out12 line_inductor
 xlo13 out12  out13 line_inductor
 
 * lossy stretch, its resistors in the core
-xlo14 out13  outl14 line_inductor
-xlo15 out14  outl15 line_inductor
-xlo16 out15  outl16 line_inductor
-xlo17 out16  outl17 line_inductor
-xlo18 out17  outl18 line_inductor
-xlo19 out18  outl19 line_inductor
-xlo20 out19  outl20 line_inductor
-xlo21 out20  outl21 line_inductor
-xlo22 out21  outl22 line_inductor
-xlo23 out22  outl23 line_inductor
+xlo14 out13 outl14 line_inductor
+xlo15 out14 outl15 line_inductor
+xlo16 out15 outl16 line_inductor
+xlo17 out16 outl17 line_inductor
+xlo18 out17 outl18 line_inductor
+xlo19 out18 outl19 line_inductor
+xlo20 out19 outl20 line_inductor
+xlo21 out20 outl21 line_inductor
+xlo22 out21 outl22 line_inductor
+xlo23 out22 outl23 line_inductor
 
 * ----------------------------------------------------------------------------
 * Core and its estimated wiring
@@ -75,10 +75,11 @@ xlo23 out22  outl23 line_inductor
 xcore RF_IN in1 in2 in3 in4 in5 in6 in7 in8 in9 inl10 in10 inl11 in11 inl12
 + in12 inl13 in13 inl14 in14 inl15 in15 inl16 in16 inl17 in17 inl18 in18
 + inl19 in19
-+ RF_OUT out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
-+ outl14 out14 outl15 out15 outl16 out16 outl17 out17 outl18 out18 outl19
-+ out19 outl20 out20 outl21 out21 outl22 out22 outl23 out23
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 vb sense VDD vddt1 vddt2 VSS ttd_core
++ RF_OUT out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12
++ out13 outl14 out14 outl15 out15 outl16 out16 outl17 out17 outl18 out18
++ outl19 out19 outl20 out20 outl21 out21 outl22 out22 outl23 out23
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 vb sense VDD vddt1 vddt2 VSS
++ ttd_core
 
 xwires in1 in2 in3 in4 in5 in6 in7 in8 in9
 + out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
