@@ -114,7 +114,7 @@ xdd13  OUT13 VDD VDD VSS sg13_lv_nmos w=40u l=0.13u ng=20
 * and temperature slope matter little where R_k is that small. Every arm is
 * 0.5 um long, the kit's minimum. Each C_P brings its section to 50 fF, as
 * measured on the extracted core. The last node of each line is a half
-* section, which the pad's head and the feed fill without a C_P.
+* section of 25 fF besides the pad's series arm (about 6 fF).
 
 * input line, beyond IN9
 xsi10  INL10 IN10 VSS rsil w=41.66u l=0.5u     ; 0.30 ohm on the taper, rsil below 2.3 ohm
@@ -146,6 +146,7 @@ xgi18  IN18 VDDT1 VSS rppd w=2u l=1.355u       ; 211 ohm, Z0^2/(R + 1.15)
 xcpi18 IN18 VSS       cap_cmim w=5.03u l=5.03u ; 38.8 fF, 50 fF with the arm and its wiring
 xsi19  INL19 IN19 VSS rppd w=16.66u l=0.5u     ; 12.00 ohm on the taper
 xgi19  IN19 VDDT1 VSS rppd w=2u l=2.665u       ; 380 ohm, twice Z0^2/(R + 1.15), half section
+xcpi19 IN19 VSS       cap_cmim w=2.3u l=2.3u   ; 8.3 fF, 25 fF with the arm and its wiring, half section
 
 * output line, beyond OUT13
 xso14  OUTL14 OUT14 VSS rsil w=41.66u l=0.5u     ; 0.30 ohm on the taper, rsil below 2.3 ohm
@@ -177,6 +178,7 @@ xgo22  OUT22 VDDT2 VSS  rppd w=2u l=1.355u       ; 211 ohm, Z0^2/(R + 1.15)
 xcpo22 OUT22 VSS        cap_cmim w=5.03u l=5.03u ; 38.8 fF, 50 fF with the arm and its wiring
 xso23  OUTL23 OUT23 VSS rppd w=16.66u l=0.5u     ; 12.00 ohm on the taper
 xgo23  OUT23 VDDT2 VSS  rppd w=2u l=2.665u       ; 380 ohm, twice Z0^2/(R + 1.15), half section
+xcpo23 OUT23 VSS        cap_cmim w=2.3u l=2.3u   ; 8.3 fF, 25 fF with the arm and its wiring, half section
 
 * ----------------------------------------------------------------------------
 * Terminations and decaps
