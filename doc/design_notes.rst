@@ -3647,3 +3647,367 @@ so the next step is the stretch itself: arms below 2.3 ohm in rsil and a
 stated shunt law, as in the architecture, section 11.1a. The dummy loads
 stay, and their procs (dummy_tap_load and dummy_drain) are independent of
 the stretch's.
+
+
+64. Relative delay, attempt 2: ten sections from 0.3 ohm on the uniform line
+============================================================================
+
+This attempt keeps the line of note 62, with its dummy off-tap load on IN9
+and its dummy cascode drains on OUT9 to OUT13, and replaces its far-end
+stretch with the one designed in note 63. Each line now carries ten
+sections whose series arm rises from 0.3 to 12 ohm, in rsil below 2.3 ohm
+and in rppd above, with shunts on the drawn law G_k = (R_k + 1.15 ohm)/Z0^2
+and node shunts that bring each section to 50 fF. The 10 dB pad and the
+50 ohm rsil are kept.
+
+The stretch's node shunts were sized on a core whose rails sat 1.69 um
+further out, so every line node was measured again on the extracted core
+with the testbench of note 62 (``signoff sim crossings/nodecap.toml
+nodecap --corner tt --samples 0 -j 1``, 2026-12-21, commit 363c52c). The
+nine full sections of each line held 49.9 to 50.1 fF at tt. The last nodes
+held 21.97 fF (IN19) and 23.29 fF (OUT23), with no C_P and with the pad's
+series arm, which the testbench counts in that node. The same deck without
+the pad's series arm and its coupling to the pad node gave 15.9 and 17.1
+fF (hand run of 2026-12-21, not kept), so the arm counts 6.05 and 6.15 fF
+and a half section of 25 fF calls for 31.1 fF. Both last nodes were
+therefore given a C_P of 2.3 um a side (8.3 fF) in commit d8afedb. The
+layout draws one list of sides for both rows, so both lines take the same
+size. The core then passes DRC and LVS (``signoff run
+signoff/ttd_core.toml --only drawn -j 1``, 2026-12-21), and the last nodes
+hold 30.6 and 32.0 fF at tt, 0.45 fF below and 0.82 fF above their aim. No
+other node moved.
+
+The capacitance at tt and the factor C(corner)/C(tt) of each stretch node
+after the change are given in the following table, from ``signoff sim
+crossings/nodecap.toml nodecap --corner
+ss_hot,ff_hot,ss_bcs,res_wcs_cap_bcs,res_bcs_cap_wcs --samples 0 -j 1``
+(2026-12-21, commit d8afedb, extracted core). Each row holds an input node
+and the output node at the same place on its row, and a factor is given
+twice only where the two differ.
+
+===========  ============  ============  ============  ============  ===============  ===============
+Nodes        C at tt (fF)  ss_hot        ff_hot        ss_bcs        res_wcs_cap_bcs  res_bcs_cap_wcs
+===========  ============  ============  ============  ============  ===============  ===============
+IN10, OUT14  50.0, 50.0    1.058         0.943         0.942         0.942            1.058
+IN11, OUT15  50.1, 50.0    1.086         0.915, 0.914  0.914         0.914            1.086
+IN12, OUT16  49.9, 50.0    1.033         0.967         0.967         0.967            1.033
+IN13, OUT17  50.1, 50.1    1.052         0.949         0.949         0.949            1.051
+IN14, OUT18  50.0, 50.0    1.060         0.940         0.940         0.940            1.060
+IN15, OUT19  50.0, 50.0    1.067         0.934         0.934         0.934            1.066
+IN16, OUT20  50.1, 50.1    1.071         0.930         0.930         0.929            1.071
+IN17, OUT21  50.0, 50.0    1.074         0.927         0.927         0.926            1.074
+IN18, OUT22  50.1, 50.1    1.076         0.925         0.924         0.924            1.076
+IN19, OUT23  30.6, 32.0    1.040, 1.039  0.982, 0.983  0.971, 0.972  0.976, 0.977     1.024, 1.023
+===========  ============  ============  ============  ============  ===============  ===============
+
+The tap nodes, IN9 and OUT9 to OUT13 keep the factors of note 62 within
+0.001. The first node now moves by 5.8% at ss_hot against 2.2% in attempt
+1, and the second node, whose rsil arm is only 7.8 um wide, moves as far
+as the input taps (8.6% against 8.8% to 9.0%). The third node, whose rppd
+arm is the widest at 69 um, falls back to 3.3%, so the entry of the
+stretch no longer moves in one direction along the row.
+
+The runs were made on the core extracted from the layout of commit
+d8afedb, on 2026-12-21, with every other block on its schematic, each
+with ``--samples 0 -j 1`` and its own ``--out`` folder. They were
+``signoff sim signoff/yamuna.toml sparam --corner C`` for tt, ss_hot
+(whose -40 C run is ss_cold) and ff_hot (whose -40 C run holds bcs
+passives at -40 C), ``signoff sim crossings/crossings.toml sparam
+--corner C`` for the six crossings, each also at -40 C, ``signoff sim
+signoff/yamuna.toml tran --corner C`` for tt, ss_cold, ss_hot and ff_hot,
+and ``signoff sim signoff/yamuna.toml tap --corner ss_hot``. The
+ss_cold_high crossing is already at -40 C, so its two runs are the same.
+The last column counts the lines "Transient op started" in the run's
+log, each an operating point that fell back to a transient. The figures
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+     - Fallbacks
+   * - tt
+     - 4.90 to 5.20
+     - 1.15
+     - -3.79 to -3.27
+     - -18.1
+     - -26.7
+     - -46.7
+     - 2
+   * - ss_cold
+     - 5.13 to 5.46
+     - 2.65
+     - -5.52 to -4.97
+     - -19.5
+     - -27.1
+     - -47.8
+     - 0
+   * - ss_hot
+     - 5.17 to 5.42
+     - 1.28
+     - -5.43 to -5.25
+     - -17.3
+     - -27.1
+     - -47.8
+     - 9
+   * - ff_hot
+     - 4.63 to 5.12
+     - 3.36
+     - -2.42 to -1.87
+     - -16.4
+     - -23.8
+     - -45.6
+     - 0
+   * - ff_hot at -40 C
+     - 4.58 to 5.13
+     - 3.02
+     - -2.67 to -1.96
+     - -16.6
+     - -24.9
+     - -45.7
+     - 0
+   * - ss_cold_high
+     - 5.11 to 5.47
+     - 2.88
+     - -5.45 to -4.86
+     - -19.8
+     - -26.8
+     - -47.8
+     - 0
+   * - ff_hot_low
+     - 4.64 to 5.16
+     - 3.58
+     - -2.76 to -2.26
+     - -16.0
+     - -23.8
+     - -45.6
+     - 0
+   * - ff_hot_low at -40 C
+     - 4.59 to 5.17
+     - 3.20
+     - -2.77 to -2.06
+     - -16.5
+     - -25.0
+     - -45.7
+     - 0
+   * - ss_bcs
+     - 4.69 to 5.17
+     - 3.44
+     - -4.14 to -3.97
+     - -17.6
+     - -24.6
+     - -46.0
+     - 9
+   * - ss_bcs at -40 C
+     - 4.69 to 5.17
+     - 3.13
+     - -4.44 to -4.12
+     - -18.2
+     - -25.2
+     - -46.0
+     - 3
+   * - ff_wcs
+     - 5.04 to 5.40
+     - 1.70
+     - -3.67 to -2.84
+     - -18.4
+     - -26.3
+     - -47.5
+     - 0
+   * - ff_wcs at -40 C
+     - 5.03 to 5.42
+     - 2.18
+     - -4.06 to -3.15
+     - -18.4
+     - -26.0
+     - -47.5
+     - 0
+   * - res_wcs_cap_bcs
+     - 4.80 to 5.17
+     - 1.66
+     - -4.34 to -3.80
+     - -17.6
+     - -26.7
+     - -46.2
+     - 1
+   * - res_wcs_cap_bcs at -40 C
+     - 4.79 to 5.18
+     - 1.61
+     - -4.82 to -4.16
+     - -17.8
+     - -27.0
+     - -46.3
+     - 0
+   * - res_bcs_cap_wcs
+     - 4.98 to 5.34
+     - 1.43
+     - -3.24 to -2.74
+     - -18.0
+     - -26.1
+     - -47.1
+     - 0
+   * - res_bcs_cap_wcs at -40 C
+     - 4.96 to 5.35
+     - 1.34
+     - -3.62 to -3.00
+     - -18.5
+     - -26.2
+     - -47.2
+     - 0
+
+No run gave a wrong flag. The other figures of the attempt are given in
+the following table, all on the extracted core of commit d8afedb and
+dated 2026-12-21.
+
+==============================================  ==========================  ==============================================
+Figure                                          Value                       Run
+==============================================  ==========================  ==============================================
+Transient step at tt (ps)                       4.92 to 5.25                tran --corner tt, no fallback
+Transient step at ss_cold (ps)                  5.01 to 5.61                tran --corner ss_cold, 1 fallback
+Transient step at ss_hot (ps)                   5.20 to 5.45                tran --corner ss_hot, 1 fallback
+Transient step at ff_hot (ps)                   4.64 to 5.38                tran --corner ff_hot, no fallback
+tap_main_vce at ss_hot, tap testbench (V)       0.3093                      tap --corner ss_hot, no fallback
+V_CE of tap 7's main units, macro, ss_hot (V)   0.3088                      hand run, state 7, 1 fallback
+Drop from VDDT2 to OUT8, macro, ss_hot (mV)     187.5                       hand run, state 7, 1 fallback
+core_delay_step at the four corners (ps)        4.63 to 5.46                ``signoff run signoff/ttd_core.toml -j 2``
+Core area (um2)                                 58,112                      the same run (ttd_core.area_um2)
+Line inductors in yamuna_ttd                    42, 20 in the stretches     count of line_inductor instances
+sparam run time at tt, 27 C and -40 C (min)     5.8                         sparam --corner tt, wall time
+==============================================  ==========================  ==============================================
+
+The macro's operating point was taken as in note 55, on a scratch copy of
+the ss_hot sparam deck with one operating point in state 7 in place of its
+sweeps. That point fell back once to the 3 us transient and ended with VB
+at 0.8943 V. V_CE lies 0.5 mV under the tap testbench's figure and
+5.1 mV under the 0.3139 V of note 55, and the drop to OUT8, the output
+node of tap 7, is 7.6 mV above the 179.9 mV of note 55. The core passes
+``signoff run signoff/ttd_core.toml -j 2`` (SIGNOFF PASS): DRC with no
+error, LVS match, the planted fault missing_drain_via caught by LVS, and
+core_delay_step of 4.90 to 5.20 ps at tt, 5.13 to 5.46 ps at ss_cold,
+5.17 to 5.42 ps at ss_hot and 4.63 to 5.12 ps at ff_hot, with 2
+fallbacks at tt and 8 at ss_hot. The sparam run at tt ran with two more
+of these runs and other jobs on the machine.
+
+The reference columns are those of note 62. They are compared in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - As built
+     - Attempt 1
+     - Attempt 2
+   * - delay_flatness at tt (ps)
+     - 1.5 max
+     - 1.42
+     - 1.18
+     - 1.15
+   * - delay_flatness at ss_cold, ss_hot, ff_hot (ps)
+     - 1.5 max
+     - 2.01, 2.17, 2.18
+     - 1.47, 1.53, 1.86
+     - 2.65, 1.28, 3.36
+   * - delay_flatness, bcs passives at -40 C (ps)
+     - 1.5 max
+     - 1.86
+     - 2.16
+     - 3.02
+   * - delay_flatness at ss_cold_high, ff_hot_low, ss_bcs, ff_wcs (ps)
+     - 1.5 max
+     - 2.15, 2.29, 3.74, 3.48
+     - 1.63, 2.02, 1.97, 0.91
+     - 2.88, 3.58, 3.44, 1.70
+   * - delay_flatness at ff_hot_low, ss_bcs, ff_wcs, -40 C (ps)
+     - 1.5 max
+     - 1.97, 3.58, 3.57
+     - 2.29, 1.93, 0.98
+     - 3.20, 3.13, 2.18
+   * - delay_flatness at res_wcs_cap_bcs, res_bcs_cap_wcs (ps)
+     - 1.5 max
+     - 3.57, 4.07
+     - 2.33, 1.84
+     - 1.66, 1.43
+   * - delay_flatness at res_wcs_cap_bcs, res_bcs_cap_wcs, -40 C (ps)
+     - 1.5 max
+     - 3.49, 4.11
+     - 2.59, 1.78
+     - 1.61, 1.34
+   * - delay_step, the four corners and bcs passives at -40 C (ps)
+     - 4.0 to 6.0
+     - 4.65 to 5.57
+     - 4.61 to 5.41
+     - 4.58 to 5.46
+   * - delay_step, the six crossings at their own temperature and -40 C (ps)
+     - 4.0 to 6.0
+     - 4.39 to 5.81
+     - 4.61 to 5.41
+     - 4.59 to 5.47
+   * - function, transient step at the four corners (ps)
+     - 4.0 to 6.0
+     - 4.47 to 5.75
+     - 4.78 to 5.48
+     - 4.64 to 5.61
+   * - s21_22g, lowest over the four corners (dB)
+     - -6 min
+     - -5.55 (ss_hot)
+     - -5.49 (ss_cold)
+     - -5.52 (ss_cold)
+   * - s11 and s22, highest over the four corners (dB)
+     - -8 max
+     - -16.4 and -22.4
+     - -16.4 and -26.0
+     - -16.4 and -23.8
+   * - isolation, highest over the four corners (dB)
+     - -20 max
+     - -45.8
+     - -46.9
+     - -45.6
+   * - tap_main_vce at ss_hot, tap testbench (V)
+     - 0.30 min
+     - 0.3093
+     - 0.3093
+     - 0.3093
+   * - Core area (um2)
+     - none
+     - 62,647
+     - 60,484
+     - 58,112
+   * - Line inductors, 20 of them in the stretches
+     - none
+     - 42
+     - 42
+     - 42
+   * - sparam run time at tt (minutes)
+     - none
+     - 3.3
+     - 4.7
+     - 5.8
+
+The new stretch meets the flatness row at tt, at ss_hot and at
+res_bcs_cap_wcs at 27 C and -40 C. At res_wcs_cap_bcs it gives 1.66
+and 1.61 ps, 0.16 and 0.11 ps above the limit, against 2.33 and 2.59 ps
+in attempt 1. Every other case is worse than in
+attempt 1. The ss_cold case rises from 1.47 to 2.65 ps, ff_hot from 1.86
+to 3.36 ps, bcs passives at -40 C from 2.16 to 3.02 ps, ss_bcs from 1.97
+to 3.44 ps and ff_wcs from 0.91 to 1.70 ps. At ss_cold, ff_hot, bcs
+passives at -40 C, ss_cold_high and ff_hot_low (both temperatures) the
+figure also lies above the as-built one. The steps, the transient step,
+S21, S11, S22 and the isolation stay met everywhere, and S22 at ff_hot
+is 2.2 dB closer to its limit than in attempt 1.
+
+The C_P added to the last nodes is not the main cause. The ff_hot sparam
+run repeated on commit 363c52c, the merged stretch without those C_P
+(the same command in a scratch copy, 2026-12-21, extracted core), gave
+3.21 ps at ff_hot and 2.87 ps at -40 C, against 3.36 and 3.02 ps with
+them. The resize adds 0.15 ps there, and the rest comes with the
+stretch. The cases that got worse were not split further, so this note
+does not say whether the rsil arms, the uneven factors at the stretch's
+entry or the stretch's own reflection carry the loss.
