@@ -32,13 +32,22 @@ set dec_count   5
 
 # lossy stretch, the same on both lines: series arm material and width,
 # shunt arm width and length, node shunt sides, and the far end
-set series_kind   {rsil rsil rppd rppd rppd rppd rppd rppd rppd rppd}
-set series_width  {41.66 7.81 68.96 47.62 36.36 29.41 24.69 21.27 18.69 16.66}
+set series_kind   {rsil rsil rsil rsil rsil rsil rsil rsil rsil rppd rppd \
+    rppd rppd rppd rppd rppd rppd rppd rppd rppd rppd rppd rppd rppd rppd \
+    rppd rppd rppd rppd rppd rppd rppd}
+set series_width  {50 25 16.66 12.5 10 8.33 7.14 6.25 5.55 80 72.72 66.66 \
+    61.53 57.14 53.33 50 47.05 44.44 42.1 40 38.09 36.36 34.78 33.33 32 30.77 \
+    29.63 28.57 27.58 26.66 25.8 25}
 set series_length 0.5
-set shunt_arm     {{0.5 3.08} {1 3.245} {1 2.115} {1 1.535} {2 2.63} \
-    {2 2.155} {2 1.815} {2 1.56} {2 1.355} {2 2.665}}
-set stretch_side  {4.38 5.35 3.31 4.14 4.48 4.7 4.85 4.95 5.03 0}
-set term_pad      1           ;# 10 dB rppd pad ahead of the rsil
+set shunt_arm     {{0.5 3.62 5} {0.5 2.97 3} {0.5 1.89 3} {0.5 1.35 3} \
+    {0.5 3.62} {0.5 2.97} {0.5 2.51} {0.5 2.16} {0.5 1.89} {1 3.6} {1 3.245} \
+    {1 2.955} {1 2.705} {1 2.495} {1 2.31} {1 2.145} {1 2.005} {1 1.88} \
+    {1 1.765} {1 1.665} {1 1.57} {1 1.49} {1 1.41} {1 1.34} {2 2.815} \
+    {2 2.695} {2 2.59} {2 2.485} {2 2.39} {2 2.3} {2 2.22} {1 2.145}}
+set stretch_side  {4.03 4.85 5.1 5.22 5.3 5.35 5.39 5.41 5.43 2.79 3.14 3.4 \
+    3.61 3.79 3.93 4.05 4.15 4.24 4.32 4.39 4.46 4.51 4.56 4.61 4.62 4.66 \
+    4.69 4.73 4.76 4.79 4.81 0}
+set term_pad      0           ;# rsil alone
 
 # ---------------------------------------------------------------------------
 # Floor plan (um)
@@ -453,18 +462,40 @@ proc termination {suffix x1 y0} {
 # Lossy stretch
 # ---------------------------------------------------------------------------
 
-# One row of sections outside a rail, the taper starting at the left and the
-# last node's stack at x_last. Each series arm lies along the row, its node
-# shunt sits between it and the rail, and its shunt arm stands to its right,
-# out to the VDDT bus along the row's far side. side is -1 below the bottom
-# rail and +1 above the top rail. The row's length follows the size lists,
-# and its height the longest shunt arm. Node positions go to stretch_pos,
-# and the row's left edge is returned.
-proc stretch {name first x_last y_edge side} {
+# Offsets of stretch section k from its arm's left edge: node stack, first
+# shunt segment, and the span to the next section
+proc section_offsets {k} {
+    global series_width shunt_arm
+    set w [lindex $series_width $k]
+    lassign [lindex $shunt_arm $k] shunt_w shunt_l shunt_n
+    if {$shunt_n eq ""} { set shunt_n 1 }
+    set cap_dx   [expr {max($w - 3.5, 5.2)}]
+    set shunt_dx [expr {max($w + 2.0, $cap_dx + 1.5) + $shunt_w / 2.0}]
+    set span     [expr {$shunt_dx + ($shunt_n - 1) * ($shunt_w + 1.5) + $shunt_w / 2.0 + 2.0}]
+    return [list $cap_dx $shunt_dx $span]
+}
+
+# Left edge of a row that holds sections first to last with the last node's
+# stack at x_last
+proc row_left {first last x_last} {
+    set x [expr {$x_last - [lindex [section_offsets $last] 0]}]
+    for {set k $first} {$k < $last} {incr k} {
+        set x [expr {$x - [lindex [section_offsets $k] 2]}]
+    }
+    return $x
+}
+
+# One row of sections beside a rail, holding list entries k_first to
+# k_last, the taper starting at the left and the last node's stack at
+# x_last. Each series arm lies along the row, its node shunt sits between it
+# and the rail, and its shunt arm stands to its right, out to the VDDT bus
+# along the row's far side. side is +1 or -1, the direction away from the
+# rail. The row's height follows its longest shunt segment. Node positions
+# go to stretch_pos, and the row's left edge and bus are returned.
+proc stretch {name first x_last y_edge side k_first k_last} {
     global series_kind series_width series_length shunt_arm stretch_side
     global stretch_pos
 
-    set count [llength $series_width]
     set y_arm [expr {$y_edge + $side * 10.0}]
 
     set longest 0.0
@@ -474,34 +505,24 @@ proc stretch {name first x_last y_edge side} {
     set bus_offset [expr {max(15.0, 10.0 + $longest + 2.5)}]
     set y_bus [expr {$y_edge + $side * $bus_offset}]
 
-    # section offsets from the arm's left edge: line stack, node stack,
-    # shunt arm, and the span to the next section
-    for {set k 0} {$k < $count} {incr k} {
-        set w [lindex $series_width $k]
-        set shunt_w [lindex $shunt_arm $k 0]
-        set cap_dx($k)  [expr {max($w - 3.5, 5.2)}]
-        set shunt_dx($k) [expr {max($w + 2.0, $cap_dx($k) + 1.5) + $shunt_w / 2.0}]
-        set span($k)    [expr {$shunt_dx($k) + $shunt_w / 2.0 + 2.0}]
-    }
-
     # left edges, placed from the last section back
-    set x [expr {$x_last - $cap_dx([expr {$count - 1}])}]
+    set x [expr {$x_last - [lindex [section_offsets $k_last] 0]}]
     set edges [list $x]
-    for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
-        set x [expr {$x - $span($k)}]
+    for {set k [expr {$k_last - 1}]} {$k >= $k_first} {incr k -1} {
+        set x [expr {$x - [lindex [section_offsets $k] 2]}]
         set edges [linsert $edges 0 $x]
     }
 
-    for {set k 0} {$k < $count} {incr k} {
+    for {set k $k_first} {$k <= $k_last} {incr k} {
         set n     [expr {$first + $k}]
-        set x0    [lindex $edges $k]
+        set x0    [lindex $edges [expr {$k - $k_first}]]
         set kind  [lindex $series_kind $k]
         set w     [lindex $series_width $k]
-        lassign [lindex $shunt_arm $k] shunt_w shunt_l
         set cap   [lindex $stretch_side $k]
-        set x_cap [expr {$x0 + $cap_dx($k)}]
+        lassign [section_offsets $k] cap_dx shunt_dx
+        set x_cap [expr {$x0 + $cap_dx}]
         set x_in  [expr {$x0 + 1.5}]
-        set x_sh  [expr {$x0 + $shunt_dx($k)}]
+        set x_sh  [expr {$x0 + $shunt_dx}]
         set x_mid [expr {$x0 + $w / 2.0}]
 
         # series arm, node head toward the rail, its contact rows 0.2 um
@@ -535,16 +556,29 @@ proc stretch {name first x_last y_edge side} {
         stack 1 6 $x_cap $y_node
         stack 1 6 $x_in $y_line
 
-        # shunt arm from the node head out to the bus
+        # shunt arm from the node head out to the bus. A long one is split
+        # into an odd number of segments side by side, joined at alternate
+        # ends, so that the row stays low.
+        lassign [lindex $shunt_arm $k] shunt_w shunt_l shunt_n
+        if {$shunt_n eq ""} { set shunt_n 1 }
         set y_far [expr {$y_node + $side * ($shunt_l + 0.56)}]
-        device rppd ${name}g$n $x_sh [expr {($y_node + $y_far) / 2.0}] \
-            w $shunt_w l $shunt_l guard 0 bar 0 vias 0
-        head $x_sh $y_node $shunt_w
-        head $x_sh $y_far $shunt_w
+        set shunt_pitch [expr {$shunt_w + 1.5}]
+        for {set j 0} {$j < $shunt_n} {incr j} {
+            set x_seg [expr {$x_sh + $j * $shunt_pitch}]
+            device rppd ${name}g${n}_$j $x_seg [expr {($y_node + $y_far) / 2.0}] \
+                w $shunt_w l $shunt_l guard 0 bar 0 vias 0
+            head $x_seg $y_node $shunt_w
+            head $x_seg $y_far $shunt_w
+            if {$j > 0} {
+                set y_join [expr {$j % 2 ? $y_far : $y_node}]
+                rect metal1 [expr {$x_seg - $shunt_pitch - $shunt_w / 2.0}] [expr {$y_join - 0.18}] \
+                    [expr {$x_seg + $shunt_w / 2.0}] [expr {$y_join + 0.18}]
+            }
+        }
         rect metal1 [expr {$x0 + $w - 0.5}] [expr {$y_node - 0.18}] \
             [expr {$x_sh + $shunt_w / 2.0}] [expr {$y_node + 0.18}]
-        rect metal1 [expr {$x_sh - 0.25}] $y_far [expr {$x_sh + 0.25}] $y_bus
-        stack 1 6 $x_sh $y_bus
+        rect metal1 [expr {$x_seg - 0.25}] $y_far [expr {$x_seg + 0.25}] $y_bus
+        stack 1 6 $x_seg $y_bus
 
         pin [string toupper $name]L$n metal6 $x_in $y_line
         pin [string toupper $name]$n  metal6 $x_cap $y_node
@@ -554,10 +588,7 @@ proc stretch {name first x_last y_edge side} {
 
     # VDDT bus
     rect metal6 [lindex $edges 0] [expr {$y_bus - 1.0}] [expr {$x_last + 8.0}] [expr {$y_bus + 1.0}]
-    set stretch_pos($name,bus)  $y_bus
-    set stretch_pos($name,left) [lindex $edges 0]
-    set stretch_pos($name,last) [expr {$first + $count - 1}]
-    return [lindex $edges 0]
+    return [list [lindex $edges 0] $y_bus]
 }
 
 # ---------------------------------------------------------------------------
@@ -637,12 +668,44 @@ if {$top eq "ttd_tap4"} {
     set y_t2    [expr {$y_rail_top + $rail_width + 1.2}]
     set x_feed1 [expr {$x_t1 + 5.39}]
     set x_feed2 [expr {$x_t2 - 15.5}]
-    set x_row1  [stretch in 10 $x_feed1 $y_rail_bot -1]
-    set x_row2  [stretch out 14 $x_feed2 [expr {$y_rail_top + $rail_width}] 1]
+    set last    [expr {[llength $series_width] - 1}]
 
-    # lanes and rails along the row
+    # A long stretch folds: its first sections go to a second row inside
+    # the rail, left of the ports, split where both rows end alike.
     set x_left  [expr {-$pitch + 4.0}]
+    set x_inner [expr {$x_left - 14.0}]
+    set split   0
+    set reach   [row_left 0 $last $x_feed1]
+    for {set m 1} {$m <= $last} {incr m} {
+        set edge [expr {min([row_left $m $last $x_feed1], [row_left 0 [expr {$m - 1}] $x_inner])}]
+        if {$edge > $reach} {
+            set reach $edge
+            set split $m
+        }
+    }
+
+    lassign [stretch in 10 $x_feed1 $y_rail_bot -1 $split $last] x_row1 y_bus1
+    lassign [stretch out 14 $x_feed2 [expr {$y_rail_top + $rail_width}] 1 $split $last] x_row2 y_bus2
+    if {$split > 0} {
+        set x_fold [expr {min($x_row1, $x_row2) - 3.0}]
+        set k_end [expr {$split - 1}]
+        lassign [stretch in 10 $x_inner [expr {$y_rail_bot + $rail_width}] 1 0 $k_end] x_in1 y_in1
+        lassign [stretch out 14 $x_inner $y_rail_top -1 0 $k_end] x_in2 y_in2
+        set x_fold [expr {min($x_fold, $x_in1 - 3.0, $x_in2 - 3.0)}]
+
+        # the inner buses join the outer ones beyond the rows' left ends
+        foreach {y_a y_b x_a x_b} [list $y_bus1 $y_in1 $x_row1 $x_in1 $y_bus2 $y_in2 $x_row2 $x_in2] {
+            rect metal6 [expr {$x_fold - 1.0}] [expr {$y_a - 1.0}] $x_a [expr {$y_a + 1.0}]
+            rect metal6 [expr {$x_fold - 1.0}] [expr {$y_b - 1.0}] $x_b [expr {$y_b + 1.0}]
+            rect metal6 [expr {$x_fold - 1.0}] [expr {min($y_a, $y_b)}] [expr {$x_fold + 1.0}] [expr {max($y_a, $y_b)}]
+        }
+    }
+
+    # lanes and rails along the rows
     set x_rail  [expr {min($x_left, $x_row1, $x_row2) - 2.0}]
+    if {$split > 0} {
+        set x_rail [expr {min($x_rail, $x_fold - 3.0)}]
+    }
     set x_right [expr {7 * $pitch + $x_vdd_strap + 1.6}]
     set x_dec1  [expr {8 * $pitch + $x_cd + 1.5 * $pad_width + 4.0}]
     set x_end   [expr {$x_dec1 + $dec_count * ($dec_side + 2.2)}]
@@ -661,8 +724,8 @@ if {$top eq "ttd_tap4"} {
     }
     lassign [termination 1 $x_t1 $y_t1] x_r1 y_ps1 y_rd1
     lassign [termination 2 $x_t2 $y_t2] x_r2 y_ps2 y_rd2
-    set y_node1 [lindex $stretch_pos(in,node,$stretch_pos(in,last)) 1]
-    set y_node2 [lindex $stretch_pos(out,node,$stretch_pos(out,last)) 1]
+    set y_node1 [lindex $stretch_pos(in,node,[expr {10 + $last}]) 1]
+    set y_node2 [lindex $stretch_pos(out,node,[expr {14 + $last}]) 1]
     rect metal6 [expr {$x_feed1 - 0.86}] $y_node1 [expr {$x_feed1 + 0.86}] $y_t1
     rect metal6 [expr {$x_feed2 - 1.0}] $y_t2 [expr {$x_feed2 + 1.0}] $y_node2
     rect metal6 [expr {$x_feed2 - 0.86}] [expr {$y_t2 - 0.86}] $x_head2 [expr {$y_t2 + 0.86}]
@@ -680,8 +743,6 @@ if {$top eq "ttd_tap4"} {
     rect metal5 $x_dec2 $y_rail_top $x_dec2_end [expr {$y_dec2 - $dec_side / 2.0}]
 
     # termination straps across the decap plates, and the stretch buses
-    set y_bus1 $stretch_pos(in,bus)
-    set y_bus2 $stretch_pos(out,bus)
     rect metal6 [expr {$x_r1 - 1.0}] [expr {min($y_ps1, $y_dec1)}] [expr {$x_r1 + 1.0}] $y_rd1
     rect metal6 [expr {$x_r1 - 1.0}] [expr {$y_dec1 - 1.0}] [expr {$x_dec1_end - 1.0}] [expr {$y_dec1 + 1.0}]
     set x_riser [expr {$x_dec1 + 15.0}]
