@@ -3647,3 +3647,302 @@ so the next step is the stretch itself: arms below 2.3 ohm in rsil and a
 stated shunt law, as in the architecture, section 11.1a. The dummy loads
 stay, and their procs (dummy_tap_load and dummy_drain) are independent of
 the stretch's.
+
+65. Relative delay, attempt 3: 32 sections from 0.25 ohm on the uniform line
+============================================================================
+
+This attempt keeps the line of note 62, with its dummy off-tap load on IN9
+and its dummy cascode drains on OUT9 to OUT13, and replaces its far-end
+stretch with the 32-section variant designed in note 63. Each line now
+carries 32 sections whose series arm rises from 0.25 to 8 ohm, in rsil
+below 2.3 ohm and in rppd above, with shunts on the continuous law
+G_k = R_k/Z0^2 and node shunts that bring each section to 50 fF without
+detuning. The pad is removed, so each far end is the 50.1 ohm rsil alone
+from the last stretch node to VDDT, with the decaps kept, and each stretch
+is folded into two rows.
+
+The stretch's node shunts were sized on a core whose rails sat 1.69 um
+further out, so every line node was measured again on the extracted core
+with the testbench of note 62 (``signoff sim crossings/nodecap.toml
+nodecap --corner tt --samples 0 -j 1``, 2026-12-21, commit fabd1fc). The
+testbench first had to follow the core's new port list, with the supply
+and control ports ahead of the stretch ports and 32 sections a line
+(commit fabd1fc, no change to the design). The 31 full sections of each
+line hold 49.9 to 50.1 fF at tt. The last nodes hold 22.45 fF (IN41) and
+23.43 fF (OUT45) without a C_P, where the half section calls for 25 fF.
+IN41 now lies 0.25 fF under the 22.7 fF that note 63 measured before the
+rails moved. No node was resized, because the smallest cmim (6.3 fF, note
+63) would take IN41 to about 28.8 fF, further over its aim than it now
+lies under, and the layout draws one list of sides for both rows.
+
+The capacitance at tt and the factor C(corner)/C(tt) of each stretch node
+are given in the following table, from ``signoff sim crossings/nodecap.toml
+nodecap --corner ss_hot,ff_hot,ss_bcs,res_wcs_cap_bcs,res_bcs_cap_wcs
+--samples 0 -j 1`` (2026-12-21, commit fabd1fc, extracted core). Each row
+holds an input node and the output node at the same place on its row, and
+a factor is given twice only where the two differ.
+
+===========  ============  ============  ============  ============  ===============  ===============
+Nodes        C at tt (fF)  ss_hot        ff_hot        ss_bcs        res_wcs_cap_bcs  res_bcs_cap_wcs
+===========  ============  ============  ============  ============  ===============  ===============
+IN10, OUT14  49.9, 49.9    1.048         0.952         0.952         0.951            1.049
+IN11, OUT15  49.9, 49.9    1.071         0.930         0.929         0.929            1.071
+IN12, OUT16  50.1, 50.0    1.078         0.922         0.922         0.922            1.078
+IN13, OUT17  50.1, 50.1    1.082         0.919         0.918         0.918            1.082
+IN14, OUT18  50.0, 50.0    1.085         0.916         0.916         0.916            1.084
+IN15, OUT19  50.0, 49.9    1.086         0.914         0.914         0.914            1.086
+IN16, OUT20  50.0, 50.0    1.087         0.913         0.913         0.913            1.087
+IN17, OUT21  49.9, 49.9    1.088         0.912         0.912         0.912            1.088
+IN18, OUT22  50.1, 50.1    1.089         0.912         0.912         0.912            1.088
+IN19, OUT23  50.0, 50.0    1.023         0.977         0.977         0.977            1.023
+IN20, OUT24  50.0, 50.0    1.030         0.971         0.970         0.970            1.030
+IN21, OUT25  50.0, 50.0    1.035         0.965         0.965         0.965            1.035
+IN22, OUT26  50.0, 50.0    1.039         0.961         0.961         0.961            1.039
+IN23, OUT27  50.1, 50.1    1.043         0.957         0.957         0.957            1.043
+IN24, OUT28  50.0, 50.0    1.046, 1.047  0.954         0.954         0.954            1.046
+IN25, OUT29  50.0, 50.0    1.049         0.951         0.951         0.951            1.049
+IN26, OUT30  50.0, 50.0    1.052         0.948         0.948         0.948            1.052
+IN27, OUT31  50.0, 50.0    1.054         0.946         0.946         0.946            1.054
+IN28, OUT32  50.0, 50.0    1.056         0.944         0.944         0.944            1.056
+IN29, OUT33  50.0, 50.0    1.058         0.942         0.942         0.942            1.058
+IN30, OUT34  50.1, 50.1    1.060         0.941         0.940         0.940            1.060
+IN31, OUT35  50.0, 50.0    1.061         0.939         0.939         0.939            1.061
+IN32, OUT36  50.0, 50.0    1.063         0.938         0.938         0.937            1.063
+IN33, OUT37  50.1, 50.1    1.064         0.937         0.936         0.936            1.064
+IN34, OUT38  50.0, 50.1    1.064         0.936         0.936         0.936            1.064
+IN35, OUT39  50.1, 50.1    1.065         0.935         0.935         0.935            1.065
+IN36, OUT40  50.0, 50.0    1.066         0.934         0.934         0.934            1.066
+IN37, OUT41  50.1, 50.1    1.067         0.933         0.933         0.933            1.067
+IN38, OUT42  50.0, 50.1    1.068         0.932         0.932         0.932            1.068
+IN39, OUT43  50.1, 50.1    1.069         0.932         0.931         0.931            1.069
+IN40, OUT44  50.0, 49.9    1.070         0.931         0.931         0.930            1.070
+IN41, OUT45  22.4, 23.4    0.997         0.997         1.000, 1.001  0.997            1.004
+===========  ============  ============  ============  ============  ===============  ===============
+
+The tap nodes, IN9 and OUT9 to OUT13 keep the factors of note 62 within
+0.001. Every stretch node moves with the cmim corner alone, so that ss_hot
+and res_bcs_cap_wcs, and ff_hot, ss_bcs and res_wcs_cap_bcs, agree within
+0.001. The first node moves by 4.8% at ss_hot, against 2.2% in attempt 1,
+4.7% at the output taps and 8.8% to 9.0% at the input taps. Along the rsil
+arms the factor rises to 1.089 at the ninth node. At the tenth node, whose
+80 um rppd arm is the widest on the row, it falls back to 1.023 and then
+rises again to 1.070 at the 31st node, so the entry of the stretch holds
+two steps in its node factors. The last node, which holds no cmim, moves
+by 0.3% to 0.4%.
+
+The runs were made on the core extracted from the layout of the merge
+commit 4b21956 (the testbench commit fabd1fc changes no design file), on
+2026-12-21, with every other block on its schematic, each with
+``--samples 0 -j 1`` and its own ``--out`` folder. They were ``signoff
+sim signoff/yamuna.toml sparam --corner C`` for tt, ss_hot (whose -40 C
+run is ss_cold) and ff_hot (whose -40 C run holds bcs passives at
+-40 C), ``signoff sim signoff/yamuna.toml tran --corner C`` for tt,
+ss_cold, ss_hot and ff_hot, and ``signoff sim signoff/yamuna.toml tap
+--corner ss_hot``. The tt run also carries the -40 C deck of the rows on
+bcs passives at -40 C, whose figures are given as well. The last column
+counts the lines "Transient op started" in the run's log, each an
+operating point that fell back to a transient. The figures are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+     - Fallbacks
+   * - tt
+     - 4.89 to 5.26
+     - 2.36
+     - -3.79 to -3.26
+     - -18.4
+     - -26.7
+     - -56.9
+     - 0
+   * - tt at -40 C
+     - 4.80 to 5.26
+     - 3.12
+     - -4.21 to -3.57
+     - -19.0
+     - -26.4
+     - -56.9
+     - 0
+   * - ss_cold
+     - 4.97 to 5.41
+     - 2.06
+     - -5.48 to -4.98
+     - -19.1
+     - -27.4
+     - -57.9
+     - 0
+   * - ss_hot
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - 8 before the time-out
+   * - ff_hot
+     - 4.68 to 5.32
+     - 4.82
+     - -2.46 to -1.83
+     - -16.7
+     - -24.5
+     - -55.7
+     - 0
+   * - ff_hot at -40 C
+     - 4.52 to 5.29
+     - 5.83
+     - -2.70 to -1.90
+     - -17.3
+     - -23.8
+     - -55.8
+     - 0
+
+No run that finished gave a wrong flag. The ss_hot deck at 105 C did not
+finish within the testbench's 30 minute time-out (the run took 41
+minutes in all, its -40 C deck 11 minutes), and had passed 8 operating
+points through the transient fallback by then, so its rows were not
+measured. The six crossings of ``crossings/crossings.toml`` and
+``signoff run signoff/ttd_core.toml -j 2`` were not run, because the runs
+above held the cores until this note was written.
+
+The other figures of the attempt are given in the following table, all on
+the extracted core of commit 4b21956 and dated 2026-12-21.
+
+==============================================  ==========================  ==============================================
+Figure                                          Value                       Run
+==============================================  ==========================  ==============================================
+Transient step at tt (ps)                       5.00 to 5.24                tran --corner tt, no fallback
+Transient step at ss_cold (ps)                  not measured                tran --corner ss_cold, time-out, 1 fallback
+Transient step at ss_hot (ps)                   not measured                tran --corner ss_hot, time-out, 1 fallback
+Transient step at ff_hot (ps)                   4.79 to 5.36                tran --corner ff_hot, no fallback
+tap_main_vce at ss_hot, tap testbench (V)       0.3093                      tap --corner ss_hot, no fallback
+V_CE of tap 7's main units, macro, ss_hot (V)   0.3065                      hand run, state 7, 1 fallback
+Drop from VDDT2 to OUT8, macro, ss_hot (mV)     227.7                       hand run, state 7, 1 fallback
+Core area (um2)                                 99,195                      bounding box of the drawn core's GDS
+Line inductors in yamuna_ttd                    86, 64 in the stretches     count of line_inductor instances
+sparam run time at tt, 27 C and -40 C (min)     19.1                        sparam --corner tt, wall time
+==============================================  ==========================  ==============================================
+
+The transient runs at ss_cold and ss_hot stopped at the testbench's 30
+minute time-out with one fallback each, so they gave no figure. The macro's operating
+point was taken as in note 55, on a scratch copy of the ss_hot sparam deck
+with one operating point in state 7 in place of its sweeps, run with
+ngspice and the kit's models as signoff loads them. That point fell back
+once to the 3 us transient and ended with VB at 0.8943 V and the flag
+high. V_CE lies 2.8 mV under the tap testbench's figure and 6.5 mV above
+the 0.30 V of tap_main_vce, and V_CE and the drop to OUT8 equal the 0.3065 V
+and 227.7 mV that note 63 found for this stretch on the node mix as
+built. The core area is the bounding
+box of build/layout/ttd_core.gds (1070.76 um by 92.64 um, read with
+KLayout), because the core's sign-off run that reports ttd_core.area_um2
+was not made. The sparam run at tt took 4.4 minutes for its 27 C deck and
+14.7 minutes for its -40 C deck, with two more of these runs and other
+jobs on the machine.
+
+The columns of the stretch as built and of attempt 1 are those of note
+62, and those of attempt 2, ten sections from 0.3 ohm on the drawn law
+with the pad kept, are those of note 64. They are compared in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - As built
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - delay_flatness at tt (ps)
+     - 1.5 max
+     - 1.42
+     - 1.18
+     - 1.15
+     - 2.36
+   * - delay_flatness at ss_cold, ss_hot, ff_hot (ps)
+     - 1.5 max
+     - 2.01, 2.17, 2.18
+     - 1.47, 1.53, 1.86
+     - 2.65, 1.28, 3.36
+     - 2.06, not measured, 4.82
+   * - delay_flatness, bcs passives at -40 C (ps)
+     - 1.5 max
+     - 1.86
+     - 2.16
+     - 3.02
+     - 5.83
+   * - delay_step, the four corners and bcs passives at -40 C (ps)
+     - 4.0 to 6.0
+     - 4.65 to 5.57
+     - 4.61 to 5.41
+     - 4.58 to 5.46
+     - 4.52 to 5.41, without ss_hot
+   * - function, transient step (ps)
+     - 4.0 to 6.0
+     - 4.47 to 5.75
+     - 4.78 to 5.48
+     - 4.64 to 5.61
+     - 5.00 to 5.36, tt and ff_hot only
+   * - s21_22g, lowest over the four corners (dB)
+     - -6 min
+     - -5.55 (ss_hot)
+     - -5.49 (ss_cold)
+     - -5.52 (ss_cold)
+     - -5.48 (ss_cold), without ss_hot
+   * - s11 and s22, highest over the four corners (dB)
+     - -8 max
+     - -16.4 and -22.4
+     - -16.4 and -26.0
+     - -16.4 and -23.8
+     - -16.7 and -24.5, without ss_hot
+   * - isolation, highest over the four corners (dB)
+     - -20 max
+     - -45.8
+     - -46.9
+     - -45.6
+     - -55.7, without ss_hot
+   * - tap_main_vce at ss_hot, tap testbench (V)
+     - 0.30 min
+     - 0.3093
+     - 0.3093
+     - 0.3093
+     - 0.3093
+   * - Core area (um2)
+     - none
+     - 62,647
+     - 60,484
+     - 58,112
+     - 99,195
+   * - Line inductors, in the stretches and in all
+     - none
+     - 20 and 42
+     - 20 and 42
+     - 20 and 42
+     - 64 and 86
+   * - sparam run time at tt (minutes)
+     - none
+     - 3.3
+     - 4.7
+     - 5.8
+     - 19.1
+
+The 32-section stretch misses the flatness row in every case measured. It
+lies above attempts 1 and 2 at tt (2.36 ps), at ff_hot (4.82 ps) and with
+bcs passives at -40 C (5.83 ps), and between them at ss_cold (2.06 ps).
+At tt the figure grows steadily with the state (0.31, 0.71, 1.16, 1.80,
+2.19, 2.35 and 2.36 ps for states 1 to 7), as note 63 found for this
+stretch on the node mix as built (1.95 ps at tt there), and at ff_hot it
+grows from 1.03 to 4.82 ps in the same way. The steps, S21, S11, S22 and
+the isolation stay met, and the all-off S21 lies 9 to 10 dB below that
+of attempts 1 and 2. The stretch takes 38,711 um2 more core area than
+attempt 1 and four times its sparam run time at tt, and its ss_hot
+decks exceed the testbenches' 30 minute time-outs on a shared host. The
+cause of the slope was not split here, and the crossings, ss_hot and the
+core's sign-off run remain to be made.
