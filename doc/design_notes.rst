@@ -2946,3 +2946,358 @@ in 32.2 minutes and 140.5 CPU-minutes on the same machine, with its
 values.csv identical to that of c510a56. The spread between the two runs
 (1.3 minutes and 11 CPU-minutes) is that of the machine, not of the
 design.
+
+63. Stretch from a fraction of an ohm: law, start and length
+============================================================
+
+Each line's far-end stretch now starts from a fraction of an ohm. Arms
+below 2.3 ohm are rsil and arms from 2.3 ohm are rppd, every arm is
+0.5 um long, and every section is brought to 50 fF as measured on the
+extracted core, so that the stretch is matched at its own section
+capacitance and not detuned as in note 54. Each variant follows one law,
+the same in the linear model and in the drawing. The shunt conductance of
+section k is
+
+   G_k = (R_k + R_L)/Z0^2 (drawn law)  or  G_k = R_k/Z0^2 (continuous law),
+
+with R_L = 1.15 ohm the line inductor's own loss, half of G_k on the last
+node, which is a half section, and R_k rising linearly from the first arm
+to the last. Two variants are drawn, each in its own commit: ten sections
+from 0.3 to 12 ohm on the drawn law ahead of the 10 dB pad (commit
+5157263, the next attempt), and 32 sections from 0.25 to 8 ohm on the
+continuous law with the pad removed (commit 5b380d0, the attempt after
+it). Both were chosen for line nodes that carry the taps' mix of cmim and
+device capacitance (the architecture, section 11.1a), which the drawn
+core does not yet have.
+
+The linear model of the architecture, section 11.1a, was run with every
+node at the taps' mix (``--uniform``) on 2026-12-21. It gives the
+relative delay at typical and the worst over the eight crossings of both
+far ends at rho = +/-0.09, every stretch resistor at +/-10% and the cmim
+share of every node at +/-10% in the following table. All figures in it
+are from the linear model, not from a circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sections
+     - R_k (ohm)
+     - Law
+     - Typical (ps)
+     - Worst crossing (ps)
+   * - 10, as built, node mix as built
+     - 2.3 to 11
+     - drawn
+     - 1.67
+     - 5.08
+   * - 10, as built
+     - 2.3 to 11
+     - drawn
+     - 1.67
+     - 3.50
+   * - 10
+     - 0.3 to 8
+     - drawn
+     - 1.01
+     - 3.49
+   * - 10
+     - 0.3 to 10
+     - drawn
+     - 0.86
+     - 3.01
+   * - 10, variant (a)
+     - 0.3 to 12
+     - drawn
+     - 0.74
+     - 2.73
+   * - 10
+     - 0.3 to 14
+     - drawn
+     - 0.94
+     - 2.68
+   * - 10
+     - 0.3 to 8
+     - continuous
+     - 1.85
+     - 5.59
+   * - 10
+     - 0.3 to 12
+     - continuous
+     - 2.74
+     - 5.09
+   * - 10
+     - 1.0 to 10
+     - continuous
+     - 2.26
+     - 4.81
+   * - 24
+     - 2.3 to 10
+     - drawn
+     - 1.94
+     - 2.57
+   * - 24
+     - 0.3 to 8
+     - drawn
+     - 1.40
+     - 1.76
+   * - 24
+     - 0.3 to 8
+     - continuous
+     - 0.88
+     - 1.42
+   * - 24
+     - 0.5 to 8
+     - continuous
+     - 0.95
+     - 1.37
+   * - 28
+     - 0.3 to 8
+     - drawn
+     - 1.42
+     - 1.71
+   * - 28
+     - 0.4 to 8
+     - continuous
+     - 0.91
+     - 1.22
+   * - 32
+     - 2.3 to 8
+     - continuous
+     - 1.71
+     - 2.15
+   * - 32
+     - 0.25 to 8
+     - drawn
+     - 1.43
+     - 1.70
+   * - 32, variant (b)
+     - 0.25 to 8
+     - continuous
+     - 0.88
+     - 1.05
+   * - 32
+     - 0.25 to 6
+     - continuous
+     - 0.90
+     - 1.13
+   * - 32
+     - 0.25 to 10
+     - continuous
+     - 0.91
+     - 1.17
+
+Starting from a fraction of an ohm matters more than the length: the same
+32 sections from 2.3 ohm give 1.71 and 2.15 ps. The better law depends on
+the length. At ten sections the drawn law wins by 2.1 to 2.4 ps at the
+worst crossing, and from 24 sections on the continuous law, which does
+not step in G at the entry, wins by 0.3 to 0.65 ps. Ten sections are
+therefore drawn on the drawn law and 32 sections on the continuous law.
+On the model 32 sections leave the most margin (1.05 ps against 1.37 to
+1.42 ps for 24), and they are the length at which the pad can go.
+
+The arms below 2.3 ohm are rsil, whose 0.5 um arm is (7 x 0.5 + 2 x 4.5)/W
+= 12.5/W ohm um, against 200/W ohm um for rppd. The first arm of variant
+(b) is 50 um wide at 0.25 ohm, where rppd would need 800 um, and the last
+rsil arm is 5.55 um at 2.25 ohm. With its heads, shunt arm and wiring
+the 50 um rsil arm loads its section with 24.6 fF, and the first rppd arm
+(80 um at 2.5 ohm) with 37.6 fF. Shunt arms above 2 kohm are split into
+three or five rppd segments of 0.5 um width in series, so that no
+segment is longer than 3.65 um and the row stays 17 um high. The sections were
+sized in two passes. After the first extraction (``signoff run
+signoff/ttd_core.toml --only drawn``, 2026-12-21), AC runs at 22 GHz of
+the extracted core alone drove both ends of every series arm together
+with every other port grounded (hand decks, not kept), and each C_P was
+resized once from the measured section. A second extraction found every
+full section at 49.96 to 50.07 fF in variant (a) and 49.90 to 50.07 fF in
+variant (b). The last node of each line holds 22.7 to 23.3 fF without a
+C_P, 7 to 9% under its 25 fF, because the smallest cmim (6.3 fF) would
+take it further over than it is now under.
+
+The continuous law raises the output line's DC resistance. Seen from
+OUT13 toward the far end, the stretch and its end are 53.6 ohm at tt and
+58.0 ohm at ss_hot in the built core, 53.7 and 58.6 ohm in variant (a)
+and 65.4 and 72.2 ohm in variant (b) (hand calculation from the kit's
+sheet and contact resistances and their temperature slopes). The
+operating point at ss_hot was run by hand on the macro's S-parameter
+testbench with its sweeps replaced by an operating point, the ss_hot
+model sections, 1.14 V and 105 C, the extracted core of each design and
+states 7 and 0 (2026-12-21). The figures are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - VDDT2 to OUT8, state 7 (mV)
+     - V_CE, tap 7 (V)
+     - VDDT2 to OUT1, state 0 (mV)
+     - V_CE, tap 0 (V)
+   * - Built core (commit ca915ba)
+     - 185.3
+     - 0.3089
+     - 170.3
+     - 0.3411
+   * - Variant (a)
+     - 187.6
+     - 0.3088
+     - 172.2
+     - 0.3410
+   * - Variant (b)
+     - 227.7
+     - 0.3065
+     - 204.9
+     - 0.3391
+
+The built core's figure matches the 0.309 V of note 58, so the hand deck
+reproduces the macro's operating point. Variant (b) drops 42.4 mV more at
+about 2.95 mA, as the 14.2 ohm predicts, and the cascode takes all but
+2.4 mV of it, so V_CE stays 6.5 mV above the 0.30 V of tap_main_vce.
+The tap testbench, which judges that row on its own line pieces, does not
+see the stretch and now reads about 2.4 mV above the macro at ss_hot.
+With the sweeps put back, the same hand deck of variant (b) gives S21 at
+22 GHz of -5.53 to -5.27 dB at ss_hot (table below), against -5.55 dB
+for the built core in the clean-clone run of note 60 and the -6 dB of
+s21_22g.
+
+Variant (a) keeps the 10 dB pad and its rsil, because ten sections do not
+hold the rsil's own spread down: without the pad, far ends at rho of
++0.17 and -0.19 give 1.95 and 2.30 ps at typical and 3.72 and 3.53 ps at
+the worst crossing of the resistors and cmim (linear model). Variant (b)
+removes the pad, and each far end is the 50.1 ohm rsil R_d alone from the
+last stretch node to VDDT, with the decaps kept as the return of the
+shunt arms and of R_d. Behind 32 sections the model gives 0.80 and
+0.99 ps at rho = +0.17 and 0.97 and 1.11 ps at rho = -0.19, against 0.88
+and 1.05 ps at rho = +/-0.09, so the end moves the figure by less than
+0.1 ps.
+
+The sizes of the two variants are given in the following table. A section
+in the core costs about 970 um2 in variant (b), where the first 12
+sections of each line fold into a second row inside the rail, left of the
+ports. As one row a line the same 32 sections took 144,320 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Core area (um2)
+     - Line inductors, in the stretches and in all
+     - Core ports of the stretches
+   * - Built core
+     - 62,647
+     - 20 and 42
+     - 40
+   * - Variant (a)
+     - 60,174
+     - 20 and 42
+     - 40
+   * - Variant (b)
+     - 102,810
+     - 64 and 86
+     - 128
+
+Both variants pass DRC with no error and match in LVS (``make layout``,
+then ``signoff run signoff/ttd_core.toml --only drawn``, 2026-12-21). The
+four planted-fault patches still apply (``git apply --check``,
+2026-12-21). Both variants were checked on the extracted core with the
+node mix as built, which the dummy loads of the architecture, section
+11.1a, will change, so these runs show that each variant works and are
+not attempts. The runs were ``signoff sim signoff/yamuna.toml sparam
+--corner tt --samples 0 -j 1`` for variant (a) (commit 5157263), the same
+command with ``-j 2`` for variant (b) (commit 5b380d0), and ``signoff sim
+crossings/crossings.toml sparam --corner res_bcs_cap_wcs --samples 0 -j
+1`` for variant (b), all on 2026-12-21 with the core extracted from its
+layout. The crossing ran with one job, because the -40 C run at tt still
+held the second core. The ss_hot row comes from the hand deck of the
+V_CE check with its sweeps, run with ngspice and read by the testbench's
+own post script. It is not the deck that signoff writes for ss_hot, and
+no ss_cold run of variant (b) was made. The figures are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps (ps)
+     - Relative delay (ps)
+     - S21 at 22 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - All-off S21 (dB)
+   * - (a), tt
+     - 4.80 to 5.27
+     - 1.75
+     - -3.73 to -3.38
+     - -18.0
+     - -25.7
+     - -45.5
+   * - (a), tt at -40 C
+     - 4.78 to 5.28
+     - 1.99
+     - -4.18 to -3.69
+     - -18.4
+     - -25.6
+     - -45.6
+   * - (b), tt
+     - 4.83 to 5.18
+     - 1.95
+     - -3.75 to -3.38
+     - -18.2
+     - -27.4
+     - -57.0
+   * - (b), tt at -40 C
+     - 4.73 to 5.17
+     - 2.74
+     - -4.17 to -3.67
+     - -18.8
+     - -27.0
+     - -56.8
+   * - (b), res_bcs_cap_wcs
+     - 4.81 to 5.58
+     - 2.73
+     - -3.21 to -2.67
+     - -18.0
+     - -24.5
+     - -57.4
+   * - (b), res_bcs_cap_wcs at -40 C
+     - 4.71 to 5.60
+     - 3.82
+     - -3.59 to -2.91
+     - -18.5
+     - -24.2
+     - -57.3
+   * - (b), ss_hot, hand deck
+     - 5.07 to 5.44
+     - 1.82
+     - -5.53 to -5.27
+     - -16.8
+     - -25.4
+     - -58.3
+
+No run gave a wrong flag, and no run of variant (b), nor the 27 C run of
+variant (a), fell back to a transient operating point. At tt the run of
+variant (b) took 3.6 minutes for its 27 C deck and 19.4 minutes for its
+-40 C deck, the crossing took 15.1 minutes for its two decks in turn, and
+the ss_hot hand deck took 8.1 minutes.
+
+Every step lies within 4.71 to 5.60 ps, and S21, S11, S22 and the all-off
+S21 hold their rows. Against the built core in the clean-clone run of
+note 60, variant (b) lowers the relative delay at ss_hot from 2.17 to
+1.82 ps and the all-off S21 at tt from -47.1 to -57.0 dB. The relative
+delay still misses the flatness row in every case, and at tt both
+variants lie above the built core's 1.42 ps. In variant (b) at tt the
+figure grows steadily with the state (0.46, 0.88, 1.20, 1.53, 1.70, 1.84
+and 1.95 ps for states 1 to 7), which is the line's own slope that note
+54 met and reduced by detuning the sections to 52.5 fF. On the node mix
+as built the linear model gives 0.74 and 4.73 ps for variant (a) and 0.88
+and 3.51 ps for variant (b), so these runs cannot rank the variants for
+the uniform node mix for which they were chosen.
+
+The first run of variant (b) at tt gave S21 of -28 to -37 dB and steps
+of -20 to 8 ps. With 166 ports on the core, VDD had become the 161st node
+of the core's call, and ngspice 45 reads the 100th and later nodes of a
+subcircuit call as parameters where they bear a parameter's name, so the
+cascode gates were tied to a node named after the testbench's vdd and
+not to VDD (seen in ``listing e`` of the deck). The core's supply and
+control ports now come ahead of its stretch ports in both netlists. A
+deck with more than 99 nodes in a call must keep every name that is also
+a parameter among its first 99 nodes.
