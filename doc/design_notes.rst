@@ -3205,9 +3205,9 @@ not attempts. The runs were ``signoff sim signoff/yamuna.toml sparam
 --corner tt --samples 0 -j 1`` for variant (a) (commit 5157263), the same
 command with ``-j 2`` for variant (b) (commit 5b380d0), and ``signoff sim
 crossings/crossings.toml sparam --corner res_bcs_cap_wcs --samples 0 -j
-1`` for variant (b), all on 2026-12-21 with the core extracted from its
-layout. The crossing ran with one job, because the -40 C run at tt still
-held the second core. The ss_hot row comes from the hand deck of the
+1`` for both variants (variant (a) in a scratch copy of its commit),
+all on 2026-12-21 with the core extracted from its layout. The crossings
+ran with one job, because another run held the second core. The ss_hot row comes from the hand deck of the
 V_CE check with its sweeps, run with ngspice and read by the testbench's
 own post script. It is not the deck that signoff writes for ss_hot, and
 no ss_cold run of variant (b) was made. The figures are given in the
@@ -3237,6 +3237,20 @@ following table.
      - -18.4
      - -25.6
      - -45.6
+   * - (a), res_bcs_cap_wcs
+     - 4.75 to 5.60
+     - 4.21
+     - -3.22 to -2.63
+     - -17.8
+     - -23.5
+     - -45.8
+   * - (a), res_bcs_cap_wcs at -40 C
+     - 4.72 to 5.61
+     - 4.08
+     - -3.58 to -2.89
+     - -18.5
+     - -23.8
+     - -45.8
    * - (b), tt
      - 4.83 to 5.18
      - 1.95
@@ -3273,18 +3287,20 @@ following table.
      - -25.4
      - -58.3
 
-No run gave a wrong flag, and no run of variant (b), nor the 27 C run of
-variant (a), fell back to a transient operating point. At tt the run of
-variant (b) took 3.6 minutes for its 27 C deck and 19.4 minutes for its
--40 C deck, the crossing took 15.1 minutes for its two decks in turn, and
-the ss_hot hand deck took 8.1 minutes.
+No run gave a wrong flag, and no run except the -40 C run of variant (a)
+at tt, which was not checked, fell back to a transient operating point.
+At tt the run of variant (b) took 3.6 minutes for its 27 C deck and 19.4
+minutes for its -40 C deck on a shared host, the crossing of variant (b)
+took 15.1 minutes for its two decks in turn, and the ss_hot hand deck
+took 8.1 minutes.
 
 Every step lies within 4.71 to 5.60 ps, and S21, S11, S22 and the all-off
 S21 hold their rows. Against the built core in the clean-clone run of
 note 60, variant (b) lowers the relative delay at ss_hot from 2.17 to
 1.82 ps and the all-off S21 at tt from -47.1 to -57.0 dB. The relative
 delay still misses the flatness row in every case, and at tt both
-variants lie above the built core's 1.42 ps. In variant (b) at tt the
+variants lie above the built core's 1.42 ps. At the crossing variant (b)
+gives 2.73 and 3.82 ps against 4.21 and 4.08 ps for variant (a). In variant (b) at tt the
 figure grows steadily with the state (0.46, 0.88, 1.20, 1.53, 1.70, 1.84
 and 1.95 ps for states 1 to 7), which is the line's own slope that note
 54 met and reduced by detuning the sections to 52.5 fF. On the node mix
