@@ -3287,8 +3287,8 @@ following table.
      - -25.4
      - -58.3
 
-No run gave a wrong flag, and no run except the -40 C run of variant (a)
-at tt, which was not checked, fell back to a transient operating point.
+No run gave a wrong flag. None fell back to a transient operating point,
+except that the -40 C deck of variant (a) at tt was not checked for it.
 At tt the run of variant (b) took 3.6 minutes for its 27 C deck and 19.4
 minutes for its -40 C deck on a shared host, the crossing of variant (b)
 took 15.1 minutes for its two decks in turn, and the ss_hot hand deck
