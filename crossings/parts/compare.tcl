@@ -6,6 +6,8 @@
 # Both files are the sparam.csv tables that tcl/sparam_post.tcl writes.
 # STATE defaults to the worst state of the base run.
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl measure.tcl]
+
 set band_low  16.0
 set band_high 28.0
 set marks     {16 19 22 25 28}
@@ -35,8 +37,9 @@ proc relative {table state} {
 }
 
 proc spread {curve} {
-    set values [lmap point $curve {lindex $point 1}]
-    expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}
+    global band_low band_high
+    band::pp [lmap point $curve {lindex $point 0}] [lmap point $curve {lindex $point 1}] \
+        $band_low $band_high
 }
 
 # Least-squares slope in ps/GHz
@@ -68,12 +71,7 @@ proc extreme {curve which} {
 }
 
 proc value_at {curve freq} {
-    foreach point $curve {
-        if {abs([lindex $point 0] - $freq) < 0.051} {
-            return [lindex $point 1]
-        }
-    }
-    error "no point near $freq GHz"
+    band::at $freq [lmap point $curve {lindex $point 0}] [lmap point $curve {lindex $point 1}]
 }
 
 lassign $argv base_path part_path chosen
