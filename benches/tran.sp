@@ -80,9 +80,7 @@ rload   p2     0      50
 * Tester pins
 * ----------------------------------------------------------------------------
 
-* TCK already runs while TEST is low. The simulated RTL clears its sequencer
-* only on a TCK edge or a falling TEST, so without the first edge it stays
-* unknown.
+* TCK already runs while TEST is low, as a tester clock would
 vtck   tck_src  0 pulse(0 {vdd} {first} {edge} {edge} {period / 2 - edge} {period})
 vtest  test_src 0 pwl(0 0 {test_on} 0 {test_on + edge} {vdd} {test_off} {vdd} {test_off + edge} 0)
 rtck   tck_src  tck  50

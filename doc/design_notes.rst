@@ -115,10 +115,14 @@ more. Not yet fixed: the window rows stand in signoff/pending.
 11. Test sequencer in simulation
 ================================
 
-With TEST held low from time zero, Icarus never sees a falling edge on
-the asynchronous clear, so the sequencer state stayed unknown and SEL read
-all zero. The outputs are now gated by the TEST level as well as by the
-sequencer step.
+A clear written as a falling edge of TEST alone acts in simulation only
+on an edge, so a TEST held low from time zero with TCK idle left the
+sequencer unknown after TEST rose, though a flop whose clear is held low
+is cleared in silicon. The clear comes from a copy of TEST made in
+always_comb, which runs once at time zero after the flops have started,
+so a TEST held low from power-up gives them a falling edge. The reset
+testbench holds TEST low with no edge and TCK idle until TEST rises, then
+runs a whole test and checks the word.
 
 12. Transient bench details
 ===========================
@@ -1228,14 +1232,9 @@ from the healthy word (1 for states 0 to 7, 0 for all-off). A bit that
 cannot be sampled, a bit between the logic levels or a SEL that rises
 during the hold leaves the figure out, so the selftest row fails.
 
-In a logic-only d_cosim deck with TCK held low until TEST rose, the
-sequencer stayed unknown for the whole sequence. TDO sat at the bridge's
-undefined level and SEL stayed low, because the simulated RTL clears its sequencer
-only on a TCK edge or a falling TEST, and the start of d_cosim gives it
-neither. A flop with an asynchronous clear acts on the TEST level, so the
-gap is in the simulation alone. TCK now starts one period before TEST rises, as
-a tester clock would, and its first edge clears the sequencer. The logic
-itself is unchanged.
+TCK starts one period before TEST rises, as a tester clock would. The
+sequencer is cleared by a TEST held low from time zero (note 11), so it
+needs no TCK edge before TEST rises.
 
 The largest time step is 2 ns, so the TDO shift and the hold run on
 coarse steps. Against a 500 ps limit it moved no arrival by more than

@@ -94,10 +94,11 @@ run that covers it in this project. Runs named "CI" are part of
      - Power-up with TEST high leaves the sequencer unknown.
      - minor
      - TEST held low while VDD ramps. TEST clears the sequencer
-       asynchronously and also gates its outputs. The reset test in Icarus
-       powers one part up with TEST low and another with TEST high, then
-       lowers TEST, and counts unknown outputs over every code and a whole
-       sequence.
+       asynchronously, also when held low from time zero with no edge
+       (design note 11). The reset test in Icarus powers parts up with TEST
+       low, with TEST high and then lowered, and with TEST a static low and
+       TCK idle until TEST rises, and counts unknown outputs over every
+       code and a whole sequence.
      - row logic_reset (CI)
    * - R11
      - The only drawn npn13G2 cell is Nx = 1, so tap gain moves in 1.2 dB

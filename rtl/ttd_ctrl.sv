@@ -29,10 +29,15 @@ module ttd_ctrl (
     logic [4:0] step;
     logic [8:0] result;
 
-    // TEST is the only clear and acts asynchronously, so a part powered up
-    // with TEST low starts the sequence from step 0.
-    always_ff @(posedge TCK or negedge TEST) begin
-        if (!TEST) begin
+    // TEST clears the sequencer asynchronously through a copy made in
+    // always_comb. That copy is written once at time zero, after the flops
+    // have started, so a TEST held low from power-up also clears them in
+    // simulation, where a level with no falling edge would leave them unknown.
+    logic clear_n;
+    always_comb clear_n = TEST;
+
+    always_ff @(posedge TCK or negedge clear_n) begin
+        if (!clear_n) begin
             step   <= IDLE;
             result <= '0;
         end else begin
@@ -51,10 +56,8 @@ module ttd_ctrl (
     // Tap select and serial out
     // ------------------------------------------------------------------------
 
-    // Gate with the TEST level as well as the step, because a flop whose
-    // clear is held low from power-up never sees the edge in simulation.
     logic running;
-    assign running = TEST && step != IDLE;
+    assign running = step != IDLE;
 
     always_comb begin
         if (!running)
