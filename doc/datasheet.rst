@@ -28,7 +28,7 @@ ratio of rppd resistors instead of the rsil temperature coefficient. The
 replica's base resistor is twice the value that matches a tap's base
 drop, so the tap current rises with the HBT's base current and gives
 back part of the gain that the slow HBT corner takes. A
-current-window comparator reports on FLAG whether exactly one tap draws
+current-window comparator reports on FLAG whether the selected tap draws
 its bias. The control block decodes DLY and EN, and runs a production
 test that reads FLAG in every state and shifts the result out on TDO.
 
@@ -265,6 +265,10 @@ The timing of the test is given in the following table.
    * - Whole test
      - 19 periods from the first edge
 
+FLAG settles before the bias does. After EN rises from the all-off state
+the tap current settles more slowly than FLAG, slowest at ss_hot, and no
+settling time of the signal path is given.
+
 The whole-circuit transient runs this test at every corner, with TCK at
 100 ns and the real edges of a tester, on the extracted core. The words
 it read back are given in the following table (run named in section 4).
@@ -455,4 +459,7 @@ the relative delay is 0.91 ps with ff transistors and wcs passives and
 against its own row of 1.35 to 1.65 with ff transistors and wcs
 passives, because the tap current follows the HBT's base current while
 the window references follow the V-to-I current (design notes, section
-57). Both stand in signoff/pending.
+57). Under mismatch, with fast transistors at -40 C or with fast
+transistors and slow passives, the upper trip can lie above the current
+of two taps, so two taps on can read as healthy. The relative delay and
+the upper trip stand in signoff/pending.
