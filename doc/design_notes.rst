@@ -4799,3 +4799,38 @@ fault check 2 minutes longer. No sparam run at a corner fell back to the
 transient, the mismatch samples fell back in 0 to 9 of their 9 states (49
 in all, against 43), and the tap testbench four times at ss_cold, as
 before.
+
+68. Run times with the sequencer clear from always_comb
+=======================================================
+
+The clean-clone run ``bash .ci/run`` of commit 170805d on 2026-12-22,
+with an empty HOME and no other work on the machine, exited 0 in 25.7
+minutes (1542 s) on 8 cores. Its CPU time was not recorded. It gave
+tcltest 175 of 175, ttd_core SIGNOFF PASS, and yamuna SIGNOFF OPEN with
+spec 34 of 36 (delay_flatness and delay_flatness_bcs_cold missed, both
+in signoff/pending), the spread goal met and 3 of 3 faults caught. The
+relative delay, S21 at 22 GHz, the transient steps, the model agreement
+and the spread (extracted core) read as in the README's tables from the
+run of note 67, which were the only figures compared, and the logic rows
+read 0. The slowest testbenches of that
+run are given in the following table, each from the first to the last
+file of its run folder.
+
+=====================================  =========
+Testbench and corner                   Minutes
+=====================================  =========
+tran, ss_cold                          9.3
+sparam, mismatch samples 7, 5 and 3    6.8 to 7.3
+sparam, mismatch sample 4              5.8
+tran, ff_hot                           5.2
+sparam, ss_hot (27 C and -40 C)        4.7
+model, ss_hot                          4.1
+sparam, ss_cold                        3.2
+sparam, tt (27 C and -40 C)            1.9
+=====================================  =========
+
+The spec check of the macro took 16.2 minutes and its fault check 9.3
+minutes after it, and the core's spec check 4.1 minutes beside them. The
+run is 0.7 minutes over the 25-minute aim. The mismatch samples fell
+back to the transient in 0 to 9 of their 9 states (49 in all) and the tap
+testbench four times at ss_cold, as in note 67.
